@@ -1,0 +1,44 @@
+* Kabvolt's whole-loop bench environment (architecture, "Benches, rows and CI time"), included by
+* every whole-loop deck. The deck adds the envelope source VENV (from node env_s, open circuit),
+* the load on VPA, and .param ten and toff (the times EN rises and falls; toff = 1 s, past the
+* run's end, where the deck doesn't power down). Everything here is the bench's, not the IP's.
+
+* KLU: the sparse solver, about 20% faster on these decks (no .noise runs here: KLU breaks it).
+.options klu
+
+* Supplies, each through 1 nH and 0.1 ohm, ground returns too.
+VSA vdda_s 0 {vdd}
+LSA vdda_s vdda_l 1n
+RSA vdda_l VDDA 0.1
+VSP vddp_s 0 {vdd}
+LSP vddp_s vddp_l 1n
+RSP vddp_l VDDP 0.1
+LGA VSSA vssa_l 1n
+RGA vssa_l 0 0.1
+LGP VSSP vssp_l 1n
+RGP vssp_l 0 0.1
+
+* 10 MHz clock and the enable, each with 1 ns edges through 50 ohm; EN starts low (power-down).
+VCK ck_s 0 PULSE(0 {vdd} 25n 1n 1n 49n 100n)
+RCK ck_s CLK 50
+VEN en_s 0 PWL(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+REN en_s EN 50
+
+* IBIAS: 10 uA pushed into the pin from a bench-only rail, clamped to that rail, so that in
+* power-down the current returns to the bench and not to VDDA (design-review R9).
+VBR vbr 0 {vdd}
+IBI vbr IBIAS 10u
+DCL IBIAS vbr dclamp
+.model dclamp d is=1e-14 n=1
+
+* The envelope through its 50 ohm source.
+RENV env_s ENV 50
+
+* The off-core inductor: 4.7 uH with 11.8 kohm across it (Q = 40 at 10 MHz), then 0.2 ohm.
+* VIL reads the inductor's current, positive toward VPA.
+LX  VSW lx_m 4.7u
+RXP VSW lx_m 11.8k
+VIL lx_m lx_s 0
+RXS lx_s VPA 0.2
+
+XDUT VDDA VSSA VDDP VSSP ENV CLK IBIAS EN VPA VSW READY kv_top

@@ -1,0 +1,481 @@
+* stab: loop gain of the linear amplifier's global loop and of each local loop (Tian probe)
+* The linear path: kv_bias and kv_core_open (kv_core with its loop taps as pins, spice/kv_core.spice),
+* IBIAS 10 uA from a bench-only rail with a clamp, BIAS_EN and LA_EN high through 50 ohm, ENV at
+* 0.3, 0.9 and 1.4 V through 50 ohm, VPA open or into 20 ohm, ISNS held at 0.6 V (the integrator's node).
+* Each loop is broken by a 0 V source (voltage injection, + on the loop's input side) and a current
+* source into its driven side (current injection); two ac runs give Middlebrook's Tv and Ti, and
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian's result). Breaks: global (glob) between kv_ota's output and
+* kv_buf's input; local (loc) at the followers' source taps FNA FNB FPA FPB together: the four local
+* loops (each follower half through PG or NG) as one return ratio, which is what sets the buffer's
+* stability (a follower's loops measured alone are shadowed by the other's where both conduct). The
+* local loop is measured with the global loop opened for ac only (bench-only 1 H in series, 1 uF to
+* ground at kv_buf's input; both shrunk to nothing for the global measurement).
+* Prints each loop's crossover (NAME_fc_mhz) and margin (NAME_pm_deg), NAME = loop_level_load (level
+* 03, 09, 14 for 0.3, 0.9, 1.4 V; load open or r20); a loop
+* with no unity crossing is inactive there (its follower cut off) and prints fc 0 and no margin; the
+* crossover is the last falling unity crossing;
+* then glob_fc_min_mhz and local_fc_min_mhz, the least crossovers, and pm_deg, the worst margin of any
+* active loop.
+.include $ROOT/spice/kv_core.spice
+VDD vdda 0 {vdd}
+* bias: IBIAS from a bench-only rail, clamped to it
+VBR vbr 0 {vdd}
+IBI vbr ibias 10u
+DCL ibias vbr dclamp
+.model dclamp d is=1e-14 n=1
+VEN en_s 0 {vdd}
+REN en_s en 50
+XB vdda 0 ibias en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+VENV env_s 0 0.9
+RENV env_s env 50
+RL vpa 0 20
+VSN isns 0 0.6
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl fl fl fl kv_core_open
+* probes: V* in series (+ at the loop's input), I* into the driven side
+VPG g1 otao dc 0 ac 0
+IPG 0 otao dc 0 ac 0
+LOP g1 bufi 1p
+COP bufi 0 1f
+VLS fl vpa dc 0 ac 0
+ILS 0 vpa dc 0 ac 0
+.control
+set num_threads=1
+let pmw = 180
+let fcg = 1e12
+let fcl = 1e12
+alter VENV dc=0.3
+alter RL = 1e9
+* glob_03_open
+alter LOP = 1p
+alter COP = 1f
+alter vpg acmag=1
+alter ipg acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vpg acmag=0
+alter ipg acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+let ifw = -i(vpg)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ipg acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "glob_03_open_fc_mhz = $&fcm"
+  echo "glob_03_open_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcg
+    let fcg = fc
+  end
+else
+  echo "glob_03_open_fc_mhz = 0"
+end
+destroy all
+* loc_03_open
+alter LOP = 1
+alter COP = 1u
+alter vls acmag=1
+alter ils acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vls acmag=0
+alter ils acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+let ifw = -i(vls)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ils acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "loc_03_open_fc_mhz = $&fcm"
+  echo "loc_03_open_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcl
+    let fcl = fc
+  end
+else
+  echo "loc_03_open_fc_mhz = 0"
+end
+destroy all
+alter RL = 20
+* glob_03_r20
+alter LOP = 1p
+alter COP = 1f
+alter vpg acmag=1
+alter ipg acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vpg acmag=0
+alter ipg acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+let ifw = -i(vpg)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ipg acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "glob_03_r20_fc_mhz = $&fcm"
+  echo "glob_03_r20_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcg
+    let fcg = fc
+  end
+else
+  echo "glob_03_r20_fc_mhz = 0"
+end
+destroy all
+* loc_03_r20
+alter LOP = 1
+alter COP = 1u
+alter vls acmag=1
+alter ils acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vls acmag=0
+alter ils acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+let ifw = -i(vls)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ils acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "loc_03_r20_fc_mhz = $&fcm"
+  echo "loc_03_r20_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcl
+    let fcl = fc
+  end
+else
+  echo "loc_03_r20_fc_mhz = 0"
+end
+destroy all
+alter VENV dc=0.9
+alter RL = 1e9
+* glob_09_open
+alter LOP = 1p
+alter COP = 1f
+alter vpg acmag=1
+alter ipg acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vpg acmag=0
+alter ipg acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+let ifw = -i(vpg)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ipg acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "glob_09_open_fc_mhz = $&fcm"
+  echo "glob_09_open_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcg
+    let fcg = fc
+  end
+else
+  echo "glob_09_open_fc_mhz = 0"
+end
+destroy all
+* loc_09_open
+alter LOP = 1
+alter COP = 1u
+alter vls acmag=1
+alter ils acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vls acmag=0
+alter ils acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+let ifw = -i(vls)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ils acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "loc_09_open_fc_mhz = $&fcm"
+  echo "loc_09_open_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcl
+    let fcl = fc
+  end
+else
+  echo "loc_09_open_fc_mhz = 0"
+end
+destroy all
+alter RL = 20
+* glob_09_r20
+alter LOP = 1p
+alter COP = 1f
+alter vpg acmag=1
+alter ipg acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vpg acmag=0
+alter ipg acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+let ifw = -i(vpg)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ipg acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "glob_09_r20_fc_mhz = $&fcm"
+  echo "glob_09_r20_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcg
+    let fcg = fc
+  end
+else
+  echo "glob_09_r20_fc_mhz = 0"
+end
+destroy all
+* loc_09_r20
+alter LOP = 1
+alter COP = 1u
+alter vls acmag=1
+alter ils acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vls acmag=0
+alter ils acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+let ifw = -i(vls)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ils acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "loc_09_r20_fc_mhz = $&fcm"
+  echo "loc_09_r20_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcl
+    let fcl = fc
+  end
+else
+  echo "loc_09_r20_fc_mhz = 0"
+end
+destroy all
+alter VENV dc=1.4
+alter RL = 1e9
+* glob_14_open
+alter LOP = 1p
+alter COP = 1f
+alter vpg acmag=1
+alter ipg acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vpg acmag=0
+alter ipg acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+let ifw = -i(vpg)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ipg acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "glob_14_open_fc_mhz = $&fcm"
+  echo "glob_14_open_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcg
+    let fcg = fc
+  end
+else
+  echo "glob_14_open_fc_mhz = 0"
+end
+destroy all
+* loc_14_open
+alter LOP = 1
+alter COP = 1u
+alter vls acmag=1
+alter ils acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vls acmag=0
+alter ils acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+let ifw = -i(vls)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ils acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "loc_14_open_fc_mhz = $&fcm"
+  echo "loc_14_open_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcl
+    let fcl = fc
+  end
+else
+  echo "loc_14_open_fc_mhz = 0"
+end
+destroy all
+alter RL = 20
+* glob_14_r20
+alter LOP = 1p
+alter COP = 1f
+alter vpg acmag=1
+alter ipg acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vpg acmag=0
+alter ipg acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+let ifw = -i(vpg)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ipg acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "glob_14_r20_fc_mhz = $&fcm"
+  echo "glob_14_r20_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcg
+    let fcg = fc
+  end
+else
+  echo "glob_14_r20_fc_mhz = 0"
+end
+destroy all
+* loc_14_r20
+alter LOP = 1
+alter COP = 1u
+alter vls acmag=1
+alter ils acmag=0
+ac dec 20 1k 2g
+set p1 = $curplot
+alter vls acmag=0
+alter ils acmag=1
+ac dec 20 1k 2g
+let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+let ifw = -i(vls)
+let ti = (1 - ifw)/ifw
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let ph = 180/pi*cph(t)
+alter ils acmag=0
+if vecmax(tm) > 1
+  meas ac fc when tm=1 fall=last
+  meas ac phc find ph when tm=1 fall=last
+  let pm = 180 + phc
+  let pm = pm - 360*floor((pm + 180)/360)
+  let fcm = fc/1e6
+  echo "loc_14_r20_fc_mhz = $&fcm"
+  echo "loc_14_r20_pm_deg = $&pm"
+  if pm < pmw
+    let pmw = pm
+  end
+  if fc < fcl
+    let fcl = fc
+  end
+else
+  echo "loc_14_r20_fc_mhz = 0"
+end
+destroy all
+let fcgm = fcg/1e6
+let fclm = fcl/1e6
+echo "glob_fc_min_mhz = $&fcgm"
+echo "local_fc_min_mhz = $&fclm"
+echo "pm_deg = $&pmw"
+.endc
+.end

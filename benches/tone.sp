@@ -1,0 +1,24 @@
+* tone: gain from the envelope to VPA for a 5 MHz, 100 mV pp tone around 0.9 V into 20 ohm,
+* switcher running. From power-down; the tone starts at tstart, once the loop has settled, and the
+* gain is taken by a Fourier sum over 5 whole cycles from t0 (scripts/post.tcl tone), against
+* the envelope's open-circuit voltage.
+.include $ROOT/spice/kv_top.spice
+.include $ROOT/benches/env.inc
+.param ten=0.2u toff=1 tstart=4u t0=4.4u f=5e6 cycles=5
+.csparam ten=ten
+.csparam t0=t0
+.csparam f=f
+.csparam cycles=cycles
+VENV env_s 0 SIN(0.9 0.05 {f} {tstart} 0 0)
+RL VPA 0 20
+.tran 0.25n 5.5u 0 1n
+.control
+set num_threads=1
+save v(vpa) v(env_s)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v(vpa) v(env_s)
+echo "kvsched ten=$&ten t0=$&t0 f=$&f cycles=$&cycles"
+.endc
+.end

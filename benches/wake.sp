@@ -1,0 +1,22 @@
+* wake: wake-up time from EN rising to VPA within 20 mV of 0.9 V into 20 ohm, staying there
+* Whole loop from power-down, envelope at 0.9 V throughout; the sequencer brings up bias, linear
+* amplifier, precharge and switcher. wake_us counts from EN's rise to the last time VPA is
+* outside 0.9 V +- 20 mV (scripts/post.tcl wake, settle_time).
+.include $ROOT/spice/kv_top.spice
+.include $ROOT/benches/env.inc
+.param ten=0.2u toff=1 lv=0.9 rl=20
+.csparam ten=ten
+.csparam lv=lv
+VENV env_s 0 {lv}
+RL VPA 0 {rl}
+.tran 0.5n 5.5u 0 2n
+.control
+set num_threads=1
+save v(vpa)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(vpa)
+echo "kvsched ten=$&ten lv=$&lv"
+.endc
+.end

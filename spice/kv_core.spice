@@ -1,0 +1,32 @@
+* kv_core: the linear amplifier with its sense replica (the drawn core).
+*
+* kv_core_open is the core with its loop taps as pins, so that the stability bench can break each
+* loop between instances with a Tian probe (no probe inside a cell):
+*   OTAO  kv_ota's output       BUFI  kv_buf's input          (global loop, joined in kv_core)
+*   FNA FNB FPA FPB             the followers' sources in kv_buf (local loops): Kelvin taps, each
+*                               joined to VPA at the pin in kv_core, as the feedback divider is
+* kv_core itself only joins those taps. Nothing else differs, so the bench measures this netlist.
+*
+* Dividers: ENV and VPA each through a matched 2:1 divider (res_high_po, W = 1 um, L = 30 um:
+* 9.9 kohm each at 325 ohm/sq plus heads), a MIM capacitor across each top resistor (8 x 8 um,
+* 0.13 pF, about the OTA input capacitance, so the divider stays 1/2 into the hundreds of MHz and the
+* feedback tap adds no pole). Feedback is taken at the VPA pin. VPA = ENV (gain 1).
+.subckt kv_core_open VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FNA FNB FPA FPB
+* reference divider (ENV)
+XRT1 ENV INP VSSA sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
+XRB1 INP VSSA VSSA sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
+XCT1 ENV INP sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* feedback divider (VPA), matched to the reference divider
+XRT2 VPA INN VSSA sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
+XRB2 INN VSSA VSSA sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
+XCT2 VPA INN sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* two-stage Miller OTA -> class-AB composite buffer (kv_ota drives the buffer's middle input)
+XOTA VDDA VSSA INP INN OTAO IB_OTA LA_EN kv_ota
+XBUF VDDA VSSA BUFI VPA PG NG IB_BUF LA_EN FNA FNB FPA FPB kv_buf
+* 1:1000 replica sense (designer B): ISNS = i_a/N into the integrator node
+XSNS VDDA VSSA PG NG VPA ISNS IB_SNS LA_EN kv_sense
+.ends kv_core_open
+
+.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN
+XL VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO OTAO VPA VPA VPA VPA kv_core_open
+.ends kv_core

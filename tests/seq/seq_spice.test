@@ -1,0 +1,45 @@
+# tcltest for scripts/seq_spice.tcl: run with  tclsh tests/seq/seq_spice.test
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] ../../scripts/seq_spice.tcl]
+
+set cells {
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+.ends
+}
+set verilog {
+module kv_seq(clk, en, zc, bias_en, la_en, int_pre, sw_en, ls_on, ready);
+  wire \t[0] ;
+  sky130_fd_sc_hd__inv_1 _1_ (
+    .A(\t[0] ),
+    .Y(_005_)
+  );
+  sky130_fd_sc_hd__conb_1 _2_ (
+    .HI(_006_)
+  );
+  assign ready = _005_;
+endmodule
+}
+
+test pins-1 {power pins in the kit's order, bits renamed, assign merged into the port} {
+    set out [seqspice::convert $verilog $cells ""]
+    lsearch -inline -all [split $out \n] X*
+} {{X_1_ t_0 VSS VSS VDD VDD ready sky130_fd_sc_hd__inv_1} {X_2_ VSS VSS VDD VDD _006_ nc_1 sky130_fd_sc_hd__conb_1}}
+
+test subckt-1 {subcircuit line in the contract's port order} {
+    set out [seqspice::convert $verilog $cells ""]
+    lsearch -inline [split $out \n] .subckt*
+} {.subckt kv_seq VDD VSS clk en zc bias_en la_en int_pre sw_en ls_on ready}
+
+test include-1 {the kit's SPICE is included by its path, not copied} {
+    set out [seqspice::convert $verilog $cells /pdk/cells.spice]
+    lindex [split $out \n] 1
+} {.include /pdk/cells.spice}
+
+test unknown-1 {a cell missing from the kit's SPICE is an error} -body {
+    seqspice::convert {sky130_fd_sc_hd__nope_1 _9_ ( .A(x) );} $cells ""
+} -returnCodes error -match glob -result {cell sky130_fd_sc_hd__nope_1*}
+
+cleanupTests

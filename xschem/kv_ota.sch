@@ -1,0 +1,284 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSSA}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=IB}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=EN}
+T {EN inverter (minimum size): ENB parks the OTA} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MINVP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ENB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDDA}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MINVN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=VSSA}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VSSA}
+T {Bias: IB (10 uA sunk by kv_bias) into the PMOS diode MB (W/L 16); MSB parks IB at VDDA when EN is low (tail and M7 off)} 0 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MB
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l9 lab=IB}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l10 lab=IB}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l11 lab=VDDA}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l12 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MSB
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 290 0 0 {name=l13 lab=IB}
+C {devices/lab_pin.sym} 180 260 0 0 {name=l14 lab=EN}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l15 lab=VDDA}
+C {devices/lab_pin.sym} 220 260 0 0 {name=l16 lab=VDDA}
+T {Tail 10x (100 uA); input pair pfet lvt W*L = 20 um2 each for offset, body at VDDA (raises Vsg: drain room at 0.15 V input common mode)} 0 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MT
+W=80
+L=0.5
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l17 lab=TAIL}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l18 lab=IB}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l19 lab=VDDA}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l20 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M1
+W=40
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 550 0 0 {name=l21 lab=N1}
+C {devices/lab_pin.sym} 180 520 0 0 {name=l22 lab=INP}
+C {devices/lab_pin.sym} 220 490 0 0 {name=l23 lab=TAIL}
+C {devices/lab_pin.sym} 220 520 0 0 {name=l24 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M2
+W=40
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 550 0 0 {name=l25 lab=N2}
+C {devices/lab_pin.sym} 380 520 0 0 {name=l26 lab=INN}
+C {devices/lab_pin.sym} 420 490 0 0 {name=l27 lab=TAIL}
+C {devices/lab_pin.sym} 420 520 0 0 {name=l28 lab=VDDA}
+T {Mirror load, nfet lvt (Vgs ~0.45 V leaves the pair drain room at 0.15 V input common mode); diode on the INN side, so OUT falls when INN rises; density equal to M6 (no systematic offset)} 0 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=M4
+W=10
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l29 lab=N2}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l30 lab=N2}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l31 lab=VSSA}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l32 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 780 0 0 {name=M3
+W=10
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l33 lab=N1}
+C {devices/lab_pin.sym} 180 780 0 0 {name=l34 lab=N2}
+C {devices/lab_pin.sym} 220 810 0 0 {name=l35 lab=VSSA}
+C {devices/lab_pin.sym} 220 780 0 0 {name=l36 lab=VSSA}
+T {Second stage 250 uA: NMOS CS M6 (lvt, 5x M3) and PMOS source M7 (25x MB); wide devices, small Vdsat: OUT within 0.15 V of the rails} 0 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M6
+W=50
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l37 lab=OUT}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l38 lab=N1}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l39 lab=VSSA}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l40 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=M7
+W=200
+L=0.5
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l41 lab=OUT}
+C {devices/lab_pin.sym} 180 1040 0 0 {name=l42 lab=IB}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 220 1040 0 0 {name=l44 lab=VDDA}
+T {Miller capacitor (MIM) with nulling resistor: zero moved onto the 2nd-stage pole} 0 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l45 lab=OUT}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l46 lab=NZ}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=RZ
+W=1
+L=4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 1270 0 0 {name=l47 lab=NZ}
+C {devices/lab_pin.sym} 200 1330 0 0 {name=l48 lab=N1}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l49 lab=VSSA}
+T {EN low: N1, N2 and OUT to VSSA (OUT low is the buffer off side); tail and M7 off through VBP} 0 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MSN1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l50 lab=N1}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l51 lab=ENB}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l52 lab=VSSA}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l53 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1560 0 0 {name=MSN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l54 lab=N2}
+C {devices/lab_pin.sym} 180 1560 0 0 {name=l55 lab=ENB}
+C {devices/lab_pin.sym} 220 1590 0 0 {name=l56 lab=VSSA}
+C {devices/lab_pin.sym} 220 1560 0 0 {name=l57 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MSO
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l58 lab=OUT}
+C {devices/lab_pin.sym} 380 1560 0 0 {name=l59 lab=ENB}
+C {devices/lab_pin.sym} 420 1590 0 0 {name=l60 lab=VSSA}
+C {devices/lab_pin.sym} 420 1560 0 0 {name=l61 lab=VSSA}

@@ -1,0 +1,3 @@
+# Project xschemrc: the kit's settings, then this project's cells.
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem
