@@ -6,7 +6,7 @@
 * current. Figures by scripts/post.tcl levels.
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.2u toff=1 tl1=5u tl2=8u tl3=11u tw=1u lv1=0.3 lv2=0.9 lv3=1.4 rl=20
+.param ten=0.2u toff=1 tl1=4u tl2=6.5u tl3=9.5u tw=1u lv1=0.3 lv2=0.9 lv3=1.4 rl=20
 .csparam ten=ten
 .csparam tl1=tl1
 .csparam tl2=tl2
@@ -18,7 +18,7 @@
 .csparam rl=rl
 VENV env_s 0 PWL(0 {lv1} {tl1} {lv1} {tl1+1n} {lv2} {tl2} {lv2} {tl2+1n} {lv3})
 RL VPA 0 {rl}
-.tran 0.5n 11u 0 2n
+.tran 0.5n 9.5u 0 2n
 .control
 set num_threads=1
 save v(vpa) i(vil)

@@ -35,6 +35,7 @@ if err > 0.02
   echo "Error: noise at nl refused: VPA $&vp is more than 20 mV off 0.9 V"
 else
   noise v(vpa) VENV dec 20 10k 10meg
+  * the first .noise makes plots noise1 (spectra) and noise2 (integrated)
   setplot noise2
   let n = onoise_total*1e6
   echo "noise_uvrms_nl = $&n"
@@ -56,7 +57,8 @@ if err > 0.02
   echo "Error: noise at r20 refused: VPA $&vp is more than 20 mV off 0.9 V"
 else
   noise v(vpa) VENV dec 20 10k 10meg
-  setplot noise2
+  * the second makes noise3 and noise4
+  setplot noise4
   let n = onoise_total*1e6
   echo "noise_uvrms_r20 = $&n"
   if n > nmax

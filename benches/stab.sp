@@ -1,7 +1,9 @@
-* stab: loop gain of the linear amplifier's global loop and of each local loop (Tian probe)
+* stab: loop gain of the linear amplifier's global loop and of its local loops over VPA 0.3-1.4 V (Tian probe)
 * The linear path: kv_bias and kv_core_open (kv_core with its loop taps as pins, spice/kv_core.spice),
-* IBIAS 10 uA from a bench-only rail with a clamp, BIAS_EN and LA_EN high through 50 ohm, ENV at
-* 0.3, 0.9 and 1.4 V through 50 ohm, VPA open or into 20 ohm, ISNS held at 0.6 V (the integrator's node).
+* IBIAS 10 uA from a bench-only rail with a clamp, BIAS_EN and LA_EN high through 50 ohm, ENV swept
+* from 0.3 to 1.4 V in 50 mV steps through 50 ohm (23 levels: both follower hand-over regions, about
+* 0.75 V and 1.05 V, are crossed point by point), VPA open or into 20 ohm, ISNS held at 0.6 V (the
+* integrator's node).
 * Each loop is broken by a 0 V source (voltage injection, + on the loop's input side) and a current
 * source into its driven side (current injection); two ac runs give Middlebrook's Tv and Ti, and
 * T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian's result). Breaks: global (glob) between kv_ota's output and
@@ -10,12 +12,15 @@
 * stability (a follower's loops measured alone are shadowed by the other's where both conduct). The
 * local loop is measured with the global loop opened for ac only (bench-only 1 H in series, 1 uF to
 * ground at kv_buf's input; both shrunk to nothing for the global measurement).
-* Prints each loop's crossover (NAME_fc_mhz) and margin (NAME_pm_deg), NAME = loop_level_load (level
-* 03, 09, 14 for 0.3, 0.9, 1.4 V; load open or r20); a loop
-* with no unity crossing is inactive there (its follower cut off) and prints fc 0 and no margin; the
-* crossover is the last falling unity crossing;
-* then glob_fc_min_mhz and local_fc_min_mhz, the least crossovers, and pm_deg, the worst margin of any
-* active loop.
+* Prints, per point, LOOP_MMM_LOAD_fc_mhz and LOOP_MMM_LOAD_pm_deg (LOOP glob or loc, MMM the ENV
+* level in mV, LOAD open or r20); a loop with no unity crossing is inactive there (its follower cut
+* off) and prints fc 0 and no margin; the crossover is the last falling unity crossing. Then:
+*   glob_fc_min_mhz, local_fc_min_mhz   the least crossovers of each kind
+*   pm_global_deg, pm_local_deg          the worst margin of each kind
+*   pm_deg                               the row's figure: the worst margin of any active loop
+*   pm_worst_vpa_v                       the ENV level (= VPA) where pm_deg occurs
+*   pm_worst_r20                         1 when that point is the 20 ohm load, 0 when open
+*   pm_points                            the count of active loops measured (92 when all are active)
 .include $ROOT/spice/kv_core.spice
 VDD vdda 0 {vdd}
 * bias: IBIAS from a bench-only rail, clamped to it
@@ -41,441 +46,122 @@ ILS 0 vpa dc 0 ac 0
 .control
 set num_threads=1
 let pmw = 180
+let pmg = 180
+let pml = 180
+let vw = 0
+let rw = 0
+let npts = 0
 let fcg = 1e12
 let fcl = 1e12
-alter VENV dc=0.3
-alter RL = 1e9
-* glob_03_open
-alter LOP = 1p
-alter COP = 1f
-alter vpg acmag=1
-alter ipg acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vpg acmag=0
-alter ipg acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(otao)/{$p1}.v(g1)
-let ifw = -i(vpg)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ipg acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "glob_03_open_fc_mhz = $&fcm"
-  echo "glob_03_open_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
+let il = 0
+while il < 23
+  let lev = 0.3 + 0.05*il
+  let lmv = floor(lev*1000 + 0.5)
+  alter VENV dc = $&lev
+  let ir = 0
+  while ir < 2
+    if ir = 0
+      alter RL = 1e9
+      set ld = open
+    else
+      alter RL = 20
+      set ld = r20
+    end
+    * ---- global loop: OTA output to buffer input
+    alter LOP = 1p
+    alter COP = 1f
+    alter vpg acmag=1
+    alter ipg acmag=0
+    ac dec 20 100k 2g
+    set p1 = $curplot
+    alter vpg acmag=0
+    alter ipg acmag=1
+    ac dec 20 100k 2g
+    let tv = -{$p1}.v(otao)/{$p1}.v(g1)
+    let ifw = -i(vpg)
+    let ti = (1 - ifw)/ifw
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tm = mag(t)
+    let ph = 180/pi*cph(t)
+    alter ipg acmag=0
+    if vecmax(tm) > 1
+      meas ac fc when tm=1 fall=last
+      meas ac phc find ph when tm=1 fall=last
+      let pm = 180 + phc
+      let pm = pm - 360*floor((pm + 180)/360)
+      let fcm = fc/1e6
+      echo "glob_{$&lmv}_{$ld}_fc_mhz = $&fcm"
+      echo "glob_{$&lmv}_{$ld}_pm_deg = $&pm"
+      let npts = npts + 1
+      if pm < pmw
+        let pmw = pm
+        let vw = lev
+        let rw = ir
+      end
+      if pm < pmg
+        let pmg = pm
+      end
+      if fc < fcg
+        let fcg = fc
+      end
+    else
+      echo "glob_{$&lmv}_{$ld}_fc_mhz = 0"
+    end
+    destroy all
+    * ---- local loops: followers' source taps to VPA, global loop opened for ac
+    alter LOP = 1
+    alter COP = 1u
+    alter vls acmag=1
+    alter ils acmag=0
+    ac dec 20 100k 2g
+    set p1 = $curplot
+    alter vls acmag=0
+    alter ils acmag=1
+    ac dec 20 100k 2g
+    let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
+    let ifw = -i(vls)
+    let ti = (1 - ifw)/ifw
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tm = mag(t)
+    let ph = 180/pi*cph(t)
+    alter ils acmag=0
+    if vecmax(tm) > 1
+      meas ac fc when tm=1 fall=last
+      meas ac phc find ph when tm=1 fall=last
+      let pm = 180 + phc
+      let pm = pm - 360*floor((pm + 180)/360)
+      let fcm = fc/1e6
+      echo "loc_{$&lmv}_{$ld}_fc_mhz = $&fcm"
+      echo "loc_{$&lmv}_{$ld}_pm_deg = $&pm"
+      let npts = npts + 1
+      if pm < pmw
+        let pmw = pm
+        let vw = lev
+        let rw = ir
+      end
+      if pm < pml
+        let pml = pm
+      end
+      if fc < fcl
+        let fcl = fc
+      end
+    else
+      echo "loc_{$&lmv}_{$ld}_fc_mhz = 0"
+    end
+    destroy all
+    let ir = ir + 1
   end
-  if fc < fcg
-    let fcg = fc
-  end
-else
-  echo "glob_03_open_fc_mhz = 0"
+  let il = il + 1
 end
-destroy all
-* loc_03_open
-alter LOP = 1
-alter COP = 1u
-alter vls acmag=1
-alter ils acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vls acmag=0
-alter ils acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
-let ifw = -i(vls)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ils acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "loc_03_open_fc_mhz = $&fcm"
-  echo "loc_03_open_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcl
-    let fcl = fc
-  end
-else
-  echo "loc_03_open_fc_mhz = 0"
-end
-destroy all
-alter RL = 20
-* glob_03_r20
-alter LOP = 1p
-alter COP = 1f
-alter vpg acmag=1
-alter ipg acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vpg acmag=0
-alter ipg acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(otao)/{$p1}.v(g1)
-let ifw = -i(vpg)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ipg acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "glob_03_r20_fc_mhz = $&fcm"
-  echo "glob_03_r20_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcg
-    let fcg = fc
-  end
-else
-  echo "glob_03_r20_fc_mhz = 0"
-end
-destroy all
-* loc_03_r20
-alter LOP = 1
-alter COP = 1u
-alter vls acmag=1
-alter ils acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vls acmag=0
-alter ils acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
-let ifw = -i(vls)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ils acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "loc_03_r20_fc_mhz = $&fcm"
-  echo "loc_03_r20_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcl
-    let fcl = fc
-  end
-else
-  echo "loc_03_r20_fc_mhz = 0"
-end
-destroy all
-alter VENV dc=0.9
-alter RL = 1e9
-* glob_09_open
-alter LOP = 1p
-alter COP = 1f
-alter vpg acmag=1
-alter ipg acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vpg acmag=0
-alter ipg acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(otao)/{$p1}.v(g1)
-let ifw = -i(vpg)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ipg acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "glob_09_open_fc_mhz = $&fcm"
-  echo "glob_09_open_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcg
-    let fcg = fc
-  end
-else
-  echo "glob_09_open_fc_mhz = 0"
-end
-destroy all
-* loc_09_open
-alter LOP = 1
-alter COP = 1u
-alter vls acmag=1
-alter ils acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vls acmag=0
-alter ils acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
-let ifw = -i(vls)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ils acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "loc_09_open_fc_mhz = $&fcm"
-  echo "loc_09_open_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcl
-    let fcl = fc
-  end
-else
-  echo "loc_09_open_fc_mhz = 0"
-end
-destroy all
-alter RL = 20
-* glob_09_r20
-alter LOP = 1p
-alter COP = 1f
-alter vpg acmag=1
-alter ipg acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vpg acmag=0
-alter ipg acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(otao)/{$p1}.v(g1)
-let ifw = -i(vpg)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ipg acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "glob_09_r20_fc_mhz = $&fcm"
-  echo "glob_09_r20_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcg
-    let fcg = fc
-  end
-else
-  echo "glob_09_r20_fc_mhz = 0"
-end
-destroy all
-* loc_09_r20
-alter LOP = 1
-alter COP = 1u
-alter vls acmag=1
-alter ils acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vls acmag=0
-alter ils acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
-let ifw = -i(vls)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ils acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "loc_09_r20_fc_mhz = $&fcm"
-  echo "loc_09_r20_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcl
-    let fcl = fc
-  end
-else
-  echo "loc_09_r20_fc_mhz = 0"
-end
-destroy all
-alter VENV dc=1.4
-alter RL = 1e9
-* glob_14_open
-alter LOP = 1p
-alter COP = 1f
-alter vpg acmag=1
-alter ipg acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vpg acmag=0
-alter ipg acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(otao)/{$p1}.v(g1)
-let ifw = -i(vpg)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ipg acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "glob_14_open_fc_mhz = $&fcm"
-  echo "glob_14_open_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcg
-    let fcg = fc
-  end
-else
-  echo "glob_14_open_fc_mhz = 0"
-end
-destroy all
-* loc_14_open
-alter LOP = 1
-alter COP = 1u
-alter vls acmag=1
-alter ils acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vls acmag=0
-alter ils acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
-let ifw = -i(vls)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ils acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "loc_14_open_fc_mhz = $&fcm"
-  echo "loc_14_open_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcl
-    let fcl = fc
-  end
-else
-  echo "loc_14_open_fc_mhz = 0"
-end
-destroy all
-alter RL = 20
-* glob_14_r20
-alter LOP = 1p
-alter COP = 1f
-alter vpg acmag=1
-alter ipg acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vpg acmag=0
-alter ipg acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(otao)/{$p1}.v(g1)
-let ifw = -i(vpg)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ipg acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "glob_14_r20_fc_mhz = $&fcm"
-  echo "glob_14_r20_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcg
-    let fcg = fc
-  end
-else
-  echo "glob_14_r20_fc_mhz = 0"
-end
-destroy all
-* loc_14_r20
-alter LOP = 1
-alter COP = 1u
-alter vls acmag=1
-alter ils acmag=0
-ac dec 20 1k 2g
-set p1 = $curplot
-alter vls acmag=0
-alter ils acmag=1
-ac dec 20 1k 2g
-let tv = -{$p1}.v(vpa)/{$p1}.v(fl)
-let ifw = -i(vls)
-let ti = (1 - ifw)/ifw
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tm = mag(t)
-let ph = 180/pi*cph(t)
-alter ils acmag=0
-if vecmax(tm) > 1
-  meas ac fc when tm=1 fall=last
-  meas ac phc find ph when tm=1 fall=last
-  let pm = 180 + phc
-  let pm = pm - 360*floor((pm + 180)/360)
-  let fcm = fc/1e6
-  echo "loc_14_r20_fc_mhz = $&fcm"
-  echo "loc_14_r20_pm_deg = $&pm"
-  if pm < pmw
-    let pmw = pm
-  end
-  if fc < fcl
-    let fcl = fc
-  end
-else
-  echo "loc_14_r20_fc_mhz = 0"
-end
-destroy all
 let fcgm = fcg/1e6
 let fclm = fcl/1e6
 echo "glob_fc_min_mhz = $&fcgm"
 echo "local_fc_min_mhz = $&fclm"
+echo "pm_global_deg = $&pmg"
+echo "pm_local_deg = $&pml"
+echo "pm_worst_vpa_v = $&vw"
+echo "pm_worst_r20 = $&rw"
+echo "pm_points = $&npts"
 echo "pm_deg = $&pmw"
 .endc
 .end

@@ -7,14 +7,31 @@
 //   sw_en                        8 cycles later ready
 //   ready                        the sequencer's clock is then gated (ICG, sky130_fd_sc_hd__dlclkp).
 // Power-down (en falls): ready, sw_en and int_pre fall at once (asynchronously) and ls_on rises at
-//   once (the low side drains the inductor, with la_en and bias_en still high) until zc (two-flop
-//   synchronized, trusted from the third power-down cycle) is seen or 16 cycles pass; then la_en falls,
-//   and bias_en one cycle later. The clock gate is released when en falls, and closes again once
-//   every output flop is low ("idle"), so a stopped sequencer draws leakage only.
-// Resets: en low clears the en synchronizer, the wake counter, int_pre and ready asynchronously. The
-//   power-down flops must hold their state while en is low, so they are cleared by their own next-state
-//   logic: with en low, clk running and zc = 1, every flop is known within a few cycles from any
-//   power-up state (the reset test in tests/seq checks that no output is ever X after that).
+//   once (the low side drains the inductor, with la_en and bias_en still high; kv_drv's own latch
+//   opens the low side at zero current) until zc (two-flop synchronized, taken from the low side's
+//   second cycle) is seen or 16 cycles pass; then la_en falls, and bias_en one cycle later. The clock
+//   gate is released when en falls, and closes again once every output flop is low ("idle"), so a
+//   stopped sequencer draws leakage only. If en rises again during a drain, the drain ends first and
+//   the wake-up then resumes from the state reached (la_en and bias_en already high; the counter is
+//   then not reloaded, so that precharge may last one cycle instead of two).
+// Reset: none but en. With en low, clk running and zc = 1, every flop is known within a few cycles
+//   from any power-up state (the reset test in tests/seq checks that no output is ever X after that).
+//
+// Implementation: 12 flops, the outputs' states plus one 3-bit phase counter (design review R12:
+// the old 23 flops and 80 cells were two thirds of every whole-loop run's time).
+//   en_s1, en_s2  en synchronizer on the free-running clock. en_s2 ("on") is cleared at once by en
+//                 low; en_s1 is not, so at the first power-down edge it still says that en was high
+//                 one cycle before.
+//   zc_s, zc_s2   zc synchronizer. Its first flop is held at 0 while running and at the first
+//                 power-down edge (ls_q | ~en_s1), so a zc sampled before the low side had been on
+//                 for a whole cycle never reaches ls_q (this replaces the old 3-flop "trusted" count).
+//   bias_q, la_q, sw_q, ls_q   the outputs' states (sw_en, ls_on gated by en for the at-once edges).
+//   px_q          phase bit: with sw_q low it is the precharge (int_pre), with sw_q high it is ready.
+//   cnt           phase counter, free-running mod 8 while waking: loaded with 5 as bias_en rises,
+//                 la_en rises at its wrap (3 cycles), the precharge starts at 5 -> 6 (after 6 cycles
+//                 of la_en alone), sw_en rises at the next wrap (2 cycles of precharge), ready at the
+//                 wrap after that (8 cycles). In power-down it is loaded with 0 and {sw_q, cnt} counts
+//                 the 16-cycle drain timeout (sw_q is then a counter bit; sw_en is masked by ls_q and en).
 module kv_seq (
     input  logic clk,      // 10 MHz
     input  logic en,       // asynchronous enable, low = power-down
@@ -26,84 +43,61 @@ module kv_seq (
     output logic ls_on,
     output logic ready
 );
-    localparam int T_LA  = 3;        // la_en rises 3 cycles after bias_en
-    localparam int T_PRE = T_LA + 6; // int_pre 6 cycles after la_en
-    localparam int T_SW  = T_PRE + 2;// sw_en after 2 cycles of precharge
-    localparam int T_RDY = T_SW + 8; // ready 8 cycles after sw_en
-    localparam int N_TMO = 16;       // power-down drain timeout, cycles
-
-    // en synchronizer on the free-running clock (it must see en rise while the clock is gated)
+    // en synchronizer on the free-running clock (it must see en rise while the clock is gated).
+    // en_s2 is cleared at once by en low; en_s1 is not, so at the first power-down edge it still tells
+    // that en was high one cycle before.
     logic en_s1, en_s2;
+    always_ff @(posedge clk) en_s1 <= en;
     always_ff @(posedge clk or negedge en)
-        if (!en) {en_s2, en_s1} <= 2'b00;
-        else     {en_s2, en_s1} <= {en_s1, 1'b1};
+        if (!en) en_s2 <= 1'b0;
+        else     en_s2 <= en_s1;
 
-    // gated clock
+    logic bias_q, la_q, px_q, sw_q, ls_q, zc_s;
+    logic [2:0] cnt;
+
+    logic on, run, rdy;
+    assign on  = en_s2;                  // en seen high (falls at once with en)
+    assign run = on & ~ls_q;             // waking or running; a drain in progress is finished first
+    assign rdy = px_q & sw_q;
+
+    // gated clock: open while waking, closed when ready; in power-down open while any output flop is
+    // high (px_q included: from any power-up state it is cleared before the gate closes)
     logic gclk, gate_en;
-    logic bias_q, la_q, pre_q, sw_q, ls_q, rdy_q;
-    logic [2:0] zok;                 // thermometer: power-down cycles seen (zc trusted at zok[2])
-    logic busy;
-    assign busy    = bias_q | la_q | sw_q | ls_q | ~zok[2];
-    assign gate_en = en_s2 ? ~rdy_q : busy;
+    assign gate_en = on ? ~rdy : (bias_q | la_q | px_q | sw_q | ls_q);
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(clk), .GATE(gate_en), .GCLK(gclk));
 `else
-    logic gate_l;                    // behaviour of the kit's dlclkp: latch open while clk is low
+    logic gate_l;                        // behaviour of the kit's dlclkp: latch open while clk is low
     always_latch if (!clk) gate_l = gate_en;
     assign gclk = clk & gate_l;
 `endif
 
-    // zc synchronizer
-    logic zc_s1, zc_s2;
-    always_ff @(posedge gclk) {zc_s2, zc_s1} <= {zc_s1, zc};
+    logic c7, c56, cen;
+    assign c7  = (cnt == 3'd7);
+    assign c56 = cnt[2] & (cnt[1] ^ cnt[0]);   // 5 or 6
+    assign cen = ls_q | (on & bias_q);
 
-    // run: waking or running (en seen high, no drain in progress)
-    logic run;
-    assign run = en_s2 & ~ls_q;
-
-    // wake counter, saturating at T_RDY; cleared while en is low. An output X is set at the gclk edge
-    // where the old t equals its time T_X counted from bias_en (bias_en is set at the edge where t = 0).
-    logic [4:0] t;
-    always_ff @(posedge gclk or negedge en)
-        if (!en)                   t <= '0;
-        else if (!run)             t <= '0;
-        else if (t != 5'(T_RDY))   t <= t + 5'd1;
-
-    // drain timeout counter: counts while ls_q is high
-    logic [4:0] c;
-    logic tmo;
-    assign tmo = (c >= 5'(N_TMO - 1));
-    always_ff @(posedge gclk)
-        if (!ls_q)     c <= '0;
-        else if (!tmo) c <= c + 5'd1;
-
-    logic zc_seen;
-    assign zc_seen = zc_s2 & zok[2];
+    logic tmo, ls_d, zc_s2;
+    assign tmo  = ls_q & ~sw_q & c7;
+    assign ls_d = (ls_q | (sw_q & ~on)) & ~zc_s2 & ~tmo;
 
     always_ff @(posedge gclk) begin
-        zok    <= run ? 3'b000 : {zok[1:0], 1'b1};
-        // ls_q: set as the drain starts (sw_q still high), cleared by zc or the timeout
-        ls_q   <= (ls_q | (sw_q & ~en_s2)) & ~zc_seen & ~tmo;
-        // sw_q: set in the wake sequence; in power-down it stays until ls_q has taken over
-        sw_q   <= run ? (t >= 5'(T_SW)) : (sw_q & ~ls_q & ~zok[1] & ~en_s2);
-        la_q   <= run ? (la_q | (t >= 5'(T_LA))) : (la_q & (ls_q | sw_q));
-        bias_q <= run | (bias_q & la_q);
+        zc_s   <= zc & (ls_q | ~en_s1);          // 0 while running and at the first drain edge
+        zc_s2  <= zc_s;
+        ls_q   <= ls_d;                          // set as the drain starts, cleared by zc or timeout
+        bias_q <= on | (bias_q & la_q);          // falls one cycle after la_en
+        la_q   <= (la_q & (on | ls_q | sw_q)) | (on & bias_q & c7); // rises at the wrap after 3 bias cycles
+        px_q   <= run & (sw_q ? (px_q | c7) : (la_q & c56)); // ready at a wrap; precharge at cnt 6, 7
+        // sw_q: rises at the wrap ending the precharge (px_q only at cnt 6, 7, so cnt[0] means 7); held
+        // while running (zc_s2 is then 0) and in the drain's first 8 cycles, cleared with ls_q by zc
+        sw_q   <= (sw_q & ~zc_s2 & ~(ls_q & c7)) | (on & px_q & cnt[0]);
+        cnt    <= cen ? cnt + 3'd1 : {on, 1'b0, on}; // loaded 5 before bias_en, 0 before a drain
     end
-
-    // int_pre and ready: only while en is high
-    always_ff @(posedge gclk or negedge en)
-        if (!en) begin
-            pre_q <= 1'b0;
-            rdy_q <= 1'b0;
-        end else begin
-            pre_q <= run & (t >= 5'(T_PRE)) & (t < 5'(T_SW));
-            rdy_q <= run & (t >= 5'(T_RDY));
-        end
 
     assign bias_en = bias_q;
     assign la_en   = la_q;
-    assign int_pre = pre_q & en;
-    assign sw_en   = sw_q & en;          // falls at once with en
-    assign ready   = rdy_q & en;         // falls at once with en
-    assign ls_on   = ls_q | (sw_q & ~en);// rises at once with en's fall while the switcher ran
+    assign int_pre = px_q & ~sw_q & en;
+    assign sw_en   = sw_q & ~ls_q & en;   // falls at once with en; never during a drain
+    assign ready   = rdy & en;            // falls at once with en
+    assign ls_on   = ls_q | (sw_q & ~en); // rises at once with en's fall while the switcher ran
 endmodule

@@ -326,11 +326,11 @@ C {devices/lab_pin.sym} 620 810 0 0 {name=l65 lab=XB}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l66 lab=VINP}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l67 lab=FPB}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l68 lab=FPB}
-T {Branch A (drives PG): MP1 I_c, MP2 I_f through rail switch MPR (off at high IN: the NMOS follower may stop), MN1 I_c, MN2 I_f through rail switch MNR (off at low IN); cascodes MP3/MN3 fold the follower currents} 0 960 0 0 0.2 0.2 {}
+T {Branch A (drives PG): MP1 I_c, MP2 I_f through rail switch MPR (off at high IN: the NMOS follower may stop), MN1 I_c, MN2 I_f through rail switch MNR (off at low IN); cascodes MP3/MN3 fold the follower currents. I_c = 200 uA (MP1 16 units, MN1 18 with D): at 100 uA both cascodes starved (0.1 uA) where MNR is already off and the PMOS follower still conducts (0.55-0.75 V at ff_cold, 0.75-0.85 V at ss_cold, 20 ohm): local loop lost, global PM 30 deg} 0 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MP1A
-W=80
+W=160
 L=0.5
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -418,9 +418,9 @@ C {devices/lab_pin.sym} 780 1040 0 0 {name=l86 lab=VBNC}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l87 lab=XA}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l88 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=MN1A
-W=48
+W=88
 L=0.5
-nf=10
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -473,9 +473,9 @@ C {devices/lab_pin.sym} 1420 1070 0 0 {name=l99 lab=SNA}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l100 lab=VSSA}
 T {Branch B (drives NG), same as A} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP1B
-W=96
+W=176
 L=0.5
-nf=19
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -563,9 +563,9 @@ C {devices/lab_pin.sym} 780 1300 0 0 {name=l118 lab=VBNC}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l119 lab=XB}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l120 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=MN1B
-W=40
+W=80
 L=0.5
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -944,13 +944,13 @@ C {devices/lab_pin.sym} 220 2310 0 0 {name=l201 lab=VPA}
 C {devices/lab_pin.sym} 180 2340 0 0 {name=l202 lab=NG}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 220 2340 0 0 {name=l204 lab=VSSA}
-T {Local-loop compensation: C_C (MIM) with R_Z from each gate to VPA} 0 2520 0 0 0.2 0.2 {}
+T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 1 um, L 1 um (about 0.33 kohm plus heads): L = 2 um left 59 deg at tt, 0.45-0.65 V open (the local loop's worst), L = 4 um 45 deg, L = 1 um 71 deg} 0 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2570 0 0 {name=l205 lab=PG}
 C {devices/lab_pin.sym} 0 2630 0 0 {name=l206 lab=ZP}
 C {sky130_fd_pr/res_high_po.sym} 200 2600 0 0 {name=RZP
 W=1
-L=2
+L=1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -962,13 +962,17 @@ C {devices/lab_pin.sym} 400 2570 0 0 {name=l210 lab=NG}
 C {devices/lab_pin.sym} 400 2630 0 0 {name=l211 lab=ZN}
 C {sky130_fd_pr/res_high_po.sym} 600 2600 0 0 {name=RZN
 W=1
-L=2
+L=1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 2570 0 0 {name=l212 lab=ZN}
 C {devices/lab_pin.sym} 600 2630 0 0 {name=l213 lab=VPA}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l214 lab=VSSA}
+T {Class-AB loop pole: CMI (MIM, 1 pF) on the min node MI. MK carries only ~1-2 uA (1/200 of the output minimum), so MI's own pole (gm_MK / C_gates) sat near 30 MHz with the DN, MM poles: the class-AB loop peaked on NG at 25-30 MHz and notched the local loop where the output PMOS is in triode (1.4 V, 20 ohm, ss_hot: local PM 36 deg). 1 pF sets MI's pole near 5 MHz, dominant, well under the local crossovers} 800 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2600 0 0 {name=CMI model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2570 0 0 {name=l283 lab=MI}
+C {devices/lab_pin.sym} 800 2630 0 0 {name=l284 lab=VSSA}
 T {EN low: PG to VDDA, NG to VSSA (R9, < 50 ns), follower gates and cascode nodes to their off rails, bias gates parked} 0 2780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=MCPG
 W=20

@@ -34,3 +34,71 @@ are from the schematic.
    the clamp level follows VDDA. Cause: a passive diode clamp can't give both a small leak
    inside the window and under 0.1 V of overshoot at 60 uA. Fix: not yet (an amplified clamp or
    a reference that does not scale with VDDA; next issue).
+
+## kv_ota, kv_buf, kv_core
+7. **Net-name clash in kv_buf.** What: VPA latched at about 0.5 V or 0.9 V, in the operating
+   point and in transient (core_tran.sp, tt). Cause: the new follower-source pins had the names of
+   internal switched-source nodes, which shorted those current sources to VPA. Fix: the pins are
+   named FNA, FNB, FPA, FPB.
+8. **Overloaded class-AB injection.** What: the first feedback class-AB bias (injecting the
+   minimum minus a reference, at 1/400 scale) could not hold the NMOS minimum current under load
+   (core_tran.sp, tt). Cause: the branch mismatch was tens of uA against 1 uA of injection, and
+   the excess-current mirror saturated. Fix: 16 times the minimum is injected at both branches'
+   cascode sources, against a built-in branch imbalance.
+9. **Class-AB replicas read 10x low.** What: the minimum selector's replicas of the output
+   devices read about a tenth of the current (core_tran.sp, tt). Cause: their Vds (0.2 V against
+   1.5 V on the output devices) matters a lot in weak inversion. Fix: lvt cascodes gated by the
+   level-shifted follower gates hold their drains near VPA.
+10. **Kit model bins.** What: pfet_01v8_lvt below L = 0.35 um and any device above W = 1 mm in
+    one instance find no model. Fix: lvt PMOS at L >= 0.35 um; the 2 mm output PMOS is two
+    instances of 1 mm (mult = 2).
+
+## kv_cmp, kv_ramp, kv_drv
+11. **Slow comparator (9-19 ns).** What: cmp_delay.sp at ss_cold. Cause: the first cut's
+    high-impedance node swung rail to rail on a few uA; the second cut (NMOS pair, PMOS mirror, at
+    VDDA - 0.2 V common mode) left stage 2 in triode with a 45 mV offset. Fix: a resistor-loaded
+    native NMOS first stage, an lvt second stage and a third stage matched to the mirror: 2.1 ns.
+12. **Comparator leakage at ff, 85 C (3.9 uA).** Cause: an internal node pulled low in
+    power-down left a 20 um lvt PMOS standing VDD. Fix: that node is pulled high: 0.5 nA.
+13. **Zero-current comparator stuck.** What: ZC stayed high with current flowing (drv_ron.sp,
+    tt). Cause: an always-on pull-up meant to be weak gave about 7 uA. Fix: removed; ZC is forced
+    high by logic at rest.
+14. **hvt PMOS of W = 0.42 um aborts ngspice at ss.** Cause: that bin gives negative Pclm and Dsub,
+    a fatal BSIM check. Fix: hvt PMOS of W >= 0.6 um.
+15. **Ramp reset incomplete.** What: RAMP restarted 60 mV above its bottom (ramp.sp, tt). Cause:
+    a 0.55 ns one-shot. Fix: delay-chain L = 0.8 um and a 20 um reset switch.
+16. **Dead time under 1 ns at ff_cold (0.96 ns).** Fix: delay inverters from L = 0.5 to 0.65 um:
+    1.12-1.99 ns over the corners (drv_ron.sp).
+17. **Drain overshoot in power-down (design-review R7).** What: with the low side released only
+    after the sequencer's two-flop synchronizer of ZC (2-3 cycles), the inductor current reached
+    -60 to -90 mA (estimate from VPA/L). Fix: kv_drv latches ZC while LS_ON is high (after a 17 ns
+    blanking) and opens the low side at once: -6.8 to -4.2 mA at the opening (drv_drain.sp, tt,
+    ss_hot, ff_cold).
+18. **VSW ringing after the drain.** What: once both switches were open at zero current, VSW rang
+    between about 0 and 2 x VPA (2.5 V at VPA = 1.4 V; -0.39 V at 0.9 V; drv_drain.sp, tt).
+    Cause: nothing absorbs the energy of the 4.25 pF at VSW with the 4.7 uH (36 MHz). Fix: a
+    140 ohm damper (res_high_po and a 40 um NMOS) from VSW to VSSP, on while both switches are
+    off: VSW within -0.06 and 1.40 V at tt, ss_hot and ff_cold. It loads the linear amplifier with
+    VPA/140 ohm while the switcher is off (wake-up's first phases, the drain's tail).
+19. **Net-name clash in kv_drv.** What: the latch held ZL at 0.8 V and the low side turned back
+    on (drv_drain.sp, tt). Cause: the latch's nodes had the labels of the low-side driver chain,
+    which xschem joins. Fix: unique names, checked against the previous netlist.
+20. **Dead time moved by new sensing taps.** What: dead_rise at ss_hot went from 1.96 to 2.12 ns
+    (drv_ron.sp). Cause: taps on the dead-time chain loaded it. Fix: separate inverters read the
+    gates.
+
+## kv_seq
+21. **Sequencer too large for the whole-loop runs (design-review R12).** What: the first cut had
+    80 cells, 23 flip-flops (964 MOSFETs); in ngspice the kit's cells took 28 s of subcircuit
+    expansion and about two thirds of each whole-loop run. Fix: the outputs are the state with one
+    3-bit counter reused for every phase and the drain timeout: 40 cells, 12 flip-flops, 512
+    MOSFETs, the same behaviour in tests/seq/tb_kv_seq.sv.
+22. **A possible int_pre pulse after power-up.** Cause: the phase bit could power up at 1 with the
+    clock already gated. Fix: that bit is part of the clock gate's busy condition.
+
+## kv_top and the bench environment
+23. **Supply ringing slowed every whole-loop run.** What: 3371 timepoints, 906 of them rejected,
+    for 1.2 us of wake-up (benches/wake.sp cut to 1.2 us, tt). Cause: the undamped 100 pF VDDA
+    decap with the supply's and ground's 1 nH leads rang at about 350 MHz with a Q near 20 after
+    every logic edge. Fix: the decap sits behind a 4 ohm poly resistor (sqrt(2 nH / 100 pF) =
+    4.5 ohm): 1483 timepoints, 191 rejected.

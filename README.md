@@ -1,0 +1,80 @@
+# Kabvolt
+
+Kabvolt is a hybrid supply modulator for the polar transmitter of a narrowband radio SoC, a SKY130
+hard macro on 1.8 V devices (supply 1.71-1.89 V, -40 to 85 C). It drives the PA's supply pin VPA
+from 0.3 to 1.4 V into a 20 ohm equivalent load, following an envelope input: a linear amplifier
+sets VPA, and a 10 MHz PWM buck in parallel, through an off-core 4.7 uH inductor, carries the load
+current. A 1:1000 replica of the amplifier's output devices senses its current, and an integrator
+turns that current into the PWM's control voltage, so the switcher takes over the DC and slow
+current and the amplifier is left with the ripple. Between bursts it powers down; a sequencer wakes
+it in order and raises READY.
+
+The linear amplifier's buffer is the design's technique: complementary source followers in local
+loops with the common-source output devices, rail switches that cut each follower near its rail,
+and a feedback class-AB bias that injects its minimum current at the cascode sources ("A 2 W CMOS
+Hybrid Switching Amplitude Modulator for EDGE Polar Transmitters", section III.C), with followers
+free of body effect so that both conduct across the middle of the range at 1.71 V.
+
+## Block diagram
+
+```
+ ENV ─┬─ divider ─► INP                ┌──────────────── kv_core ────────────────┐
+      │            kv_ota ──► kv_buf ──┼──────────────────────────┬───────────── VPA ─┬─ load
+ VPA ─┴─ divider ─► INN  (Miller)   PG, NG (output gates) ─► kv_sense               │
+                                        └──────────────────┬──────┘  (feedback at the pin)
+                                            ISNS = i_a/1000 │                          │
+ CLK ─► kv_ramp ─ RAMP ─► kv_cmp ◄── VC ◄─ kv_integ ◄────────┘        4.7 uH off-core    │
+                               PWM ─► kv_drv (non-overlap, drivers, switches) ─ VSW ─────┘
+ EN, CLK ─► kv_seq ─► bias_en, la_en, int_pre, sw_en, ls_on, READY
+ IBIAS ─► kv_bias ─► a 10 uA bias to each block
+```
+
+| block | view | what it is |
+|---|---|---|
+| kv_ota | xschem/kv_ota.sch | two-stage Miller OTA, PMOS-lvt input pair |
+| kv_buf | xschem/kv_buf.sch | the class-AB composite buffer, 2 mm PMOS and 0.8 mm NMOS output devices |
+| kv_sense | xschem/kv_sense.sch | 1:1000 replicas with regulated drains, ISNS = i_a/1000 |
+| kv_core | spice/kv_core.spice | dividers, kv_ota, kv_buf, kv_sense: the linear amplifier |
+| kv_integ | xschem/kv_integ.sch | VC node: MIM C_I with R_z, C_p, clamps, precharge from ENV |
+| kv_ramp | xschem/kv_ramp.sch | 0.68 V pp ramp from a 0.24 V bottom, reset each CLK rise |
+| kv_cmp | xschem/kv_cmp.sch | PWM comparator, native NMOS input pair |
+| kv_drv | xschem/kv_drv.sch | non-overlap, drivers, 8 mm hvt PMOS and 3 mm NMOS switches, zero-current comparator |
+| kv_bias | xschem/kv_bias.sch | IBIAS behind a switch, seven 10 uA sinks |
+| kv_seq | rtl/kv_seq.sv | wake-up and power-down sequencer, synthesized to sky130_fd_sc_hd |
+| kv_top | spice/kv_top.spice | the macro: the blocks, damped decoupling, estimated wire loads |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Tools this project needs: ngspice, xschem, Yosys (read_slang built in), Icarus Verilog, Tcl 8.6
+with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A), and `signoff`, the
+machine's sign-off command, which judges every row of the specification. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+is listed in signoff/pending.
+
+The main job, the whole loop tracking 0.3, 0.9 and 1.4 V at the typical corner:
+
+    make sim BENCH=levels CORNER=tt
+
+The tests (tcltest, then `signoff run` on each configuration in signoff/):
+
+    make test
+
+`.ci/run` installs what is missing, builds everything from source (`make build`) and runs
+`make test`.
+
+## Where things are
+
+- xschem/: leaf cells and their symbols; spice/: the levels above them (kv_core, kv_top).
+- rtl/kv_seq.sv, flow/seq_synth.ys, scripts/seq_spice.tcl: the sequencer, its synthesis and its
+  SPICE netlist of kit cells.
+- benches/: the whole-loop decks (one per figure of the specification) on benches/env.inc, the
+  bench environment; benches/blocks/: block benches for the design review's runs.
+- scripts/kvmeas.tcl, scripts/post.tcl: the measurements (Tcl), tested in tests/ on the cases in
+  tests/cases/.
+- signoff/kabvolt.toml: the sign-off configuration; signoff/kabvolt.limits.toml: the locked rows;
+  signoff/pending: every row not yet met and every part not built yet.
+- docs/design-review.md: the review's findings with their runs; docs/failures.md: design failures.
