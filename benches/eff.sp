@@ -4,11 +4,12 @@
 * input comes from the bench's own rail and is not counted. scripts/post.tcl eff.
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.1u toff=1 tw0=4u tw1=5u rl=20
+.param ten=0.1u toff=1 lv=1.4 tw0=4u tw1=5u rl=20
 .csparam ten=ten
+.csparam lv=lv
 .csparam tw0=tw0
 .csparam tw1=tw1
-VENV env_s 0 1.4
+VENV env_s 0 {lv}
 RL VPA 0 {rl}
 .tran 0.5n 5u 0 2n
 .control
@@ -21,6 +22,6 @@ let pl = v(vpa) * v(vpa) / 20
 set wr_singlescale
 set wr_vecnames
 wrdata eff.txt v(vpa) pa pp pl
-echo "kvsched ten=$&ten tw0=$&tw0 tw1=$&tw1"
+echo "kvsched ten=$&ten lv=$&lv tw0=$&tw0 tw1=$&tw1"
 .endc
 .end

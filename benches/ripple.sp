@@ -3,11 +3,12 @@
 * (tw0..tw1), scripts/post.tcl ripple.
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.2u toff=1 tw0=4.5u tw1=5.5u
+.param ten=0.2u toff=1 lv=0.9 tw0=4.5u tw1=5.5u
 .csparam ten=ten
+.csparam lv=lv
 .csparam tw0=tw0
 .csparam tw1=tw1
-VENV env_s 0 0.9
+VENV env_s 0 {lv}
 RL VPA 0 20
 .tran 0.25n 5.5u 0 1n
 .control
@@ -17,6 +18,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(vpa)
-echo "kvsched ten=$&ten tw0=$&tw0 tw1=$&tw1"
+echo "kvsched ten=$&ten lv=$&lv tw0=$&tw0 tw1=$&tw1"
 .endc
 .end

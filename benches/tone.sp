@@ -4,12 +4,13 @@
 * the envelope's open-circuit voltage.
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.2u toff=1 tstart=4u t0=4.4u f=5e6 cycles=5
+.param ten=0.2u toff=1 lv=0.9 tstart=4u t0=4.4u f=5e6 cycles=5
 .csparam ten=ten
+.csparam lv=lv
 .csparam t0=t0
 .csparam f=f
 .csparam cycles=cycles
-VENV env_s 0 SIN(0.9 0.05 {f} {tstart} 0 0)
+VENV env_s 0 SIN({lv} 0.05 {f} {tstart} 0 0)
 RL VPA 0 20
 .tran 0.25n 5.5u 0 1n
 .control
@@ -19,6 +20,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(vpa) v(env_s)
-echo "kvsched ten=$&ten t0=$&t0 f=$&f cycles=$&cycles"
+echo "kvsched ten=$&ten lv=$&lv t0=$&t0 f=$&f cycles=$&cycles"
 .endc
 .end

@@ -26,6 +26,18 @@ proc schedule {dir} {
 
 proc figure {name value {fmt %.4g}} { puts "$name = [format $fmt $value]" }
 
+# A figure defined at a level (1.4 V for efficiency, 0.9 V for ripple, idle, tone) is refused when
+# VPA is not at that level over the window: the loop did not do its job, so the figure would not be
+# the specification's.
+proc at_level {t vpa s t0 t1} {
+    set m [kvmeas::mean $t $vpa $t0 $t1]
+    set lv [dict get $s lv]
+    if {abs($m - $lv) > 0.02} {
+        fail [format "VPA averages %.4f V over the window, not %.3f V +- 20 mV: no figure" $m $lv]
+    }
+    return $m
+}
+
 # Times at which a logic vector first crosses half the supply downward after t0 (or -1: never).
 proc fall_time {t v t0 half} {
     set prev {}
@@ -68,18 +80,23 @@ proc main {bench} {
             figure wake_us [expr {$ts * 1e6}]
         }
         ripple {
+            at_level $t $vpa $s [dict get $s tw0] [dict get $s tw1]
             figure ripple_mvpp [expr {1e3 * [kvmeas::pp $t $vpa [dict get $s tw0] [dict get $s tw1]]}]
             figure vpa_mean_v [kvmeas::mean $t $vpa [dict get $s tw0] [dict get $s tw1]]
         }
         tone {
+            at_level $t $vpa $s [dict get $s t0] [expr {[dict get $s t0] + [dict get $s cycles] / [dict get $s f]}]
             figure gain_db [kvmeas::gain_db $t [kvmeas::column $tab v(env_s)] $vpa \
                 [dict get $s f] [dict get $s t0] [expr {int([dict get $s cycles])}]]
         }
         eff - idle {
             set t0 [dict get $s tw0]; set t1 [dict get $s tw1]
+            at_level $t $vpa $s $t0 $t1
             set pin [expr {[kvmeas::mean $t [kvmeas::column $tab pa] $t0 $t1]
                            + [kvmeas::mean $t [kvmeas::column $tab pp] $t0 $t1]}]
             if {$pin <= 0} { fail "supply power $pin W is not positive" }
+            figure pa_mw [expr {1e3 * [kvmeas::mean $t [kvmeas::column $tab pa] $t0 $t1]}]
+            figure pp_mw [expr {1e3 * [kvmeas::mean $t [kvmeas::column $tab pp] $t0 $t1]}]
             if {$bench eq "eff"} {
                 set po [kvmeas::mean $t [kvmeas::column $tab pl] $t0 $t1]
                 figure pout_mw [expr {$po * 1e3}]

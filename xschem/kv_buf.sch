@@ -1100,7 +1100,8 @@ C {devices/lab_pin.sym} 1220 2830 0 0 {name=l239 lab=VINN}
 C {devices/lab_pin.sym} 1180 2860 0 0 {name=l240 lab=ENB}
 C {devices/lab_pin.sym} 1220 2890 0 0 {name=l241 lab=VSSA}
 C {devices/lab_pin.sym} 1220 2860 0 0 {name=l242 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2860 0 0 {name=MCVP
+T {MCVP: power-down parks VINP at VSSA, not VDDA: the lvt PMOS level shift MPD has its body at IN, which the OTA parks low, so a VINP at VDDA forward-biased MPD's drain junction (130 uA in power-down)} 1300 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2860 0 0 {name=MCVP
 W=1
 L=0.15
 nf=1
@@ -1111,13 +1112,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 2890 0 0 {name=l243 lab=VINP}
-C {devices/lab_pin.sym} 1380 2860 0 0 {name=l244 lab=EN}
-C {devices/lab_pin.sym} 1420 2830 0 0 {name=l245 lab=VDDA}
-C {devices/lab_pin.sym} 1420 2860 0 0 {name=l246 lab=VDDA}
+C {devices/lab_pin.sym} 1420 2830 0 0 {name=l243 lab=VINP}
+C {devices/lab_pin.sym} 1380 2860 0 0 {name=l244 lab=ENB}
+C {devices/lab_pin.sym} 1420 2890 0 0 {name=l245 lab=VSSA}
+C {devices/lab_pin.sym} 1420 2860 0 0 {name=l246 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2860 0 0 {name=MCYA
 W=1
 L=0.15
