@@ -5,7 +5,7 @@
 * the load) and the linear amplifier carrying 20 ohm. For each it prints VPA and the output current,
 * and the integrated output noise at VPA, unless VPA is more than 20 mV off 0.9 V (then an error and no
 * figure). Prints noise_uvrms, the larger of the two. Sparse solver (KLU breaks .noise).
-.include $ROOT/spice/kv_core.spice
+* kv_core comes from the sign-off configuration (a listed cell); no include here
 VDD vdda 0 {vdd}
 VBR vbr 0 {vdd}
 IBI vbr ibias 10u

@@ -19,9 +19,9 @@
 //
 // Implementation: 12 flops, the outputs' states plus one 3-bit phase counter (design review R12:
 // the old 23 flops and 80 cells were two thirds of every whole-loop run's time).
-//   en_s1, en_s2  en synchronizer on the free-running clock. en_s2 ("on") is cleared at once by en
-//                 low; en_s1 is not, so at the first power-down edge it still says that en was high
-//                 one cycle before.
+//   en_s1, en_s2  en synchronizer, on the gated clock like every flop (the gate opens on en itself).
+//                 en_s2 ("on") is cleared at once by en low; en_s1 is not, so at the first power-down
+//                 edge it still says that en was high one cycle before.
 //   zc_s, zc_s2   zc synchronizer. Its first flop is held at 0 while running and at the first
 //                 power-down edge (ls_q | ~en_s1), so a zc sampled before the low side had been on
 //                 for a whole cycle never reaches ls_q (this replaces the old 3-flop "trusted" count).
@@ -43,12 +43,16 @@ module kv_seq (
     output logic ls_on,
     output logic ready
 );
-    // en synchronizer on the free-running clock (it must see en rise while the clock is gated).
+    // en synchronizer on the gated clock, like every other flop: a flop on the free-running clock
+    // feeding flops on the gated one (which lags it by the clock gate's delay) is a hold race, and
+    // in transistors under mismatch it lost (int_pre pulsing, sw_en never rising: eff sample 5).
+    // The gate opens on en itself, so the synchronizer still sees en rise while the clock is gated.
     // en_s2 is cleared at once by en low; en_s1 is not, so at the first power-down edge it still tells
     // that en was high one cycle before.
+    logic gclk;
     logic en_s1, en_s2;
-    always_ff @(posedge clk) en_s1 <= en;
-    always_ff @(posedge clk or negedge en)
+    always_ff @(posedge gclk) en_s1 <= en;
+    always_ff @(posedge gclk or negedge en)
         if (!en) en_s2 <= 1'b0;
         else     en_s2 <= en_s1;
 
@@ -60,10 +64,11 @@ module kv_seq (
     assign run = on & ~ls_q;             // waking or running; a drain in progress is finished first
     assign rdy = px_q & sw_q;
 
-    // gated clock: open while waking, closed when ready; in power-down open while any output flop is
-    // high (px_q included: from any power-up state it is cleared before the gate closes)
-    logic gclk, gate_en;
-    assign gate_en = on ? ~rdy : (bias_q | la_q | px_q | sw_q | ls_q);
+    // gated clock: open while en is high until ready; in power-down open while any output flop is
+    // high (px_q included: from any power-up state it is cleared before the gate closes). The clock
+    // gate's latch is transparent only while clk is low, so an asynchronous en makes no short pulse.
+    logic gate_en;
+    assign gate_en = en ? ~rdy : (bias_q | la_q | px_q | sw_q | ls_q);
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(clk), .GATE(gate_en), .GCLK(gclk));
 `else

@@ -2,10 +2,11 @@
 # Runs one block bench (a plain ngspice deck with no model line) at one corner, while designing.
 #   tclsh scripts/simblock.tcl benches/blocks/DECK.sp CORNER [RUNDIR]
 # It writes RUNDIR/deck.sp: a header (the kit's models for the corner's process, its temperature
-# and a parameter vdd), the xschem netlists of build/xschem, kv_core's netlist of build/core, the
-# sequencer's gate netlist when built, then the deck with $ROOT set to the project's root. The corner names are the specification's. Device corners only: the
-# resistor and capacitor corners that signoff applies are not in this header.
-# Exit status: ngspice's, and 1 when the log holds an error or a failed measure.
+# and a parameter vdd), the xschem netlists of build/xschem, spice/kv_core.spice, the
+# sequencer's gate netlist when built, then the deck with $ROOT set to the project's root. The
+# corner names are the specification's. Device corners only: the resistor and capacitor corners
+# that signoff applies are not in this header.
+# Exit status: ngspice's, and 1 when the log holds an error line or a failed measure.
 package require Tcl 8.6
 
 set corners {
@@ -34,26 +35,26 @@ puts $out ".lib $lib $proc"
 puts $out ".temp $temp"
 puts $out ".param vdd=$vdd"
 puts $out ".options savecurrents=0"
-# kv_core's netlist (build/core) holds kv_ota, kv_buf and kv_sense: those three are not included twice.
-set core $root/build/core/kv_core.spice
+# kv_core (with kv_core_open) is SPICE above the leaf cells kv_ota, kv_buf and kv_sense.
+set core $root/spice/kv_core.spice
 foreach n [lsort [glob -nocomplain $root/build/xschem/*.spice $root/build/seq/kv_seq.spice]] {
-    if {[file exists $core] && [file rootname [file tail $n]] in {kv_ota kv_buf kv_sense}} continue
     puts $out ".include $n"
 }
-if {[file exists $core]} { puts $out ".include $core" }
+puts $out ".include $core"
 # $ROOT in the deck is the project's root, as in signoff's runs.
 set body [string map [list {$ROOT} $root] $body]
 # a deck's own .include of spice/kv_core.spice would define kv_core twice
-if {[file exists $core]} {
-    regsub -all -line "^\\.include\\s+$root/spice/kv_core.spice\\s*\$" $body {* (kv_core from build/core)} body
-}
+regsub -all -line "^\\.include\\s+$root/spice/kv_core.spice\\s*\$" $body {* (kv_core included above)} body
 puts $out [join [lrange [split $body \n] 1 end] \n]
 close $out
 cd $rundir
 set rc [catch {exec ngspice -b deck.sp > run.log 2>@1} err]
 set f [open run.log]; set log [read $f]; close $f
 puts $log
-if {$rc || [regexp -line {^\s*(Error|.*failed)} $log]} {
+# An error line or a failed measure fails the run; ngspice's notes that gmin or source stepping
+# failed on the way to an operating point it then found are not failures.
+if {$rc || [regexp -line -nocase {^\s*error} $log]
+        || [regexp -line -nocase {^(?!.*(gmin|source) stepping).*\mmeas\M.*fail} $log]} {
     puts stderr "simblock: $deck at $corner: ngspice reported an error or a failed measure"
     exit 1
 }

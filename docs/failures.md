@@ -102,3 +102,34 @@ are from the schematic.
     decap with the supply's and ground's 1 nH leads rang at about 350 MHz with a Q near 20 after
     every logic edge. Fix: the decap sits behind a 4 ohm poly resistor (sqrt(2 nH / 100 pF) =
     4.5 ohm): 1483 timepoints, 191 rejected.
+
+## The linear amplifier's stability over 0.3-1.4 V (the second review's case 2)
+The stability bench first ran at 0.3, 0.9 and 1.4 V only. Swept from 0.3 to 1.4 V in 50 mV steps
+(benches/stab.sp, through scripts/simblock.tcl at the device corner and the corner's own
+temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot (1.4 V into
+20 ohm, local loop), 30.3 at ff_cold (0.65 V into 20 ohm, global) and 43.7 at ss_cold (0.8 V into
+20 ohm, global), against the locked 45 deg. Three attempts, each recorded:
+24. **Attempt 1: the class-AB loop's pole near 30 MHz.** What: 36 deg in the local loop at 1.4 V
+    into 20 ohm, ss_hot. Cause: the minimum-current node of the class-AB bias carries 1-2 uA, so
+    its pole, with the bias loop's other nodes, sat near 30 MHz; the class-AB loop peaked on NG and
+    notched the local loop where the output PMOS is in triode and the local crossover had fallen
+    to about 30 MHz. Fix: a 1 pF MIM capacitor from that node to VSSA: ss_hot 67.1 deg; tt 62.5,
+    ff_cold 31.1, ss_cold 43.9 (unchanged).
+25. **Attempt 2: folded cascodes starved at the lower hand-over.** What: 30 deg at ff_cold,
+    0.55-0.75 V into 20 ohm, and 44 deg at ss_cold, 0.75-0.85 V. Cause: the NMOS rail switch turns
+    off at about Vtn while the PMOS follower still conducts; both cascodes fell to 0.1 uA and the
+    local loop collapsed (local crossover 4 MHz). Fix: the cascode current from 100 to 200 uA
+    (about 0.4 mA more in kv_buf): ff_cold 55.5, ss_cold 65.3, ss_hot 67.5, but tt fell to 59.2.
+26. **Attempt 3: the local loops' zero resistors.** Fix: R_Z from L = 2 um to 1 um (a side test
+    at 4 um gave 44.5 deg at tt): worst margins 70.9 deg at tt, 72.7 at ss_hot, 67.4 at ff_cold,
+    69.5 at ss_cold; at the other temperature of each corner (the row's -40 and 85 C): 75.3 (tt,
+    85 C), 70.1 (tt, -40 C), 78.0 (ff, 85 C). Closed-loop Zout at ss_hot (core_zout.sp): 0.205 ohm
+    at 10 MHz and a 0.98 ohm peak (limits 1.2 and 2.5).
+
+## Power-down
+27. **127 uA in power-down (148 uA at 85 C).** What: the pd bench, entered from a running loop,
+    read ipd_ua = 126.7 at tt and 147.3 at tt, 85 C, all of it from VDDA (`signoff sim
+    signoff/kabvolt.toml pd --corner tt`). Cause: kv_buf parked the lvt PMOS level shift's gate
+    and drain (VINP) at VDDA while its body sits at IN, which the OTA parks at VSSA: the drain
+    junction was forward biased. Fix: VINP parked at VSSA by an NMOS: kv_core draws 0.34 uA in
+    power-down at tt (a block deck of the lead's, kv_core alone, EN low).
