@@ -70,7 +70,9 @@ module kv_seq (
     logic gate_en;
     assign gate_en = en ? ~rdy : (bias_q | la_q | px_q | sw_q | ls_q);
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(clk), .GATE(gate_en), .GCLK(gclk));
+    // drive 4: the gated clock feeds all 12 flops with no clock tree; the drive-1 gate gave slow
+    // edges, and a flop clocked late by a slow edge can take its neighbour's new value (hold)
+    sky130_fd_sc_hd__dlclkp_4 u_icg (.CLK(clk), .GATE(gate_en), .GCLK(gclk));
 `else
     logic gate_l;                        // behaviour of the kit's dlclkp: latch open while clk is low
     always_latch if (!clk) gate_l = gate_en;

@@ -133,3 +133,22 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     and drain (VINP) at VDDA while its body sits at IN, which the OTA parks at VSSA: the drain
     junction was forward biased. Fix: VINP parked at VSSA by an NMOS: kv_core draws 0.34 uA in
     power-down at tt (a block deck of the lead's, kv_core alone, EN low).
+28. **Sequencer hold race under mismatch.** What: in 3 of 10 mismatch samples of the eff bench at
+    tt (`signoff run`, row efficiency_mismatch) the switcher never started: int_pre pulsed and
+    sw_en never rose, so the linear amplifier carried the whole 70 mA (efficiency 65-66%). Cause:
+    the en synchronizer ran on the free-running clock and fed flops on the gated clock, which lags
+    it by the clock gate's delay: a hold race, lost in transistors when mismatch moved the
+    delays. Fix: every flop on the gated clock, the gate opened by en itself (the gate's latch is
+    transparent only while CLK is low, so no short pulse): all 10 samples switch (`signoff sim
+    signoff/kabvolt.toml eff --corner tt`).
+
+## Open after this issue (rows in signoff/pending)
+29. **Idle power read 12.8 mW at tt (limit 12), a symptom of the same race.** What: the idle
+    row read 12.81 mW (10.5 mW from VDDA) in a `signoff run` with the sequencer of item 28, against
+    6.1 mW once fixed. Cause: the switcher had not started, so the linear amplifier carried the
+    drain damper's VPA/140 ohm = 6.4 mA (kv_drv, item 18) from VDDA. Fix: item 28.
+30. **Efficiency under mismatch.** What: with the sequencer fixed, sample 1 of 10 can't hold 1.4 V
+    (1.368 V, so no figure), and samples 3 and 10 read 75.1% and 79.5% against 91% nominal
+    (`signoff sim signoff/kabvolt.toml eff --corner tt`). Cause, as far as analysed: the sense's
+    offset under mismatch (not yet run at block level, design-review R3) leaves part of the DC
+    current to the linear amplifier. Fix: not yet (next issue).
