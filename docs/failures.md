@@ -152,3 +152,19 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     (`signoff sim signoff/kabvolt.toml eff --corner tt`). Cause, as far as analysed: the sense's
     offset under mismatch (not yet run at block level, design-review R3) leaves part of the DC
     current to the linear amplifier. Fix: not yet (next issue).
+31. **Ripple edge spikes.** What: ripple 11.95-17.7 mV pp over the corners in `signoff run`,
+    against 2.5 mV pp at tt before the drain latch, the damper and the stability fixes went in;
+    the smooth part is about 4 mV pp, the rest is spikes of 5-10 mV at VSW's edges (ripple bench,
+    tt). Cause: not yet found (edge feedthrough; the damper's switching at each dead time is the
+    first suspect). The row (20 mV) holds; the stretch row (10 mV) does not. Fix: not yet.
+32. **Sequencer flip-flops upset with no clock edge (a simulation artefact).** What: in
+    `signoff run` the sequencer misbehaved at some corners and not at others, moving with any
+    change: the switcher never started (pd at tt, 85 C), or bias_en fell with la_en and sw_en
+    still high, leaving the switcher open loop (eff at ss_cold: VPA 1.25 V), or a slow wake-up
+    (3.86 us at ss_cold). Rerunning the eff deck of ss_cold with more nodes saved showed EN's
+    synchronizer and bias_en, two flops with their clock gated off, falling together within one
+    1.4 ns time step at a PWM edge, with no movement of their supply (VDDA - VSSA 1.709 V
+    throughout) and EN steady at 1.71 V. Cause: the trapezoidal rule with a step that large across
+    the edge converged the flops' internal nodes to their other state. Fix: Gear integration
+    (`.options method=gear`): the same deck keeps both flops through the edge (a rerun of that
+    deck to 3.45 us).
