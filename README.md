@@ -45,7 +45,37 @@ free of body effect so that both conduct across the middle of the range at 1.71 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), made by CI's `signoff run
+signoff/kabvolt.toml` on a clean clone of this commit's design (the table is the spec/table.md that
+run wrote), at the corners tt (27 C), ss_cold (-40 C), ss_hot (85 C), ff_cold (-40 C); the noise
+figure is an estimate from .noise. "not measured" means that at least one run gave no figure; each
+open row is in signoff/pending with its reason, and the failures behind them are in
+docs/failures.md (in that run the sequencer's flip-flops were upset by a simulation artefact at some
+corners, item 32 there).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 17.59 | mV pp | ff_cold | 12.27 | 17.59 | met on the schematic |
+| Ripple at VPA, stretch | at most 10 | 17.59 | mV pp | ff_cold | 12.27 | 17.59 | missed on the schematic (stretch) |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.472 | dB | ss_hot | -0.472 | -0.1887 | met on the schematic |
+| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 134.26 | uV rms | ss_hot | 94.815 | 134.26 | met on the schematic |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 |  | % |  |  |  | not measured |
+| Efficiency under mismatch | at least 65 |  | % |  |  |  | not measured |
+| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 3.864 | us | ss_cold | 0.7375 | 3.864 | missed on the schematic |
+| Power-down supply current at 85 C | at most 20 |  | uA |  |  |  | not measured |
+| Idle supply power, 0.9 V, no load | at most 12 | 6.097 | mW | tt | 6.097 | 6.097 | met on the schematic |
+| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.562 | mV | tt | 6.562 | 6.562 | met on the schematic |
+| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 |  | mV |  |  |  | not measured |
+| Switcher share of the DC load current | at least 90 |  | % |  |  |  | not measured |
+| Phase margin, worst loop of the linear amplifier | at least 45 | 69.954 | deg | ff_cold temp=-40 | 69.954 | 74.993 | met on the schematic |
+| Model ripple against transistors | at most 25 |  | % |  |  |  | not measured |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer worst slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 |  |  |  |  |  | not measured |
+| VSW through the power-down drain, lowest | at least -0.3 |  | V |  |  |  | not measured |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 |  | V |  |  |  | not measured |
 
 ## Using it
 
