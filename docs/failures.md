@@ -165,6 +165,9 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     synchronizer and bias_en, two flops with their clock gated off, falling together within one
     1.4 ns time step at a PWM edge, with no movement of their supply (VDDA - VSSA 1.709 V
     throughout) and EN steady at 1.71 V. Cause: the trapezoidal rule with a step that large across
-    the edge converged the flops' internal nodes to their other state. Fix: Gear integration
-    (`.options method=gear`): the same deck keeps both flops through the edge (a rerun of that
-    deck to 3.45 us).
+    the edge converged the flops' internal nodes to their other state. Fix: not yet in the
+    benches. Gear integration (`.options method=gear`) keeps both flops through that edge in a
+    rerun of the deck to 3.45 us, but a whole `signoff run` with Gear in benches/env.inc was about
+    twice as slow and read a ripple of 0.078 mV pp at ss_hot, which is not believable against
+    12 mV with the trapezoidal rule; that run was stopped. Next: a smaller maximum step through
+    the edges, or Gear with its accuracy checked against the trapezoidal rule on the ripple.
