@@ -17,9 +17,15 @@ LGA VSSA vssa_l 1n
 RGA vssa_l 0 0.1
 LGP VSSP vssp_l 1n
 RGP vssp_l 0 0.1
+* Substrate between the analog and the power ground's taps: about 30 ohm for ring taps some
+* 1 mm long, 200 um apart, in 10 ohm cm p-substrate.
+RSUB VSSA VSSP 30
 
 * 10 MHz clock and the enable, each with 1 ns edges through 50 ohm; EN starts low (power-down).
-VCK ck_s 0 PULSE(0 {vdd} 25n 1n 1n 49n 100n)
+.param tck=100n
+.csparam tck=tck
+.csparam vdd=vdd
+VCK ck_s 0 PULSE(0 {vdd} 25n 1n 1n {tck/2-1n} {tck})
 RCK ck_s CLK 50
 VEN en_s 0 PWL(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 REN en_s EN 50

@@ -12,13 +12,13 @@ VENV env_s 0 {lv}
 .tran 0.5n 5.5u 0 2n
 .control
 set num_threads=1
-save v(vpa) v(vdda) v(vssa) v(vddp) v(vssp) i(vsa) i(vsp)
+save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) v(vdda) v(vssa) v(vddp) v(vssp) i(vsa) i(vsp) i(lga) i(lgp)
 run
-let pa = (v(vdda) - v(vssa)) * (-i(vsa))
-let pp = (v(vddp) - v(vssp)) * (-i(vsp))
+let pa = -(v(vdda) * i(vsa) + v(vssa) * i(lga))
+let pp = -(v(vddp) * i(vsp) + v(vssp) * i(lgp))
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(vpa) pa pp
-echo "kvsched ten=$&ten lv=$&lv tw0=$&tw0 tw1=$&tw1"
+wrdata idle.txt v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) pa pp
+echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten lv=$&lv tw0=$&tw0 tw1=$&tw1"
 .endc
 .end

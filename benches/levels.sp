@@ -21,11 +21,11 @@ RL VPA 0 {rl}
 .tran 0.5n 9.5u 0 2n
 .control
 set num_threads=1
-save v(vpa) i(vil)
+save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata levels.txt v(vpa) i(vil)
-echo "kvsched ten=$&ten tl1=$&tl1 tl2=$&tl2 tl3=$&tl3 tw=$&tw lv1=$&lv1 lv2=$&lv2 lv3=$&lv3 rl=$&rl"
+wrdata levels.txt v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)
+echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten tl1=$&tl1 tl2=$&tl2 tl3=$&tl3 tw=$&tw lv1=$&lv1 lv2=$&lv2 lv3=$&lv3 rl=$&rl"
 .endc
 .end

@@ -7,25 +7,26 @@
 * bench-only rail, which is not counted (design-review R9). scripts/post.tcl pd.
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.2u toff=4u tdown=toff tmaxoff=2u tw0=7u tw1=8u
+.param ten=0.2u toff=4u tdown=toff tmaxoff=2u tw0=7u tw1=8u rl=20 lv=0.9
+.csparam rl=rl
+.csparam lv=lv
 .csparam ten=ten
 .csparam tdown=tdown
 .csparam tmaxoff=tmaxoff
 .csparam tw0=tw0
 .csparam tw1=tw1
-.csparam vdd=vdd
-VENV env_s 0 0.9
-RL VPA 0 20
+VENV env_s 0 {lv}
+RL VPA 0 {rl}
 .tran 0.5n 8u 0 2n
 .control
 set num_threads=1
-save v(vpa) v(vsw) v(xdut.sw_en) v(xdut.la_en) v(xdut.bias_en) i(vsa) i(vsp)
+save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) i(vsa) i(vsp)
 run
 let ia = -i(vsa)
 let ip = -i(vsp)
 set wr_singlescale
 set wr_vecnames
-wrdata pd.txt v(vpa) v(vsw) v(xdut.sw_en) v(xdut.la_en) v(xdut.bias_en) ia ip
-echo "kvsched ten=$&ten tdown=$&tdown tmaxoff=$&tmaxoff tw0=$&tw0 tw1=$&tw1 vdd=$&vdd"
+wrdata pd.txt v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) ia ip
+echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten tdown=$&tdown tmaxoff=$&tmaxoff tw0=$&tw0 tw1=$&tw1 rl=$&rl lv=$&lv"
 .endc
 .end

@@ -4,22 +4,24 @@
 * the envelope's open-circuit voltage.
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.2u toff=1 lv=0.9 tstart=4u t0=4.4u f=5e6 cycles=5
+.param ten=0.2u toff=1 lv=0.9 tstart=4u t0=4.4u f=5e6 cycles=5 rl=20
+.csparam tstart=tstart
+.csparam rl=rl
 .csparam ten=ten
 .csparam lv=lv
 .csparam t0=t0
 .csparam f=f
 .csparam cycles=cycles
 VENV env_s 0 SIN({lv} 0.05 {f} {tstart} 0 0)
-RL VPA 0 20
+RL VPA 0 {rl}
 .tran 0.25n 5.5u 0 1n
 .control
 set num_threads=1
-save v(vpa) v(env_s)
+save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) v(env_s)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt v(vpa) v(env_s)
-echo "kvsched ten=$&ten lv=$&lv t0=$&t0 f=$&f cycles=$&cycles"
+wrdata tone.txt v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) v(env_s)
+echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten lv=$&lv t0=$&t0 f=$&f cycles=$&cycles tstart=$&tstart rl=$&rl"
 .endc
 .end

@@ -5,6 +5,7 @@
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
 .param ten=0.2u toff=1 lv=0.9 rl=20
+.csparam rl=rl
 .csparam ten=ten
 .csparam lv=lv
 VENV env_s 0 {lv}
@@ -12,11 +13,11 @@ RL VPA 0 {rl}
 .tran 0.5n 5.5u 0 2n
 .control
 set num_threads=1
-save v(vpa)
+save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(vpa)
-echo "kvsched ten=$&ten lv=$&lv"
+wrdata wake.txt v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)
+echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten lv=$&lv rl=$&rl"
 .endc
 .end

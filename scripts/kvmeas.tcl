@@ -8,7 +8,7 @@
 package provide kvmeas 1.0
 
 namespace eval kvmeas {
-    namespace export read_table column window mean pp fourier gain_db settle_time
+    namespace export read_table column window mean pp extremes crossings fourier gain_db settle_time
 }
 
 # read_table FILE -> dict {names {t v1 ...} cols {name {values} ...}}
@@ -113,6 +113,33 @@ proc kvmeas::pp {t v t0 t1} {
     lassign [window $t $v $t0 $t1] wt wv
     set s [lsort -real $wv]
     return [expr {[lindex $s end] - [lindex $s 0]}]
+}
+
+# extremes T V T0 T1 -> {least greatest} over the window
+proc kvmeas::extremes {t v t0 t1} {
+    lassign [window $t $v $t0 $t1] wt wv
+    set s [lsort -real $wv]
+    return [list [lindex $s 0] [lindex $s end]]
+}
+
+# crossings T V LEVEL DIR ?T0 T1? -> times at which V crosses LEVEL going DIR (up or down),
+# interpolated between samples, inside [T0, T1] when given
+proc kvmeas::crossings {t v level dir {t0 -Inf} {t1 Inf}} {
+    if {$dir ni {up down}} { error "kvmeas: crossing direction '$dir' is neither up nor down" }
+    set out {}
+    set tp {}; set vp {}
+    foreach ti $t vi $v {
+        if {$tp ne {}} {
+            set hit [expr {$dir eq "up" ? ($vp < $level && $vi >= $level)
+                                        : ($vp >= $level && $vi < $level)}]
+            if {$hit} {
+                set tx [expr {$tp + ($ti - $tp) * ($level - $vp) / double($vi - $vp)}]
+                if {$tx >= $t0 && $tx <= $t1} { lappend out $tx }
+            }
+        }
+        set tp $ti; set vp $vi
+    }
+    return $out
 }
 
 # fourier T V F T0 CYCLES -> {amplitude phase_rad} of the component at F over a whole number of

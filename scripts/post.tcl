@@ -8,7 +8,7 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/scripts/kvmeas.tcl
 
-proc fail {msg} { puts stderr "post: $msg"; exit 1 }
+proc fail {msg} { return -code error $msg }
 
 proc schedule {dir} {
     set f [open $dir/run.log]; set log [read $f]; close $f
@@ -38,14 +38,74 @@ proc at_level {t vpa s t0 t1} {
     return $m
 }
 
+# The linear amplifier alone holds VPA at its level when the switcher never starts, so a figure
+# is refused unless the whole loop ran over its window: READY and sw_en high, VSW rising once a
+# switching period (one edge more or less for the window's ends), and with a load of rl ohm the
+# inductor carrying at least 90% of the load current.
+proc loop_ran {tab s t0 t1 {rl {}}} {
+    set t [kvmeas::column $tab time]
+    set half [expr {[dict get $s vdd] / 2.0}]
+    foreach {name vec} {READY v(ready) sw_en v(xdut.sw_en)} {
+        lassign [kvmeas::extremes $t [kvmeas::column $tab $vec] $t0 $t1] lo
+        if {$lo < $half} {
+            fail [format "%s is not high over the window %.3f-%.3f us: no figure" $name \
+                [expr {$t0 * 1e6}] [expr {$t1 * 1e6}]]
+        }
+    }
+    set edges [llength [kvmeas::crossings $t [kvmeas::column $tab v(vsw)] $half up $t0 $t1]]
+    set periods [expr {round(($t1 - $t0) / [dict get $s tck])}]
+    if {abs($edges - $periods) > 1} {
+        fail "VSW rose $edges times in $periods switching periods: the switcher did not run, no figure"
+    }
+    if {$rl ne {}} {
+        set iload [expr {[kvmeas::mean $t [kvmeas::column $tab v(vpa)] $t0 $t1] / $rl}]
+        set share [expr {100.0 * [kvmeas::mean $t [kvmeas::column $tab i(vil)] $t0 $t1] / $iload}]
+        if {$share < 90.0} {
+            fail [format "the inductor carries %.1f%% of the load current, under 90%%: no figure" $share]
+        }
+    }
+}
+
+# The wake-up sequence as the kit's cells stepped it: after EN rises, bias_en, la_en, int_pre,
+# sw_en and READY rise once each, 3, 6, 2 and 8 clock periods apart (a quarter period of
+# tolerance), int_pre falls as sw_en rises, and nothing else moves before tend. A flop that
+# mis-steps (the step control on the kit's cells) fails the run instead of giving a figure.
+proc sequence_ok {tab s tend} {
+    set t [kvmeas::column $tab time]
+    set half [expr {[dict get $s vdd] / 2.0}]
+    set ten [dict get $s ten]; set tck [dict get $s tck]
+    foreach {name vec} {bias_en v(xdut.bias_en) la_en v(xdut.la_en) int_pre v(xdut.int_pre)
+                        sw_en v(xdut.sw_en) READY v(ready)} {
+        set v [kvmeas::column $tab $vec]
+        set up($name) [kvmeas::crossings $t $v $half up $ten $tend]
+        set down($name) [kvmeas::crossings $t $v $half down $ten $tend]
+        if {[llength $up($name)] != 1} {
+            fail "$name rose [llength $up($name)] times after EN rose, not once: the sequence mis-stepped"
+        }
+        set n [expr {$name eq "int_pre" ? 1 : 0}]
+        if {[llength $down($name)] != $n} {
+            fail "$name fell [llength $down($name)] times while EN was high, not $n: the sequence mis-stepped"
+        }
+    }
+    if {[lindex $up(bias_en) 0] - $ten > 4 * $tck} {
+        fail "bias_en rose more than 4 clock periods after EN: the synchronizer mis-stepped"
+    }
+    foreach {a b n} {bias_en la_en 3 la_en int_pre 6 int_pre sw_en 2 sw_en READY 8} {
+        set gap [expr {([lindex $up($b) 0] - [lindex $up($a) 0]) / $tck}]
+        if {abs($gap - $n) > 0.25} {
+            fail [format "%s rose %.2f clock periods after %s, not %d: the sequence mis-stepped" $b $gap $a $n]
+        }
+    }
+    if {abs([lindex $down(int_pre) 0] - [lindex $up(sw_en) 0]) > 0.25 * $tck} {
+        fail "int_pre did not fall as sw_en rose: the sequence mis-stepped"
+    }
+    figure ready_us [expr {([lindex $up(READY) 0] - $ten) * 1e6}]
+}
+
 # Times at which a logic vector first crosses half the supply downward after t0 (or -1: never).
 proc fall_time {t v t0 half} {
-    set prev {}
-    foreach ti $t vi $v {
-        if {$ti >= $t0 && $prev ne {} && $prev >= $half && $vi < $half} { return $ti }
-        if {$ti >= $t0} { set prev $vi }
-    }
-    return -1
+    set d [kvmeas::crossings $t $v $half down $t0]
+    return [expr {[llength $d] ? [lindex $d 0] : -1}]
 }
 
 proc main {bench} {
@@ -57,11 +117,14 @@ proc main {bench} {
     set vpa [kvmeas::column $tab v(vpa)]
     switch -- $bench {
         levels {
-            # Mean of VPA and of the inductor's current over a window at the end of each level.
+            # Mean of VPA and of the inductor's current over a window at the end of each level,
+            # and VPA's peak to peak there (the switching ripple at 0.3 and 1.4 V).
+            sequence_ok $tab $s [dict get $s tl3]
             set il [kvmeas::column $tab i(vil)]
             set err 0.0; set share 100.0
             foreach k {1 2 3} {
                 set t1 [dict get $s tl$k]; set t0 [expr {$t1 - [dict get $s tw]}]
+                loop_ran $tab $s $t0 $t1
                 set lv [dict get $s lv$k]
                 set m [kvmeas::mean $t $vpa $t0 $t1]
                 set iload [expr {$m / [dict get $s rl]}]
@@ -69,6 +132,7 @@ proc main {bench} {
                 set e [expr {1e3 * abs($m - $lv)}]
                 figure err_mv_$k $e
                 figure sw_share_pct_$k $sh
+                figure ripple_mvpp_$k [expr {1e3 * [kvmeas::pp $t $vpa $t0 $t1]}]
                 set err [expr {max($err, $e)}]
                 set share [expr {min($share, $sh)}]
             }
@@ -76,21 +140,36 @@ proc main {bench} {
             figure sw_share_pct $share
         }
         wake {
+            # Settled and running over the record's last microsecond; the highest excursion above
+            # the level anywhere after EN rose (a glitch as the amplifier is enabled).
+            set tend [lindex $t end]
+            sequence_ok $tab $s $tend
+            loop_ran $tab $s [expr {$tend - 1e-6}] $tend [dict get $s rl]
             set ts [kvmeas::settle_time $t $vpa [dict get $s lv] 0.02 [dict get $s ten]]
             figure wake_us [expr {$ts * 1e6}]
+            lassign [kvmeas::extremes $t $vpa [dict get $s ten] $tend] - hi
+            figure vpa_over_mv [expr {1e3 * ($hi - [dict get $s lv])}]
         }
         ripple {
-            at_level $t $vpa $s [dict get $s tw0] [dict get $s tw1]
-            figure ripple_mvpp [expr {1e3 * [kvmeas::pp $t $vpa [dict get $s tw0] [dict get $s tw1]]}]
-            figure vpa_mean_v [kvmeas::mean $t $vpa [dict get $s tw0] [dict get $s tw1]]
+            set t0 [dict get $s tw0]; set t1 [dict get $s tw1]
+            sequence_ok $tab $s $t1
+            loop_ran $tab $s $t0 $t1 [dict get $s rl]
+            at_level $t $vpa $s $t0 $t1
+            figure ripple_mvpp [expr {1e3 * [kvmeas::pp $t $vpa $t0 $t1]}]
+            figure vpa_mean_v [kvmeas::mean $t $vpa $t0 $t1]
         }
         tone {
-            at_level $t $vpa $s [dict get $s t0] [expr {[dict get $s t0] + [dict get $s cycles] / [dict get $s f]}]
+            set t0 [dict get $s t0]; set t1 [expr {$t0 + [dict get $s cycles] / [dict get $s f]}]
+            sequence_ok $tab $s $t1
+            loop_ran $tab $s $t0 $t1 [dict get $s rl]
+            at_level $t $vpa $s $t0 $t1
             figure gain_db [kvmeas::gain_db $t [kvmeas::column $tab v(env_s)] $vpa \
-                [dict get $s f] [dict get $s t0] [expr {int([dict get $s cycles])}]]
+                [dict get $s f] $t0 [expr {int([dict get $s cycles])}]]
         }
         eff - idle {
             set t0 [dict get $s tw0]; set t1 [dict get $s tw1]
+            sequence_ok $tab $s $t1
+            loop_ran $tab $s $t0 $t1 [expr {$bench eq "eff" ? [dict get $s rl] : {}}]
             at_level $t $vpa $s $t0 $t1
             set pin [expr {[kvmeas::mean $t [kvmeas::column $tab pa] $t0 $t1]
                            + [kvmeas::mean $t [kvmeas::column $tab pp] $t0 $t1]}]
@@ -111,6 +190,10 @@ proc main {bench} {
             # Power-down entered from a running loop (the second review's case 1): the order and
             # time of the steps after EN falls, VSW's excursion through the drain, then the current.
             set td [dict get $s tdown]; set half [expr {[dict get $s vdd] / 2.0}]
+            sequence_ok $tab $s $td
+            loop_ran $tab $s [expr {$td - 1e-6}] $td [dict get $s rl]
+            lassign [kvmeas::extremes $t $vpa $td [dict get $s tw0]] - hi
+            figure vpa_over_mv [expr {1e3 * ($hi - [dict get $s lv])}]
             foreach sig {sw_en la_en bias_en} {
                 set tf($sig) [fall_time $t [kvmeas::column $tab v(xdut.$sig)] $td $half]
                 if {$tf($sig) < 0} { fail "$sig never fell after EN fell" }
@@ -133,5 +216,7 @@ proc main {bench} {
     }
 }
 
-if {[llength $argv] != 1} { fail "usage: post.tcl BENCH" }
-if {[catch {main [lindex $argv 0]} msg]} { fail $msg }
+if {[info script] eq $::argv0} {
+    if {[llength $argv] != 1} { puts stderr "usage: post.tcl BENCH"; exit 1 }
+    if {[catch {main [lindex $argv 0]} msg]} { puts stderr "post: $msg"; exit 1 }
+}

@@ -4,11 +4,14 @@
 # Each cell instance gets VPWR/VPB = VDD and VGND/VNB = VSS, in the pin order of the kit's
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice subcircuits. The output
 # .includes that file by its path (the cells are not copied). Nets joined by `assign` are merged.
+# Every net gets an estimated wire load to VSS (the block is not placed): about 10 um of metal 1-2
+# at 0.15 fF/um plus 5 um for each pin on the net.
 package require Tcl 8.6
 
 namespace eval seqspice {
     variable power {VPWR VDD VPB VDD VGND VSS VNB VSS}
     variable ports {VDD VSS clk en zc bias_en la_en int_pre sw_en ls_on ready}
+    variable wire_ff {1.5 0.75}
 }
 
 # pin order of every sky130_fd_sc_hd cell in the kit's SPICE
@@ -48,7 +51,7 @@ proc seqspice::parse {text} {
 }
 
 proc seqspice::convert {vtext celltext incpath} {
-    variable power; variable ports
+    variable power; variable ports; variable wire_ff
     set pins [cellpins $celltext]
     lassign [parse $vtext] insts assigns
     # merged nets: an alias resolves to a port name when one of the two is a port
@@ -60,6 +63,7 @@ proc seqspice::convert {vtext celltext incpath} {
     if {$incpath ne ""} { append out ".include $incpath\n" }
     append out ".subckt kv_seq [join $ports]\n"
     set nc 0
+    set netpins [dict create]
     foreach i $insts {
         lassign $i name cell conn
         if {![dict exists $pins $cell]} { error "cell $cell not in the kit's SPICE" }
@@ -77,6 +81,13 @@ proc seqspice::convert {vtext celltext incpath} {
             }
         }
         append out "X$name [join $nodes] $cell\n"
+        foreach n $nodes {
+            if {$n ni {VDD VSS} && ![string match nc_* $n]} { dict incr netpins $n }
+        }
+    }
+    lassign $wire_ff base per
+    foreach n [lsort [dict keys $netpins]] {
+        append out [format "Cw_%s %s VSS %.4gf\n" $n $n [expr {$base + $per * [dict get $netpins $n]}]]
     }
     append out ".ends kv_seq\n"
     return $out

@@ -38,6 +38,11 @@ test include-1 {the kit's SPICE is included by its path, not copied} {
     lindex [split $out \n] 1
 } {.include /pdk/cells.spice}
 
+test wire-1 {a wire load on every net, 1.5 fF and 0.75 fF a pin; none on the rails or open pins} {
+    set out [seqspice::convert $verilog $cells ""]
+    lsearch -inline -all [split $out \n] Cw*
+} {{Cw__006_ _006_ VSS 2.25f} {Cw_ready ready VSS 2.25f} {Cw_t_0 t_0 VSS 2.25f}}
+
 test unknown-1 {a cell missing from the kit's SPICE is an error} -body {
     seqspice::convert {sky130_fd_sc_hd__nope_1 _9_ ( .A(x) );} $cells ""
 } -returnCodes error -match glob -result {cell sky130_fd_sc_hd__nope_1*}

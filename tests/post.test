@@ -1,0 +1,43 @@
+# tcltest cases for the whole-loop checks of scripts/post.tcl, on the runs in tests/cases/loop_*.txt
+# (written by tests/cases/make_cases.tcl, where each case's timing is given).
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file normalize [file dirname [info script]]/..]
+source $root/scripts/post.tcl
+proc case {name} { return [kvmeas::read_table $::root/tests/cases/$name] }
+set sched {vdd 1.8 tck 100e-9 ten 200e-9}
+
+test loop-1 {the good run passes both checks; READY crosses half the supply at 2322.5 ns, between samples} -body {
+    set c [case loop_good.txt]
+    loop_ran $c $sched 2.5e-6 3.0e-6 20
+    sequence_ok $c $sched 3.0e-6
+} -output "ready_us = 2.123\n"
+test loop-2 {a switcher that never switches is refused} -body {
+    loop_ran [case loop_stalled.txt] $sched 2.5e-6 3.0e-6
+} -returnCodes error -match glob -result {VSW rose 0 times in 5 switching periods*}
+test loop-3 {a READY that never rises is refused by the window} -body {
+    loop_ran [case loop_no_ready.txt] $sched 2.5e-6 3.0e-6 20
+} -returnCodes error -match glob -result {READY is not high over the window*}
+test loop-4 {a READY that never rises is refused by the sequence} -body {
+    sequence_ok [case loop_no_ready.txt] $sched 3.0e-6
+} -returnCodes error -match glob -result {READY rose 0 times*}
+test loop-5 {a READY four periods late is refused by the window} -body {
+    loop_ran [case loop_late_ready.txt] $sched 2.5e-6 3.0e-6 20
+} -returnCodes error -match glob -result {READY is not high over the window*}
+test loop-6 {a READY four periods late is refused by the sequence} -body {
+    sequence_ok [case loop_late_ready.txt] $sched 3.0e-6
+} -returnCodes error -match glob -result {READY rose 12.00 clock periods after sw_en, not 8*}
+test loop-7 {an inductor carrying half the load is refused at 20 ohm} -body {
+    loop_ran [case loop_half_share.txt] $sched 2.5e-6 3.0e-6 20
+} -returnCodes error -match glob -result {the inductor carries 50.0% of the load current*}
+test loop-8 {with no load the share is not asked} -body {
+    loop_ran [case loop_half_share.txt] $sched 2.5e-6 3.0e-6
+} -result {}
+test loop-9 {int_pre pulsing a second time is a mis-step} -body {
+    sequence_ok [case loop_misstep.txt] $sched 3.0e-6
+} -returnCodes error -match glob -result {int_pre rose 2 times*}
+test loop-10 {the window's switching is counted in both directions of a miss} -body {
+    loop_ran [case loop_good.txt] [dict replace $sched tck 50e-9] 2.5e-6 3.0e-6 20
+} -returnCodes error -match glob -result {VSW rose 5 times in 10 switching periods*}
+
+cleanupTests
