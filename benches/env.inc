@@ -6,6 +6,12 @@
 * KLU: the sparse solver, about 20% faster on these decks (no .noise runs here: KLU breaks it).
 .options klu
 
+* The kit's logic cells carry no junction areas or wiring, so a flop's inner nodes hold less
+* charge than the default chgtol and a large step over a clock or switching edge could leave
+* a flop in its other state unchecked. The sequencer's nets carry estimated wire loads of at
+* least 2.25 fF (3.8 fC at 1.71 V): chgtol is set just below that charge.
+.options chgtol=3e-15
+
 * Supplies, each through 1 nH and 0.1 ohm, ground returns too.
 VSA vdda_s 0 {vdd}
 LSA vdda_s vdda_l 1n

@@ -1,17 +1,15 @@
-* ripple: switching ripple at VPA, envelope 0.9 V DC into 20 ohm, whole loop, switcher running
-* From power-down; ripple_mvpp is VPA's peak to peak over 10 switching periods once settled
-* (tw0..tw1), scripts/post.tcl ripple.
+* ripple: switching ripple at VPA, 0.9 V into 20 ohm, whole loop from power-down
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.2u toff=1 lv=0.9 tw0=4.5u tw1=5.5u rl=20
-.csparam rl=rl
+.param ten=0.2u toff=1 lv=0.9 rl=20 tw0=3.5u tw1=4.5u
 .csparam ten=ten
 .csparam lv=lv
+.csparam rl=rl
 .csparam tw0=tw0
 .csparam tw1=tw1
 VENV env_s 0 {lv}
 RL VPA 0 {rl}
-.tran 0.25n 5.5u 0 1n
+.tran 0.25n 4.5u 0 1n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)
@@ -19,6 +17,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)
-echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten lv=$&lv tw0=$&tw0 tw1=$&tw1 rl=$&rl"
+echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten lv=$&lv rl=$&rl tw0=$&tw0 tw1=$&tw1"
+rusage tranpoints traniter trancuts trantime
 .endc
 .end
