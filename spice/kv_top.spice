@@ -31,10 +31,16 @@ XSEQ  VDDA VSSA CLK EN zc bias_en la_en int_pre sw_en ls_on READY kv_seq
 * damps it.
 XCDA vdda_d VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 XRDA VDDA vdda_d sky130_fd_pr__res_generic_po w=12 l=1
-* VDDP: 200 pF of MIM behind a 3 ohm poly resistor, which damps the supply's and the ground's
-* leads (2 nH in all) against it (sqrt(2 nH / 200 pF) = 3.2 ohm; design-review R11).
+* VDDP: 200 pF of MIM behind a 3 ohm poly resistor (sqrt(2 nH / 200 pF) = 3.2 ohm of damping),
+* and 1 nF of thin-oxide NMOS gate straight across the rails (3000 units of 5 x 8 um, about
+* 0.12 mm2). The high side's hard turn-on after the dead time draws 10-20 pC in under a
+* nanosecond: with the damped MIM alone VDDP and VSSP bounced by 270 mV pp, and the substrate
+* carried a fifth of it into VSSA and VPA (21.5 mV pp ripple at tt against 11.0 mV with the NMOS
+* decap). The 1 nF rings with the leads at about 100 MHz with a Q near 3, which the MIM branch
+* damps further.
 XCDP vddp_d VSSP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112
 XRDP VDDP vddp_d sky130_fd_pr__res_generic_po w=16 l=1
+XCDM VSSP VDDP VSSP VSSP sky130_fd_pr__nfet_01v8 L=8 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=3000
 
 * Estimated wire loads (about 0.15 fF/um of metal 2-3 to substrate, lengths from the floorplan
 * guess of a 600 um x 400 um macro).
