@@ -1,5 +1,5 @@
 # Kabvolt: build, simulate and test.
-#   make build                        xschem netlists of the leaf cells, the synthesized
+#   make build                        xschem netlists of the leaf cells, kv_core's layout, the synthesized
 #                                     sequencer and its SPICE netlist of kit cells
 #   make sim BENCH=levels CORNER=tt   one bench at one corner, through `signoff sim`
 #   make test                         tcltest, then `signoff run` on each configuration in signoff/
@@ -15,7 +15,7 @@ BENCH ?= levels
 CORNER ?= tt
 
 .PHONY: build netlist seq sim test tcltest signoff blocks clean
-build: netlist seq
+build: netlist seq layout
 
 netlist: $(XSCHEM_NETS)
 
@@ -60,3 +60,12 @@ blocks: build
 
 clean:
 	rm -rf build
+
+# kv_core's layout: Magic with the kit's device generators, into build/layout/ (GDS and .mag).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: build/layout/kv_core.gds
+build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kv_core.tcl > build/layout.log 2>&1 < /dev/null
+	@grep -q "^kv_core: " build/layout.log || { tail -20 build/layout.log; exit 1; }

@@ -1,0 +1,568 @@
+# ---- ORDERS (pure Tcl, tested in tests/layout.test) ---------------------------------------------
+
+# Common-centroid order of two devices in 2*n units each, A B B A repeated, a dummy at each end.
+proc cc_order {a b n} {
+    set order [list D]
+    for {set i 0} {$i < $n} {incr i} {lappend order $a $b $b $a}
+    lappend order D
+    return $order
+}
+
+# Interdigitated order of two groups: one unit of each in turn.
+proc interdigit {first second} {
+    set order {}
+    foreach x $first y $second {lappend order $x $y}
+    return $order
+}
+
+# Snap to the 5 nm grid.
+proc g {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Net track index in a channel: nets in sorted order.
+proc track_index {nets net} {
+    return [lsearch -exact [lsort -unique $nets] $net]
+}
+
+# ---- PAINT --------------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# A square pad of size s centred at x y.
+proc pad {layer x y s} {
+    set x [g $x]
+    set y [g $y]
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via stack at x y from metal lo to metal hi (1..4), each cut with its metal pads.
+proc stack {x y lo hi} {
+    set cut {1 0.26 2 0.28 3 0.32}
+    set below {1 0.32 2 0.38 3 0.40}
+    set above {1 0.38 2 0.40 3 0.40}
+    for {set m $lo} {$m < $hi} {incr m} {
+        pad metal$m $x $y [dict get $below $m]
+        pad metal[expr {$m + 1}] $x $y [dict get $above $m]
+        pad via$m $x $y [dict get $cut $m]
+    }
+}
+
+proc label_port {net layer x y index} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net FreeSans 0.3 0 0 0 c $layer
+    port $net make $index
+    port $net use [expr {$net in {VDDA} ? "power" : ($net in {VSSA} ? "ground" : "signal")}]
+    port $net class inout
+}
+
+# ---- KIT DEVICES --------------------------------------------------------------------------------
+
+# Draws one device with the kit's generator into its own cell (once per size), saves it and reads
+# back the geometry that the straps need: contact strip centres, gate spans and bounding box.
+proc kit_cell {model params} {
+    set name [string map {. p} "kv_[string map {sky130_fd_pr__ {}} $model]_[join [dict values $params] _]"]
+    if {[info exists ::cells($name)]} {return $::cells($name)}
+    set top [cellname list self]
+    load $name
+    box values 0 0 0 0
+    set gen $model
+    if {[string match *res_high_po* $model]} {set gen sky130_fd_pr__res_high_po_0p35}
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
+    save $name
+    load $top
+
+    set strips {}
+    set vias {}
+    array set plates {}
+    set gates {}
+    set xs {}
+    set ys {}
+    set f [open $::out/$name.mag]
+    set section {}
+    set unit 0.01
+    foreach line [split [read $f] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {set unit [expr {0.01 * $num / $den}]}
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        if {$section eq "checkpaint"} continue
+        foreach v {x1 y1 x2 y2} {set $v [expr {[set $v] * $unit}]}
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+        if {$section eq "viali" && ($y2 - $y1) > ($x2 - $x1)} {lappend strips [g [expr {($x1 + $x2) / 2}]]}
+        if {$section eq "viali"} {lappend vias [list [g [expr {($x1 + $x2) / 2}]] [g [expr {($y1 + $y2) / 2}]]]}
+        if {$section in {mimcapcontact via3}} {lappend plates($section) $x1 $y1 $x2 $y2}
+        if {[regexp {^[np]mos} $section]} {lappend gates [list $x1 $x2]}
+    }
+    close $f
+    set box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    set ::cells($name) [dict create name $name strips [lsort -real -unique $strips] \
+        gates [lsort -real -index 0 $gates] box $box vias [lsort -real -index 1 $vias]]
+    foreach {section key} {mimcapcontact top via3 bottom} {
+        if {[info exists plates($section)]} {
+            set v $plates($section)
+            dict set ::cells($name) $key [list [tcl::mathfunc::min {*}[lmap {a b c d} $v {set a}]] \
+                [tcl::mathfunc::min {*}[lmap {a b c d} $v {set b}]] \
+                [tcl::mathfunc::max {*}[lmap {a b c d} $v {set c}]] \
+                [tcl::mathfunc::max {*}[lmap {a b c d} $v {set d}]]]
+        }
+    }
+    return $::cells($name)
+}
+
+proc place {cell x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cell child 0 0
+}
+
+# ---- ROWS ---------------------------------------------------------------------------------------
+# Units are um. Metal 1 runs vertical in the devices (contact strips) and horizontal in gate bars
+# and taps, metal 2 horizontal in a row's straps, metal 3 vertical in risers and spines, metal 4
+# horizontal in the net tracks of the channel above each row: wires cross only where a via is.
+
+# Row frame (relative to the row's base y0): body tap, drain strap, source strap, then diffusion.
+set ::tap_y 0.205
+set ::dstrap_y 1.0
+set ::sstrap_y 1.6
+set ::diff_y 2.2
+set ::pitch 0.8
+set ::rails {VDDA VSSA VPA}
+
+# A body tap strip of 0.41 um from x1 to x2 with its base at y.
+proc tap_strip {well x1 x2 y} {
+    set tap [expr {$well eq "p" ? "nsd" : "psd"}]
+    set tapc [expr {$well eq "p" ? "nsc" : "psc"}]
+    rect $tap $x1 $y $x2 [expr {$y + 0.41}]
+    rect $tapc [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y + 0.12}] [expr {$x2 - 0.04}] [expr {$y + 0.29}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
+    rect metal1 [expr {$x1 + 0.06}] [expr {$y + 0.09}] [expr {$x2 - 0.06}] [expr {$y + 0.32}]
+}
+
+proc begin_row {} {
+    set ::x $::x0
+    set ::row_top [expr {$::y + $::diff_y}]
+    set ::risers {}
+}
+
+# A riser from a landing on metal 1 or 2 at x y up to the track of net.
+proc riser {net x y layer} {
+    lappend ::risers [list $net [g $x] [g $y] $layer]
+}
+
+# A segment: one well and one body net under the devices placed until end_segment.
+proc begin_segment {well body} {
+    set ::seg [dict create well $well body $body x0 $::x]
+    if {$well eq "iso"} {set ::x [expr {$::x + 2.3}]}
+    set ::x [expr {$::x + 0.3}]
+    set ::seg_body_x [expr {$::x + 0.2}]
+    set ::x [expr {$::x + 0.8}]
+}
+
+proc end_segment {} {
+    set well [dict get $::seg well]
+    set x0 [dict get $::seg x0]
+    set x1 [expr {$::x + 0.2}]
+    set y0 $::y
+    set top [expr {$::row_top + 0.3}]
+    if {$well eq "iso"} {set inner [expr {$x0 + 2.3}]} else {set inner $x0}
+
+    # body tap along the segment
+    tap_strip $well [expr {$inner + 0.3}] [expr {$x1 - 0.3}] $y0
+    stack $::seg_body_x [expr {$y0 + $::tap_y}] 1 2
+    riser [dict get $::seg body] $::seg_body_x [expr {$y0 + $::tap_y}] 2
+
+    if {$well eq "p"} {
+        rect nwell $x0 [expr {$y0 - 0.3}] $x1 $top
+    }
+    if {$well eq "iso"} {
+        # Isolated p-well: deep n-well with an n-well ring tied to VDDA.
+        set bx0 [expr {$x0 + 0.4}]
+        set bx1 [expr {$x1 + 1.7}]
+        set by0 [expr {$y0 - 1.8}]
+        set by1 [expr {$top + 1.8}]
+        rect dnwell $bx0 $by0 $bx1 $by1
+        rect nwell $x0 [expr {$by0 - 0.4}] [expr {$bx0 + 1.03}] [expr {$by1 + 0.4}]
+        rect nwell [expr {$bx1 - 1.03}] [expr {$by0 - 0.4}] [expr {$bx1 + 0.4}] [expr {$by1 + 0.4}]
+        rect nwell $x0 [expr {$by0 - 0.4}] [expr {$bx1 + 0.4}] [expr {$by0 + 1.03}]
+        rect nwell $x0 [expr {$by1 - 1.03}] [expr {$bx1 + 0.4}] [expr {$by1 + 0.4}]
+        set nx [expr {$x0 + 0.7}]
+        rect nsd [expr {$nx - 0.2}] [expr {$by0 + 0.2}] [expr {$nx + 0.2}] [expr {$by0 + 0.8}]
+        rect nsc [expr {$nx - 0.085}] [expr {$by0 + 0.32}] [expr {$nx + 0.085}] [expr {$by0 + 0.68}]
+        rect locali [expr {$nx - 0.085}] [expr {$by0 + 0.24}] [expr {$nx + 0.085}] [expr {$by0 + 0.76}]
+        rect mcon [expr {$nx - 0.085}] [expr {$by0 + 0.32}] [expr {$nx + 0.085}] [expr {$by0 + 0.68}]
+        rect metal1 [expr {$nx - 0.16}] [expr {$by0 + 0.26}] [expr {$nx + 0.16}] [expr {$by0 + 0.74}]
+        stack $nx [expr {$by0 + 0.5}] 1 2
+        riser VDDA $nx [expr {$by0 + 0.5}] 2
+        set ::x [expr {$bx1 + 0.4}]
+        set ::row_top [expr {max($::row_top, $by1 + 0.4)}]
+    } else {
+        set ::x $x1
+    }
+}
+
+# One MOSFET: the kit's fingers with no gate contacts and no guard ring, then a poly gate bar on
+# top, drain and source strips run down to their met2 straps, and a riser for each terminal.
+proc mos {model w l nf d g s} {
+    set c [kit_cell $model [list w $w l $l nf $nf guard 0 topc 0 botc 0 min_allc 0]]
+    lassign [dict get $c box] bx0 by0 bx1 by1
+    set width [expr {$bx1 - $bx0}]
+    set slot [expr {max($width, 3 * $::pitch) + 0.4}]
+    set ox [expr {$::x + 0.2 + ($slot - 0.4 - $width) / 2.0 - $bx0}]
+    set oy [expr {$::y + $::diff_y + $w / 2.0}]
+    place [dict get $c name] $ox $oy
+    set top [expr {$oy + $w / 2.0}]
+    set bot [expr {$oy - $w / 2.0}]
+
+    # gate bar
+    set gx0 [expr {$ox + [lindex [dict get $c gates] 0 0]}]
+    set gx1 [expr {$ox + [lindex [dict get $c gates] end 1]}]
+    set pb0 [expr {$top + 0.1}]
+    set cy [expr {$top + 0.365}]
+    set mid [expr {($gx0 + $gx1) / 2.0}]
+    set gx0 [expr {min($gx0, $mid - 0.25)}]
+    set gx1 [expr {max($gx1, $mid + 0.25)}]
+    foreach gate [dict get $c gates] {
+        rect poly [expr {$ox + [lindex $gate 0]}] $top [expr {$ox + [lindex $gate 1]}] $pb0
+    }
+    rect poly $gx0 $pb0 $gx1 [expr {$cy + 0.185}]
+    set n [expr {max(1, int(($gx1 - $gx0 - 0.16) / 0.36))}]
+    set step [expr {($gx1 - $gx0) / $n}]
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$gx0 + ($i + 0.5) * $step}]
+        pad pc $cx $cy 0.17
+        pad mcon $cx $cy 0.17
+    }
+
+    # riser positions: drain, source, gate across the slot centre
+    set xc [expr {$::x + $slot / 2.0}]
+    set rd [expr {$xc - $::pitch}]
+    set rs $xc
+    set rg [expr {$xc + $::pitch}]
+    rect locali $gx0 [expr {$cy - 0.085}] $gx1 [expr {$cy + 0.085}]
+    rect metal1 [expr {min($gx0, $rg - 0.16)}] [expr {$cy - 0.115}] [expr {max($gx1, $rg + 0.16)}] [expr {$cy + 0.115}]
+    stack $rg $cy 1 2
+    riser $g $rg $cy 2
+
+    # drain (even strips) and source (odd strips) down to their straps
+    set dy [expr {$::y + $::dstrap_y}]
+    set sy [expr {$::y + $::sstrap_y}]
+    array set xs {}
+    set i 0
+    foreach sx [dict get $c strips] {
+        set x [expr {$ox + $sx}]
+        set ty [expr {$i % 2 == 0 ? $dy : $sy}]
+        rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] [expr {$bot + 0.05}]
+        stack $x $ty 1 2
+        lappend xs($ty) $x
+        incr i
+    }
+    foreach {ty rx net} [list $dy $rd $d $sy $rs $s] {
+        set l [concat $xs($ty) $rx]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$l] - 0.19}] [expr {$ty - 0.19}] \
+                    [expr {[tcl::mathfunc::max {*}$l] + 0.19}] [expr {$ty + 0.19}]
+        riser $net $rx $ty 2
+    }
+    set ::row_top [expr {max($::row_top, $cy + 0.4)}]
+    set ::x [expr {$::x + $slot}]
+}
+
+# A poly resistor standing in the row: the top terminal rises in place, the bottom one through
+# a met2 jog beside the body.
+proc res {l top bottom} {
+    set c [kit_cell sky130_fd_pr__res_high_po [list w 1 l $l guard 0]]
+    lassign [dict get $c box] bx0 by0 bx1 by1
+    set slot 3.0
+    set ox [expr {$::x + 1.0 - $bx0}]
+    set oy [expr {$::y + 1.2 - $by0}]
+    place [dict get $c name] $ox $oy
+    lassign [lindex [dict get $c vias] 0] xb yb
+    lassign [lindex [dict get $c vias] end] xt yt
+    set xb [expr {$ox + $xb}]; set yb [expr {$oy + $yb}]
+    set xt [expr {$ox + $xt}]; set yt [expr {$oy + $yt}]
+    stack $xb $yb 1 2
+    rect metal2 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + $::pitch + 0.19}] [expr {$yb + 0.19}]
+    riser $bottom [expr {$xb + $::pitch}] $yb 2
+    riser $top $xt $yt 1
+    set ::row_top [expr {max($::row_top, $oy + $by1 + 0.3)}]
+    set ::x [expr {$::x + $slot}]
+}
+
+# A MIM capacitor: both plates leave on met4 above the capacitor and drop to their risers.
+proc cap {w l top bottom} {
+    set c [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
+    lassign [dict get $c box] bx0 by0 bx1 by1
+    set ox [expr {$::x + 0.8 - $bx0}]
+    set oy [expr {$::y + 0.8 - $by0}]
+    place [dict get $c name] $ox $oy
+    set ctop [expr {$oy + $by1}]
+    set fy [expr {$ctop + 1.6}]
+    lassign [dict get $c top] t0 t1 t2 t3
+    set xt [expr {$ox + $t0 + 0.6}]
+    rect metal4 [expr {$xt - 0.2}] [expr {$oy + $t3 - 0.5}] [expr {$xt + 0.2}] [expr {$fy + 0.2}]
+    stack $xt $fy 3 4
+    riser $top $xt $fy 3
+    lassign [dict get $c bottom] b0 b1 b2 b3
+    set xb [expr {$ox + ($b0 + $b2) / 2.0}]
+    rect metal4 [expr {$xb - 0.2}] [expr {$oy + $b3 - 0.5}] [expr {$xb + 0.2}] [expr {$fy + 0.2}]
+    stack $xb $fy 3 4
+    riser $bottom $xb $fy 3
+    set ::row_top [expr {max($::row_top, $fy + 0.5)}]
+    set ::x [expr {$::x + $bx1 - $bx0 + 1.6}]
+}
+
+proc gap {width} {
+    set ::x [expr {$::x + $width}]
+}
+
+# ---- CHANNELS AND SPINES ------------------------------------------------------------------------
+
+# Tracks above the row, one per net of its risers; risers go up to their track on met3.
+proc end_row {} {
+    set nets {}
+    foreach r $::risers {lappend nets [lindex $r 0]}
+    set nets [lsort -unique $nets]
+    set base [expr {$::row_top + 0.8}]
+    foreach r $::risers {
+        lassign $r net x y layer
+        set ty [expr {$base + $::pitch * [track_index $nets $net]}]
+        if {$layer < 3} {stack $x $y $layer 3}
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        stack $x $ty 3 4
+        lappend span($net) $x
+    }
+    foreach net $nets {
+        set ty [expr {$base + $::pitch * [track_index $nets $net]}]
+        lappend ::tracks($net) [list $ty [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+    }
+    set ::y [expr {$base + $::pitch * [llength $nets] + 1.0}]
+}
+
+# Spines on met3 left of the rows join the tracks of nets that span rows or leave as ports. The
+# rails' spines are 2 um wide: they feed every block but the output devices (a few mA).
+proc spines {ports} {
+    set x [expr {$::x0 - 0.6}]
+    foreach net [lsort [array names ::tracks]] {
+        if {[llength $::tracks($net)] < 2 && $net ni $ports} {
+            lassign [lindex $::tracks($net) 0] ty x1 x2
+            set x2 [expr {max($x2, $x1 + 0.6)}]
+            rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
+            continue
+        }
+        set half [expr {$net in $::rails ? 1.0 : 0.2}]
+        set x [expr {$x - $half}]
+        set ys {}
+        foreach t $::tracks($net) {
+            lassign $t ty x1 x2
+            rect metal4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
+            stack $x $ty 3 4
+            lappend ys $ty
+        }
+        set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set yhi [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $ylo + 1.0)}]
+        rect metal3 [expr {$x - $half}] $ylo [expr {$x + $half}] $yhi
+        set ::spine($net) [list $x $ylo $yhi $half]
+        set x [expr {$x - $half - 0.4}]
+    }
+}
+
+# Port labels in the subcircuit's order: on the spines, the rails on their plates or strap.
+proc ports {list} {
+    set i 1
+    foreach net $list {
+        if {[info exists ::port_at($net)]} {
+            label_port $net {*}$::port_at($net) $i
+        } else {
+            lassign $::spine($net) x ylo
+            label_port $net metal3 $x [expr {$ylo + 0.5}] $i
+        }
+        incr i
+    }
+}
+
+# ---- OUTPUT ARRAYS ------------------------------------------------------------------------------
+
+# A finger array of rows of the kit's fingers in one well inside a tap ring. The replica finger
+# stands at the centre of the middle row with the array's gate and source and its own drain.
+# Each row has a drain strap and a source strap on met2; met3 buses cross the rows and take the
+# current up to two met4 plates over the array: source on the upper half, drain on the lower.
+# Buses are 2.6 um wide (17 mA on met3) with eight via2 cuts at each strap: about four of each
+# kind share the 60 mA.
+proc out_array {model w l rows fingers well g d s replicas} {
+    set rp [expr {$w + 4.0}]
+    set x0 [expr {$::x + 3.0}]
+    set y0 [expr {$::y + 1.0}]
+    set middle [expr {$rows / 2}]
+    set half [expr {$fingers / 2}]
+    set c [kit_cell $model [list w $w l $l nf $fingers guard 0 topc 0 botc 0 min_allc 0]]
+    set ch [kit_cell $model [list w $w l $l nf $half guard 0 topc 0 botc 0 min_allc 0]]
+    set c1 [kit_cell $model [list w $w l $l nf 1 guard 0 topc 0 botc 0 min_allc 0]]
+    lassign [dict get $c box] bx0 by0 bx1 by1
+    set hw [expr {[lindex [dict get $ch box] 2] - [lindex [dict get $ch box] 0]}]
+    set rw [expr {[lindex [dict get $c1 box] 2] - [lindex [dict get $c1 box] 0]}]
+    set midw [expr {2 * $hw + [llength $replicas] * (max($rw, 0.9) + 0.5) + 0.5}]
+    set width [expr {max($bx1 - $bx0, $midw) + 2.0}]
+    set reach [expr {$x0 + min($bx1 - $bx0, $midw) - 1.6}]
+    set gbus [expr {$x0 - 1.2}]
+    set xrs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [expr {$y0 + $r * $rp}]
+        set oy [expr {$yr + 3.1 + $w / 2.0}]
+        if {$r == $middle} {
+            lassign [dict get $ch box] hx0 hx1
+            set hw [expr {[lindex [dict get $ch box] 2] - $hx0}]
+            set rw [expr {[lindex [dict get $c1 box] 2] - [lindex [dict get $c1 box] 0]}]
+            set parts [list $ch [expr {$x0 - $hx0}] d]
+            set px [expr {$x0 + $hw + 0.5}]
+            foreach net $replicas {
+                lappend parts $c1 [expr {$px - [lindex [dict get $c1 box] 0]}] $net
+                set px [expr {$px + max($rw, 0.9) + 0.5}]
+            }
+            lappend parts $ch [expr {$px - $hx0}] d
+        } else {
+            set parts [list $c [expr {$x0 - $bx0}] d]
+        }
+        set gy [expr {$oy + $w / 2.0 + 0.365}]
+        set sxs {}
+        foreach {cell ox role} $parts {
+            place [dict get $cell name] $ox $oy
+            set top [expr {$oy + $w / 2.0}]
+            set gates [dict get $cell gates]
+            set gx0 [expr {$ox + [lindex $gates 0 0]}]
+            set gx1 [expr {$ox + [lindex $gates end 1]}]
+            foreach gate $gates {
+                rect poly [expr {$ox + [lindex $gate 0]}] $top [expr {$ox + [lindex $gate 1]}] [expr {$top + 0.1}]
+            }
+            set mid [expr {($gx0 + $gx1) / 2.0}]
+            set gx0 [expr {min($gx0, $mid - 0.25)}]
+            set gx1 [expr {max($gx1, $mid + 0.25)}]
+            rect poly $gx0 [expr {$top + 0.1}] $gx1 [expr {$gy + 0.185}]
+            rect locali $gx0 [expr {$gy - 0.085}] $gx1 [expr {$gy + 0.085}]
+            set n [expr {max(1, int(($gx1 - $gx0 - 0.16) / 0.36))}]
+            set step [expr {($gx1 - $gx0) / $n}]
+            for {set i 0} {$i < $n} {incr i} {
+                set cx [expr {$gx0 + ($i + 0.5) * $step}]
+                pad pc $cx $gy 0.17
+                pad mcon $cx $gy 0.17
+            }
+            set bot [expr {$oy - $w / 2.0}]
+            set i 0
+            set dxs {}
+            foreach sx [dict get $cell strips] {
+                set x [expr {$ox + $sx}]
+                set ty [expr {$i % 2 == 0 ? $yr + 1.1 : $yr + 2.3}]
+                rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] [expr {$bot + 0.05}]
+                stack $x $ty 1 2
+                if {$i % 2 == 0} {lappend dxs $x} else {lappend sxs $x}
+                incr i
+            }
+            if {$role eq "d"} {
+                rect metal2 [expr {[lindex $dxs 0] - 0.3}] [expr {$yr + 0.6}] [expr {[lindex $dxs end] + 0.3}] [expr {$yr + 1.6}]
+            } else {
+                set xr [lindex $dxs 0]
+                lappend xrs $xr
+                riser $role $xr [expr {$yr + 1.1}] 2
+            }
+        }
+        rect metal2 [expr {[tcl::mathfunc::min {*}$sxs] - 0.3}] [expr {$yr + 1.8}] \
+                    [expr {[tcl::mathfunc::max {*}$sxs] + 0.3}] [expr {$yr + 2.8}]
+
+        # body tap across the row, for latch-up
+        tap_strip $well [expr {$x0 - 0.6}] [expr {$x0 + $width - 1.0}] [expr {$yr - 0.1}]
+        rect metal1 [expr {$gbus - 0.2}] [expr {$gy - 0.115}] [expr {$x0 + $width - 1.5}] [expr {$gy + 0.115}]
+        stack $gbus $gy 1 3
+        if {$r == 0} {riser $g $gbus $gy 1}
+        lappend gys $gy
+    }
+    set ytop [expr {$y0 + $rows * $rp}]
+
+    # buses, alternating source and drain, none beside the replica's riser
+    set plate_mid [expr {($y0 + $ytop) / 2.0}]
+    set k 0
+    for {set bx [expr {$x0 + 2.0}]} {$bx < $reach} {set bx [expr {$bx + 5.0}]} {
+        if {abs($bx - [tcl::mathfunc::min {*}$xrs]) < 3.0 || abs($bx - [tcl::mathfunc::max {*}$xrs]) < 3.0 ||
+            ($bx > [tcl::mathfunc::min {*}$xrs] && $bx < [tcl::mathfunc::max {*}$xrs])} continue
+        set net [expr {$k % 2 == 0 ? "s" : "d"}]
+        rect metal3 [expr {$bx - 1.3}] [expr {$y0 - 0.3}] [expr {$bx + 1.3}] [expr {$ytop - $rp + 2.8}]
+        for {set r 0} {$r < $rows} {incr r} {
+            set yr [expr {$y0 + $r * $rp}]
+            set ty [expr {$net eq "d" ? $yr + 1.1 : $yr + 2.3}]
+            rect via2 [expr {$bx - 1.0}] [expr {$ty - 0.4}] [expr {$bx + 1.0}] [expr {$ty + 0.4}]
+            if {$net eq "s"} {
+                stack $bx [expr {$yr + 0.105}] 1 3
+            }
+        }
+        if {$net eq "s"} {
+            rect via3 [expr {$bx - 0.8}] [expr {$plate_mid + 1.0}] [expr {$bx + 0.8}] [expr {$ytop - $rp + 2.6}]
+        } else {
+            rect via3 [expr {$bx - 0.8}] [expr {$y0 + 0.5}] [expr {$bx + 0.8}] [expr {$plate_mid - 1.0}]
+        }
+        incr k
+    }
+
+    # well and guard ring
+    set rx0 [expr {$gbus - 1.0}]
+    set rx1 [expr {$x0 + $width + 0.5}]
+    set ry0 [expr {$y0 - 0.8}]
+    set ry1 [expr {$ytop + 0.2}]
+    set tap [expr {$well eq "p" ? "nsd" : "psd"}]
+    set tapc [expr {$well eq "p" ? "nsc" : "psc"}]
+    foreach {u1 v1 u2 v2 cx cy} [list $rx0 $ry0 $rx1 [expr {$ry0 + 0.41}] 0.6 0.12 \
+                                    $rx0 [expr {$ry1 - 0.41}] $rx1 $ry1 0.6 0.12 \
+                                    $rx0 $ry0 [expr {$rx0 + 0.41}] $ry1 0.12 0.6 \
+                                    [expr {$rx1 - 0.41}] $ry0 $rx1 $ry1 0.12 0.6] {
+        rect $tap $u1 $v1 $u2 $v2
+        rect locali [expr {$u1 + 0.12}] [expr {$v1 + 0.12}] [expr {$u2 - 0.12}] [expr {$v2 - 0.12}]
+        rect metal1 [expr {$u1 + 0.06}] [expr {$v1 + 0.06}] [expr {$u2 - 0.06}] [expr {$v2 - 0.06}]
+        rect $tapc [expr {$u1 + $cx}] [expr {$v1 + $cy}] [expr {$u2 - $cx}] [expr {$v2 - $cy}]
+        rect mcon [expr {$u1 + $cx}] [expr {$v1 + $cy}] [expr {$u2 - $cx}] [expr {$v2 - $cy}]
+    }
+    if {$well eq "p"} {rect nwell [expr {$rx0 - 0.3}] [expr {$ry0 - 0.3}] [expr {$rx1 + 0.3}] [expr {$ry1 + 0.3}]}
+    for {set bx [expr {$x0 + 2.0}]} {$bx < $x0 + $width - 2.0} {set bx [expr {$bx + 10.0}]} {
+        if {abs($bx - [tcl::mathfunc::min {*}$xrs]) < 3.0 || abs($bx - [tcl::mathfunc::max {*}$xrs]) < 3.0} continue
+        stack $bx [expr {$ry1 - 0.205}] 1 4
+        pad metal3 $bx [expr {$ry1 - 0.205}] 0.5
+    }
+
+    # plates
+    rect metal4 $rx0 [expr {$plate_mid + 0.4}] $rx1 [expr {$ry1 + 0.3}]
+    rect metal4 $rx0 [expr {$ry0 - 0.3}] $rx1 [expr {$plate_mid - 0.4}]
+    lappend ::plates [list $s [expr {$plate_mid + 0.4}] [expr {$ry1 + 0.3}] $rx0 $rx1]
+    lappend ::plates [list $d [expr {$ry0 - 0.3}] [expr {$plate_mid - 0.4}] $rx0 $rx1]
+    set ::row_top [expr {$ry1 + 0.8}]
+    set ::x [expr {$rx1 + 1.0}]
+}
+
+# Plates join their nets' spines on met4 with a via stack on each spine. Where two plates carry
+# one net (VPA), a met5 strap over both joins them for the load current.
+proc plate_links {} {
+    foreach p $::plates {
+        lassign $p net y1 y2 x1 x2
+        lassign $::spine($net) sx ylo yhi half
+        set yc [expr {$y1 + 1.0}]
+        rect metal4 [expr {$sx - $half}] [expr {$yc - 0.5}] $x1 [expr {$yc + 0.5}]
+        stack $sx $yc 3 4
+        rect metal3 [expr {$sx - $half}] [expr {min($ylo, $yc - 0.5)}] [expr {$sx + $half}] [expr {max($yhi, $yc + 0.5)}]
+        lappend spans($net) $p
+        if {![info exists ::port_at($net)]} {
+            set ::port_at($net) [list metal4 [expr {$x1 + 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    foreach net [array names spans] {
+        if {[llength $spans($net)] < 2} continue
+        set xc [expr {([lindex $spans($net) 0 3] + [lindex $spans($net) 0 4]) / 2.0}]
+        set ys {}
+        foreach p $spans($net) {
+            lassign $p net y1 y2
+            rect via4 [expr {$xc - 4.0}] [expr {$y1 + 1.0}] [expr {$xc + 4.0}] [expr {$y2 - 1.0}]
+            lappend ys $y1 $y2
+        }
+        rect metal5 [expr {$xc - 5.0}] [tcl::mathfunc::min {*}$ys] [expr {$xc + 5.0}] [tcl::mathfunc::max {*}$ys]
+        set ::port_at($net) [list metal5 $xc [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+    }
+}
