@@ -8,7 +8,7 @@
 package provide kvmeas 1.0
 
 namespace eval kvmeas {
-    namespace export read_table column window mean pp extremes crossings fourier gain_db settle_time
+    namespace export read_table column window mean pp extremes crossings swings fourier gain_db settle_time
 }
 
 # read_table FILE -> dict {names {t v1 ...} cols {name {values} ...}}
@@ -140,6 +140,18 @@ proc kvmeas::crossings {t v level dir {t0 -Inf} {t1 Inf}} {
         set tp $ti; set vp $vi
     }
     return $out
+}
+
+# swings T V LO HI T0 T1 -> how many times V rises from below LO to above HI inside [T0, T1]:
+# an edge that rings across one level between the two counts once
+proc kvmeas::swings {t v lo hi t0 t1} {
+    if {$lo >= $hi} { error "kvmeas: swing levels $lo and $hi are not in order" }
+    set n 0; set low 0
+    foreach ti $t vi $v {
+        if {$ti < $t0 || $ti > $t1} continue
+        if {$vi < $lo} { set low 1 } elseif {$vi > $hi && $low} { incr n; set low 0 }
+    }
+    return $n
 }
 
 # fourier T V F T0 CYCLES -> {amplitude phase_rad} of the component at F over a whole number of

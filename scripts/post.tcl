@@ -39,8 +39,9 @@ proc at_level {t vpa s t0 t1} {
 }
 
 # The linear amplifier alone holds VPA at its level when the switcher never starts, so a figure
-# is refused unless the whole loop ran over its window: READY and sw_en high, VSW rising once a
-# switching period (one edge more or less for the window's ends), and with a load of rl ohm the
+# is refused unless the whole loop ran over its window: READY and sw_en high, VSW swinging from
+# below a quarter to above three quarters of the supply once a switching period (one more or less
+# for the window's ends), and with a load of rl ohm the
 # inductor carrying at least 90% of the load current.
 proc loop_ran {tab s t0 t1 {rl {}}} {
     set t [kvmeas::column $tab time]
@@ -52,7 +53,8 @@ proc loop_ran {tab s t0 t1 {rl {}}} {
                 [expr {$t0 * 1e6}] [expr {$t1 * 1e6}]]
         }
     }
-    set edges [llength [kvmeas::crossings $t [kvmeas::column $tab v(vsw)] $half up $t0 $t1]]
+    set vdd [dict get $s vdd]
+    set edges [kvmeas::swings $t [kvmeas::column $tab v(vsw)] [expr {0.25 * $vdd}] [expr {0.75 * $vdd}] $t0 $t1]
     set periods [expr {round(($t1 - $t0) / [dict get $s tck])}]
     if {abs($edges - $periods) > 1} {
         fail "VSW rose $edges times in $periods switching periods: the switcher did not run, no figure"

@@ -67,4 +67,14 @@ test table-3 {an unknown vector is refused} -body {
     kvmeas::column [case ripple_window.txt] v(nothere)
 } -returnCodes error -match glob -result {*no vector*}
 
+test swings-1 {three full rises counted, the ring inside the band ignored} -body {
+    kvmeas::swings {0 1 2 3 4 5 6 7 8 9} {0 1.8 1.0 1.8 0 1.8 0 0.2 1.8 1.8} 0.45 1.35 0 9
+} -result 3
+test swings-2 {levels out of order are refused} -body {
+    kvmeas::swings {0 1} {0 1} 1.35 0.45 0 1
+} -returnCodes error -match glob -result {*not in order*}
+test crossings-1 {rising and falling crossings interpolated, in both orders of the levels} -body {
+    list [kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.25 up] [kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.75 down]
+} -result {{0.25 2.25} 1.25}
+
 cleanupTests

@@ -40,4 +40,8 @@ test loop-10 {the window's switching is counted in both directions of a miss} -b
     loop_ran [case loop_good.txt] [dict replace $sched tck 50e-9] 2.5e-6 3.0e-6 20
 } -returnCodes error -match glob -result {VSW rose 5 times in 10 switching periods*}
 
+test loop-11 {a ring across mid-supply in each high phase is one swing, not two edges} -body {
+    loop_ran [case loop_ringing.txt] $sched 2.5e-6 3.0e-6 20
+} -result {}
+
 cleanupTests

@@ -92,6 +92,8 @@ proc loop_case {name {change {}}} {
         set r [expr {$tn >= [dict get $edges ready] ? 1.8 : 0}]
         set ph [expr {($tn - 30) % 100}]
         set vsw [expr {$tn >= [dict get $edges vsw] && $ph >= 0 && $ph < 60 ? 1.8 : 0}]
+        # a ring across mid-supply 5 ns into each high phase, as at light load
+        if {[dict exists $edges ring] && $tn >= [dict get $edges vsw] && $ph == 5} { set vsw 0.7 }
         set il [expr {$tn >= [dict get $edges sw] ? [dict get $edges il] : 0}]
         lappend rows [list [expr {$tn * 1e-9}] 0.9 $vsw $il $b $l $p $w $r]
     }
@@ -106,3 +108,5 @@ loop_case loop_no_ready.txt {ready 99999}
 loop_case loop_late_ready.txt {ready 2725}
 loop_case loop_half_share.txt {il 0.0225}
 loop_case loop_misstep.txt {pre2 2025}
+# A run that must pass: VSW dips to 0.7 V once in each high phase.
+loop_case loop_ringing.txt {ring 1}

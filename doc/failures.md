@@ -153,21 +153,51 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     offset under mismatch (not yet run at block level, design-review R3) leaves part of the DC
     current to the linear amplifier. Fix: not yet (next issue).
 31. **Ripple edge spikes.** What: ripple 11.95-17.7 mV pp over the corners in `signoff run`,
-    against 2.5 mV pp at tt before the drain latch, the damper and the stability fixes went in;
-    the smooth part is about 4 mV pp, the rest is spikes of 5-10 mV at VSW's edges (ripple bench,
-    tt). Cause: not yet found (edge feedthrough; the damper's switching at each dead time is the
-    first suspect). The row (20 mV) holds; the stretch row (10 mV) does not. Fix: not yet.
-32. **Sequencer flip-flops upset with no clock edge (a simulation artefact).** What: in
-    `signoff run` the sequencer misbehaved at some corners and not at others, moving with any
-    change: the switcher never started (pd at tt, 85 C), or bias_en fell with la_en and sw_en
-    still high, leaving the switcher open loop (eff at ss_cold: VPA 1.25 V), or a slow wake-up
-    (3.86 us at ss_cold). Rerunning the eff deck of ss_cold with more nodes saved showed EN's
-    synchronizer and bias_en, two flops with their clock gated off, falling together within one
-    1.4 ns time step at a PWM edge, with no movement of their supply (VDDA - VSSA 1.709 V
-    throughout) and EN steady at 1.71 V. Cause: the trapezoidal rule with a step that large across
-    the edge converged the flops' internal nodes to their other state. Fix: not yet in the
-    benches. Gear integration (`.options method=gear`) keeps both flops through that edge in a
-    rerun of the deck to 3.45 us, but a whole `signoff run` with Gear in benches/env.inc was about
-    twice as slow and read a ripple of 0.078 mV pp at ss_hot, which is not believable against
-    12 mV with the trapezoidal rule; that run was stopped. Next: a smaller maximum step through
-    the edges, or Gear with its accuracy checked against the trapezoidal rule on the ripple.
+    of which about 4 mV pp was the smooth triangle and the rest spikes at VSW's edges. Once the
+    bench carried a 30 ohm substrate resistance between VSSA and VSSP (design-review C4), the spikes grew to
+    about +-10 mV and the figure to 20.9 mV pp at tt. Cause: the high side turns on hard after the
+    dead time (the low side's body diode conducts, VSW swings from -0.6 to 1.76 V), drawing 10-20 pC
+    from VDDP in under a nanosecond. The 200 pF decap behind its 3 ohm damper could not supply it,
+    so VDDP fell by 187 mV and VSSP rose by 164 mV at each rise (273 and 244 mV pp), and the
+    substrate carried that into VSSA (38 mV pp, common mode with VDDA). Fix: 1 nF of thin-oxide
+    NMOS gate straight across VDDP and VSSP in kv_top: VDDP and VSSP 59 mV pp, VSSA 8.6 mV pp,
+    ripple 11.0 mV pp (lead's runs of the ripple deck cut to 3.9 us at tt, window 3.5-3.9 us, on
+    the circuits of commit 968aefb; the undamped decap behind 1 ohm gave 12.8 mV).
+32. **Sequencer flip-flops that mis-step (first called an artefact of the trapezoidal rule).**
+    What: in `signoff run` the sequencer misbehaved at some corners and not at others: the
+    switcher never started (pd at tt, 85 C), bias_en fell with la_en and sw_en still high (eff at
+    ss_cold), or the wake-up took 3.86 us (ss_cold). Cause: the kit's cell netlists carry no
+    junction areas or wiring, so a flop's inner nodes hold less charge than ngspice's default
+    chgtol (1e-14 C) and the step is not controlled on them. Two mechanisms were seen in runs that
+    saved the flops' nodes (lead's runs of a 3.2 us wake-up deck): at tt, the gated clock rose from
+    0.015 to 1.575 V inside one 0.32 ns step and the counter's flops kept their state through two
+    clock edges; with chgtol at 1e-15 but no wire loads, at ss_cold, a counter flop fell from
+    1.71 V to 0.035 V with its clock low, inside one 1.53 ns step over a VSW fall, while VDDA moved
+    by 0.5 mV. The trapezoidal rule was not the cause: Gear at maxord 2 also mis-stepped at tt.
+    Fix: item 33.
+33. **Step control on the sequencer (design-review C2).** The 3.2 us wake-up deck was run at the
+    four corners with each choice, and the sequence checked against the RTL's 3, 6, 2 and 8
+    periods (lead's runs on the circuits of commit 968aefb, up to 14 at once on 8 cores):
+
+    | choice | tt | ss_cold | ss_hot | ff_cold | time points at tt |
+    |---|---|---|---|---|---|
+    | defaults (chgtol 1e-14) | mis-step | mis-step | right | mis-step | 3,371 accepted |
+    | Gear, maxord 2 | mis-step | right | | | 10,942 |
+    | wire loads only | mis-step | right | | | 5,865 |
+    | chgtol 1e-17 | right | mis-step | | | 23,640 |
+    | chgtol 1e-16 | right | | | | 16,779 |
+    | chgtol 1e-15 | right | mis-step | right | right | 10,600 |
+    | wire loads and chgtol 1e-15 | right | right | right | right | 10,753 |
+    | wire loads and chgtol 3e-15 | right | right | right | right | 8,661 |
+
+    Fix: estimated wire loads on every net of the sequencer (1.5 fF plus 0.75 fF a pin, 2.25 to
+    11.25 fF, from scripts/seq_spice.tcl) and chgtol 3e-15 in the bench environment, just under
+    the 3.8 fC that the smallest wire load holds at 1.71 V, so that no flop can change state
+    without the step being checked on a net it drives. Every whole-loop figure is now refused
+    unless the sequence stepped as the RTL does (scripts/post.tcl).
+34. **Ripple figure set by the step (design-review C4).** The ripple deck at tt (commit 968aefb's
+    circuits, 5.5 us, window 4.5-5.5 us, wire loads and chgtol 1e-15) read 20.87 mV pp with the
+    trapezoidal rule at a 1 ns largest step, 23.18 mV at 0.25 ns, 22.53 mV with Gear (maxord 2) at
+    1 ns and 22.66 mV with Gear at 0.25 ns; the smooth part (a 2 ns average) was 6.5-7.0 mV in all
+    four. The spikes were under-resolved at 1 ns. Fix: the ripple and levels decks run the
+    trapezoidal rule at a 0.25 ns largest step, where it agrees with Gear within 0.5 mV.
