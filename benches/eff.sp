@@ -1,7 +1,7 @@
 * eff: efficiency at 1.4 V into 20 ohm, load power over the power into the macro's supply pins
 .include $ROOT/spice/kv_top.spice
 .include $ROOT/benches/env.inc
-.param ten=0.1u toff=1 lv=1.4 rl=20 tw0=3.4u tw1=4.4u
+.param ten=0.1u toff=1 lv=1.4 rl=20 tw0=4u tw1=5u
 .csparam ten=ten
 .csparam lv=lv
 .csparam rl=rl
@@ -10,7 +10,7 @@
 * the bias input's 10 uA comes from the bench's own rail and is not counted
 VENV env_s 0 {lv}
 RL VPA 0 {rl}
-.tran 0.5n 4.4u 0 2n
+.tran 0.5n 5u 0 2n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) v(vdda) v(vssa) v(vddp) v(vssp) i(vsa) i(vsp) i(lga) i(lgp)

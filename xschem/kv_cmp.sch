@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {kv_cmp: PWM comparator, PWM = 1 when VC > RAMP (designer C). Ports: VDDA VSSA VC RAMP PWM EN IB (EN = sw_en).} 0 -300 0 0 0.25 0.25 {}
+T {kv_cmp: PWM comparator, PWM = 1 when VC > RAMP. Ports: VDDA VSSA VC RAMP PWM EN IB (EN = sw_en).} 0 -300 0 0 0.25 0.25 {}
 T {Input pair: native NMOS (nfet_03v3_nvt, L = 0.5 um) with its body at VSSA, resistor loads to VDDA (0.2 V drop).} 0 -280 0 0 0.25 0.25 {}
-T {Why: the window is 0.05-1.15 V at 1.71 V, -40 C. A PMOS-lvt pair needs Vsg ~0.55-0.63 V plus its tail there, so it} 0 -260 0 0 0.25 0.25 {}
+T {Why: the window is -0.05-1.25 V at 1.71 V. A PMOS-lvt pair needs Vsg ~0.55-0.63 V plus its tail there, so it} 0 -260 0 0 0.25 0.25 {}
 T {stops near 1.0 V. The native pair's sources sit ~0.1 V above its gates at the bottom (ss, -40 C: tail headroom at} 0 -240 0 0 0.25 0.25 {}
-T {0.05 V in) and at most ~0.1 V above them at the top (body effect), while its drains stay at VDDA - 0.2 V: saturated} 0 -220 0 0 0.25 0.25 {}
+T {0.05 V in) and up to 0.2 V above them at ff, 85 C, while its drains stay at VDDA - 0.2 to 0.3 V: saturated} 0 -220 0 0 0.25 0.25 {}
 T {over the whole window at every corner. Stage 2: NMOS pair at VDDA - 0.2 V common mode, PMOS mirror, then gates.} 0 -200 0 0 0.25 0.25 {}
 T {Stage 3: PMOS CS matched to the stage-2 mirror, so the trip point tracks over corners. About 0.14 mA.} 0 -180 0 0 0.25 0.25 {}
 T {EN low: bias gates to their off rails, O3 and O4 pulled high (the lvt PMOS then stand no voltage), PWM forced low by the NAND with EN.} 0 -160 0 0 0.25 0.25 {}
@@ -77,7 +77,8 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 sel=true lab=NB}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l11 sel=true lab=VSSA}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l12 sel=true lab=VSSA}
 T {NMOS bias diode, 10 uA} 980 45 0 0 0.15 0.15 {}
-T {Stage 1: native pair, separate instances (matched). Tail 40 uA, wide (0.1 V headroom at 0.05 V in). Loads 10 kohm: gain ~6, CM = VDDA - 0.2 V.} 1300 -100 0 0 0.2 0.2 {}
+T {Stage 1: native pair, separate instances (matched). Tail 40 uA. Loads 10 kohm: gain ~6, CM = VDDA - 0.2 V. W = 10 um, not 40: in weak inversion gm is the same,} 1300 -100 0 0 0.2 0.2 {}
+T {and its sources sit 55 mV lower, which keeps it saturated to 1.25 V at ff, 85 C, 1.71 V (Vt = -0.23 V there; 40 um stopped at 1.15 V).} 1300 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=MNT1_tail
 W=16
 L=1
@@ -98,9 +99,9 @@ C {devices/lab_pin.sym} 1380 30 0 0 {name=l15 sel=true lab=VSSA}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l16 sel=true lab=VSSA}
 T {tail 40 uA} 1300 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1680 0 0 0 {name=MN1_vc
-W=40
+W=10
 L=0.5
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,11 +116,11 @@ C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 sel=true lab=A1}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 sel=true lab=VC}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 sel=true lab=T1}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 sel=true lab=VSSA}
-T {input VC} 1620 45 0 0 0.15 0.15 {}
+T {input VC, W = 10 um} 1620 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 0 0 0 {name=MN2_ramp
-W=40
+W=10
 L=0.5
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

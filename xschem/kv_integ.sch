@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1980 450 0 0 {name=l58 lab=ENB}
 C {devices/lab_pin.sym} 2020 480 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 2020 450 0 0 {name=l60 lab=VSSA}
 T {EN low: NB to VSSA} 1960 495 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 450 0 0 {name=MDSW
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 450 0 0 {name=MDSW
 W=8
 L=0.15
 nf=1
@@ -294,14 +294,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 480 0 0 {name=l61 lab=DT}
 C {devices/lab_pin.sym} 2280 450 0 0 {name=l62 lab=ENB}
 C {devices/lab_pin.sym} 2320 420 0 0 {name=l63 lab=VDDA}
 C {devices/lab_pin.sym} 2320 450 0 0 {name=l64 lab=VDDA}
-T {divider switch: off while EN low} 2260 495 0 0 0.15 0.15 {}
+T {divider switch: off while EN low, hvt for leakage} 2260 495 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=RDH1
 W=0.5
 L=10
@@ -436,7 +436,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2000 920 0 0 {name=l107 lab=DH14}
-C {devices/lab_pin.sym} 2000 980 0 0 {name=l108 lab=DH15}
+C {devices/lab_pin.sym} 2000 980 0 0 {name=l108 lab=NH}
 C {devices/lab_pin.sym} 1980 950 0 0 {name=l109 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2300 950 0 0 {name=RDH16
 W=0.5
@@ -444,7 +444,7 @@ L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2300 920 0 0 {name=l110 lab=DH15}
+C {devices/lab_pin.sym} 2300 920 0 0 {name=l110 lab=NH}
 C {devices/lab_pin.sym} 2300 980 0 0 {name=l111 lab=DH16}
 C {devices/lab_pin.sym} 2280 950 0 0 {name=l112 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RDH17
@@ -454,7 +454,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l113 lab=DH16}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l114 lab=NH}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=l114 lab=DNA}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l115 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 500 1200 0 0 {name=RDM1
 W=0.5
@@ -462,7 +462,7 @@ L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l116 lab=NH}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l116 lab=DNA}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l117 lab=DM1}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l118 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=RDM2
@@ -755,8 +755,8 @@ C {devices/lab_pin.sym} 2020 1980 0 0 {name=l205 lab=VSSA}
 C {devices/lab_pin.sym} 1980 1950 0 0 {name=l206 lab=GH}
 C {devices/lab_pin.sym} 2020 1920 0 0 {name=l207 lab=VC}
 C {devices/lab_pin.sym} 2020 1950 0 0 {name=l208 lab=VDDA}
-T {high clamp, 4x the reference: sinks VC above ~1.05 V} 1960 1995 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1950 0 0 {name=MHU
+T {high clamp, 8x the reference: sinks VC above NH (29 of 44 units, 0.66 VDDA)} 1960 1995 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1950 0 0 {name=MHU
 W=0.5
 L=0.15
 nf=1
@@ -767,14 +767,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 1980 0 0 {name=l209 lab=GH}
-C {devices/lab_pin.sym} 2280 1950 0 0 {name=l210 lab=EN}
-C {devices/lab_pin.sym} 2320 1920 0 0 {name=l211 lab=VDDA}
-C {devices/lab_pin.sym} 2320 1950 0 0 {name=l212 lab=VDDA}
-T {EN low: high clamp off} 2260 1995 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2320 1980 0 0 {name=l209 lab=VSSA}
+C {devices/lab_pin.sym} 2280 1950 0 0 {name=l210 lab=ENB}
+C {devices/lab_pin.sym} 2320 1920 0 0 {name=l211 lab=GH}
+C {devices/lab_pin.sym} 2320 1950 0 0 {name=l212 lab=VSSA}
+T {EN low: GH to VSSA (the lvt diode leaked 1.5 uA at ff, 85 C with GH at VDDA)} 2260 1995 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2200 0 0 {name=MLS
 W=0.8
 L=2
@@ -1312,6 +1312,6 @@ C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=PRE}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=IB}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=EN}
 T {kv_integ: VC node of the current loop. ISNS lands on VC; R_z (12 k) and C_I (53 pF MIM) to VSSA give
-the integrator and its zero (250 kHz), C_p (2.6 pF) the ripple pole. Clamps at VDDA*7/12 and VDDA/12
-(1.05 and 0.15 V) by reference diodes on a unit-resistor divider. PRE: a follower drives C_I to
+the integrator and its zero (250 kHz), C_p (2.6 pF) the ripple pole. Clamps from a 44-unit divider of VDDA
+(NH at 29, NL at 3 units) through reference diodes: 1.00-1.17 V and 0.13-0.16 V at 10 uA over the corners. PRE: a follower drives C_I to
 0.25 + 0.38*ENV through a transmission gate. EN low: VC at VSSA, clamps, divider and bias off.} -600 -260 0 0 0.2 0.2 {}

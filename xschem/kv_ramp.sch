@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kv_ramp: clocked ramp for the PWM comparator (designer C).} 0 -300 0 0 0.25 0.25 {}
+T {kv_ramp: clocked ramp for the PWM comparator.} 0 -300 0 0 0.25 0.25 {}
 T {Ports: VDDA VSSA CLK EN RAMP IB (EN = sw_en).} 0 -280 0 0 0.25 0.25 {}
 T {RAMP runs from VBOT (~0.25 V = IB * R_BOT) up by I*T/C_R (~0.7 V pp at tt) and is reset to VBOT} 0 -260 0 0 0.25 0.25 {}
 T {by a one-shot (<= 3 ns) on each CLK rise. EN low: CLK gated in the first NAND, mirror off, RAMP held at VBOT.} 0 -240 0 0 0.25 0.25 {}
