@@ -23,7 +23,7 @@ XCT2 VPA INN sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * two-stage Miller OTA -> class-AB composite buffer (kv_ota drives the buffer's middle input)
 XOTA VDDA VSSA INP INN OTAO IB_OTA LA_EN kv_ota
 XBUF VDDA VSSA BUFI VPA PG NG IB_BUF LA_EN FNA FNB FPA FPB kv_buf
-* 1:1000 replica sense (designer B): ISNS = i_a/N into the integrator node
+* 1:1000 replica sense: ISNS = i_a/N into the integrator node
 XSNS VDDA VSSA PG NG VPA ISNS IB_SNS LA_EN kv_sense
 .ends kv_core_open
 

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=ENB}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VSSA}
-T {Bias: IB into PMOS diode MB0 (unit 10 uA, W/L 16); NMOS unit MB2 (W/L 8); cascode gates from narrow diodes MB4 (VBPC) and MB6 (VBNC): wide-swing} 0 180 0 0 0.2 0.2 {}
+T {Bias: IB into PMOS diode MB0 (unit 10 uA, W/L 16); MB1 copies 8 units into the NMOS diode MB2 (VBN, W/L 64) and MBP 8 units into the PMOS diode MBPD (VBP), which biases the large sources. With 10 uA alone the large gates took 150 ns to charge at enable, so the OTA had wound up to its rail before the buffer woke (VPA 1.55 V for 40 ns). Cascode gates from narrow diodes MB4 (VBPC, hvt like the cascodes) and MB6 (VBNC): wide-swing} 0 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MB0
 W=8
 L=0.5
@@ -73,9 +73,9 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l12 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MB1
-W=8
+W=64
 L=0.5
-nf=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,9 +91,9 @@ C {devices/lab_pin.sym} 180 260 0 0 {name=l14 lab=IB}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l16 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MB2
-W=4
+W=32
 L=0.5
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 620 230 0 0 {name=l21 lab=VBPC}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l22 lab=VBN}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l24 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=MB4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 260 0 0 {name=MB4
 W=1
 L=0.5
 nf=1
@@ -137,7 +137,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 290 0 0 {name=l25 lab=VBPC}
@@ -196,7 +196,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 550 0 0 {name=l37 lab=VINN}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l38 lab=IB}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l38 lab=VBP}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l39 lab=VDDA}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l40 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 520 0 0 {name=MND
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 620 810 0 0 {name=l65 lab=XB}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l66 lab=VINP}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l67 lab=FPB}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l68 lab=FPB}
-T {Branch A (drives PG): MP1 I_c, MP2 I_f through rail switch MPR (off at high IN: the NMOS follower may stop), MN1 I_c, MN2 I_f through rail switch MNR (off at low IN); cascodes MP3/MN3 fold the follower currents. I_c = 200 uA (MP1 16 units, MN1 18 with D): at 100 uA both cascodes starved (0.1 uA) where MNR is already off and the PMOS follower still conducts (0.55-0.75 V at ff_cold, 0.75-0.85 V at ss_cold, 20 ohm): local loop lost, global PM 30 deg} 0 960 0 0 0.2 0.2 {}
+T {Branch A (drives PG): MP1 I_c, MP2 I_f through rail switch MPR (off at high IN: the NMOS follower may stop), MN1 I_c, MN2 I_f through rail switch MNR (off at low IN); cascodes MP3/MN3 fold the follower currents (MP3 hvt: it stands the supply in power-down, 1.4 uA at ff, 85 C as standard Vt). I_c = 200 uA: at 100 uA both cascodes starved where MNR is already off and the PMOS follower still conducts (global PM 30 deg). I_f = 400 uA (MP2 32 units, MN2 32, rail switches 2x): near each rail one follower is left and carries I_f, so its gm sets the output impedance there (C10: 200 uA gave 3.5-4.9 ohm at 10 MHz at 1.2-1.4 V)} 0 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MP1A
 W=160
 L=0.5
@@ -342,13 +342,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l69 lab=YA}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l70 lab=IB}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l70 lab=VBP}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l72 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=MP2A
-W=160
+W=320
 L=0.5
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -360,13 +360,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l73 lab=SPA}
-C {devices/lab_pin.sym} 180 1040 0 0 {name=l74 lab=IB}
+C {devices/lab_pin.sym} 180 1040 0 0 {name=l74 lab=VBP}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l75 lab=VDDA}
 C {devices/lab_pin.sym} 220 1040 0 0 {name=l76 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=MPRA
-W=20
+W=40
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 420 1070 0 0 {name=l77 lab=YA}
 C {devices/lab_pin.sym} 380 1040 0 0 {name=l78 lab=IN}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l79 lab=SPA}
 C {devices/lab_pin.sym} 420 1040 0 0 {name=l80 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=MP3A
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1040 0 0 {name=MP3A
 W=40
 L=0.15
 nf=8
@@ -392,7 +392,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1070 0 0 {name=l81 lab=PG}
@@ -418,9 +418,9 @@ C {devices/lab_pin.sym} 780 1040 0 0 {name=l86 lab=VBNC}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l87 lab=XA}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l88 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=MN1A
-W=88
+W=130
 L=0.5
-nf=18
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -436,9 +436,9 @@ C {devices/lab_pin.sym} 980 1040 0 0 {name=l90 lab=VBN}
 C {devices/lab_pin.sym} 1020 1070 0 0 {name=l91 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1040 0 0 {name=l92 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=MN2A
-W=80
+W=160
 L=0.5
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -454,9 +454,9 @@ C {devices/lab_pin.sym} 1180 1040 0 0 {name=l94 lab=VBN}
 C {devices/lab_pin.sym} 1220 1070 0 0 {name=l95 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1040 0 0 {name=l96 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1040 0 0 {name=MNRA
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -473,9 +473,9 @@ C {devices/lab_pin.sym} 1420 1070 0 0 {name=l99 lab=SNA}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l100 lab=VSSA}
 T {Branch B (drives NG), same as A} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP1B
-W=176
+W=260
 L=0.5
-nf=35
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -487,13 +487,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l101 lab=YB}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l102 lab=IB}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l102 lab=VBP}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l103 lab=VDDA}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l104 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MP2B
-W=160
+W=320
 L=0.5
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -505,13 +505,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l105 lab=SPB}
-C {devices/lab_pin.sym} 180 1300 0 0 {name=l106 lab=IB}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l106 lab=VBP}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l107 lab=VDDA}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l108 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MPRB
-W=20
+W=40
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 420 1330 0 0 {name=l109 lab=YB}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l110 lab=IN}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l111 lab=SPB}
 C {devices/lab_pin.sym} 420 1300 0 0 {name=l112 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MP3B
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1300 0 0 {name=MP3B
 W=40
 L=0.15
 nf=8
@@ -537,7 +537,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1330 0 0 {name=l113 lab=NG}
@@ -581,9 +581,9 @@ C {devices/lab_pin.sym} 980 1300 0 0 {name=l122 lab=VBN}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l123 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l124 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MN2B
-W=80
+W=160
 L=0.5
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -599,9 +599,9 @@ C {devices/lab_pin.sym} 1180 1300 0 0 {name=l126 lab=VBN}
 C {devices/lab_pin.sym} 1220 1330 0 0 {name=l127 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l128 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=MNRB
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -617,18 +617,18 @@ C {devices/lab_pin.sym} 1380 1300 0 0 {name=l130 lab=IN}
 C {devices/lab_pin.sym} 1420 1330 0 0 {name=l131 lab=SNB}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l132 lab=VSSA}
 T {Feedback class-AB, minimum selector: sense replicas 1/200 of the output devices (MSP from PG, MSN from NG); their drains held near VPA by lvt cascodes MLP (gate VINP) and MLN (gate VINN), so drain bias (DIBL in weak inversion) matches the output devices; Ip copied down by MDN/MDN2, In up by MDP/MDP2/MDP3} 0 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MSP
-W=10
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1560 0 0 {name=MSP
+W=3
 L=0.15
-nf=2
-mult=1
+nf=1
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l133 lab=SQP}
@@ -672,10 +672,10 @@ C {devices/lab_pin.sym} 380 1560 0 0 {name=l142 lab=DP}
 C {devices/lab_pin.sym} 420 1590 0 0 {name=l143 lab=VSSA}
 C {devices/lab_pin.sym} 420 1560 0 0 {name=l144 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MSN
-W=4
+W=0.8
 L=0.15
 nf=1
-mult=1
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -834,7 +834,7 @@ C {devices/lab_pin.sym} 1020 1790 0 0 {name=l177 lab=MI}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l178 lab=MI}
 C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
-T {Class-AB injection k*min at the cascode SOURCES (k = 16): MK2 sinks it from XB (NG down), MK3/MQ/MQ2 source it into YA (PG up); the branches carry a built-in imbalance D = 20 uA (MN1A and MP1B +2 units) that k*min must cancel: min(Ip,In) = 200*D/k = 0.25 mA set, 0.5-1.1 mA met at no load (replica drain bias)} 0 2000 0 0 0.2 0.2 {}
+T {Class-AB injection k*min at the cascode SOURCES (k = 16): MK2 sinks it from XB (NG down), MK3/MQ/MQ2 source it into YA (PG up); the branches carry a built-in imbalance D = 125 uA (MN1A and MP1B +10 units) that k*min must cancel: min(Ip,In) = 200*D/k = 1.6 mA set. The output gm at that minimum carries the ripple near the top rail, where only the PMOS follower is left: D = 20 uA (0.25 mA) left 71 mV pp at 1.4 V with the switcher ripple, 125 uA 12-13 mV} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
 W=8.0
 L=0.5
@@ -907,19 +907,19 @@ C {devices/lab_pin.sym} 620 2110 0 0 {name=l193 lab=YA}
 C {devices/lab_pin.sym} 580 2080 0 0 {name=l194 lab=QQ}
 C {devices/lab_pin.sym} 620 2050 0 0 {name=l195 lab=VDDA}
 C {devices/lab_pin.sym} 620 2080 0 0 {name=l196 lab=VDDA}
-T {Output devices (contract): PMOS 2000/0.15 (W=1000 nf=500 mult=2: the kit's bins stop at W=1 mm), NMOS 800/0.15 (nf=1000): fingers of 2.0 and 0.8 um, the sense replicas' own widths, so that the 1:1000 copies see the same narrow-width shift} 0 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MPCS
-W=1000
+T {Output devices: PMOS hvt 3000/0.15 as 1000 fingers of 3 um (standard Vt at L 0.15 leaked 91 uA at ff, 85 C in power-down; hvt leaks 17 nA and needs 1.5x the width for the same 94 mA at ss_cold, Vsd 0.31 V), NMOS 800/0.15 as 1000 fingers of 0.8 um. Written as one finger with mult: the models take their narrow-width shift from the instance width, so the 1:1000 replicas in kv_sense and the 1:200 class-AB sensors MSP/MSN use the same instance} 0 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2340 0 0 {name=MPCS
+W=3
 L=0.15
-nf=500
-mult=2
+nf=1
+mult=1000
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l197 lab=VPA}
@@ -927,10 +927,10 @@ C {devices/lab_pin.sym} -20 2340 0 0 {name=l198 lab=PG}
 C {devices/lab_pin.sym} 20 2310 0 0 {name=l199 lab=VDDA}
 C {devices/lab_pin.sym} 20 2340 0 0 {name=l200 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2340 0 0 {name=MNCS
-W=800
+W=0.8
 L=0.15
-nf=1000
-mult=1
+nf=1
+mult=1000
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -944,13 +944,13 @@ C {devices/lab_pin.sym} 220 2310 0 0 {name=l201 lab=VPA}
 C {devices/lab_pin.sym} 180 2340 0 0 {name=l202 lab=NG}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 220 2340 0 0 {name=l204 lab=VSSA}
-T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 1 um, L 1 um (about 0.33 kohm plus heads): L = 2 um left 59 deg at tt, 0.45-0.65 V open (the local loop's worst), L = 4 um 45 deg, L = 1 um 71 deg} 0 2520 0 0 0.2 0.2 {}
+T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 1 um, L 0.5 um (about 0.16 kohm plus heads): with the output quiescent and I_f raised, L = 1 um left 51 deg at ss, -40 C, 0.75 V open (local crossover 650 MHz), L = 0.5 um 63 deg; L = 2 um 35 deg} 0 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2570 0 0 {name=l205 lab=PG}
 C {devices/lab_pin.sym} 0 2630 0 0 {name=l206 lab=ZP}
 C {sky130_fd_pr/res_high_po.sym} 200 2600 0 0 {name=RZP
 W=1
-L=1
+L=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -962,15 +962,15 @@ C {devices/lab_pin.sym} 400 2570 0 0 {name=l210 lab=NG}
 C {devices/lab_pin.sym} 400 2630 0 0 {name=l211 lab=ZN}
 C {sky130_fd_pr/res_high_po.sym} 600 2600 0 0 {name=RZN
 W=1
-L=1
+L=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 2570 0 0 {name=l212 lab=ZN}
 C {devices/lab_pin.sym} 600 2630 0 0 {name=l213 lab=VPA}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l214 lab=VSSA}
-T {Class-AB loop pole: CMI (MIM, 1 pF) on the min node MI. MK carries only ~1-2 uA (1/200 of the output minimum), so MI's own pole (gm_MK / C_gates) sat near 30 MHz with the DN, MM poles: the class-AB loop peaked on NG at 25-30 MHz and notched the local loop where the output PMOS is in triode (1.4 V, 20 ohm, ss_hot: local PM 36 deg). 1 pF sets MI's pole near 5 MHz, dominant, well under the local crossovers} 800 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2600 0 0 {name=CMI model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {Class-AB loop pole: CMI (MIM, 32 x 32 um, about 2 pF) on the min node MI, whose own pole is gm_MK / C. With the output minimum at 1.6 mA, MK carries about 8 uA and 1 pF put that pole near 30 MHz: the class-AB loop peaked there where the output PMOS is in triode (1.4 V into 20 ohm, ss, 85 C, resistors low: global PM 23 deg, Zout peak 26 ohm). 2 pF gives 50 deg there. Larger is worse for the ripple at 1.4 V, because the pole then falls near 10 MHz (2.5 pF: 22 mV pp at ss_hot against 14)} 800 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2600 0 0 {name=CMI model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2570 0 0 {name=l283 lab=MI}
 C {devices/lab_pin.sym} 800 2630 0 0 {name=l284 lab=VSSA}
 T {EN low: PG to VDDA, NG to VSSA (R9, < 50 ns), follower gates and cascode nodes to their off rails, bias gates parked} 0 2780 0 0 0.2 0.2 {}
@@ -1281,3 +1281,57 @@ C {devices/lab_pin.sym} 3220 2890 0 0 {name=l279 lab=QQ}
 C {devices/lab_pin.sym} 3180 2860 0 0 {name=l280 lab=EN}
 C {devices/lab_pin.sym} 3220 2830 0 0 {name=l281 lab=VDDA}
 C {devices/lab_pin.sym} 3220 2860 0 0 {name=l282 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 0 {name=MBP
+W=32
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 290 0 0 {name=l285 lab=VSSA}
+C {devices/lab_pin.sym} 1380 260 0 0 {name=l286 lab=VBN}
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l287 lab=VBP}
+C {devices/lab_pin.sym} 1420 260 0 0 {name=l288 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=MBPD
+W=64
+L=0.5
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 290 0 0 {name=l289 lab=VBP}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l290 lab=VBP}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l291 lab=VDDA}
+C {devices/lab_pin.sym} 1620 260 0 0 {name=l292 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 2860 0 0 {name=MCBP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 2890 0 0 {name=l293 lab=VBP}
+C {devices/lab_pin.sym} 3380 2860 0 0 {name=l294 lab=EN}
+C {devices/lab_pin.sym} 3420 2830 0 0 {name=l295 lab=VDDA}
+C {devices/lab_pin.sym} 3420 2860 0 0 {name=l296 lab=VDDA}

@@ -214,13 +214,13 @@ C {devices/lab_pin.sym} 220 1070 0 0 {name=l41 lab=OUT}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l42 lab=IB}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 220 1040 0 0 {name=l44 lab=VDDA}
-T {Miller capacitor (MIM) with nulling resistor: zero moved onto the 2nd-stage pole} 0 1220 0 0 0.2 0.2 {}
+T {Miller capacitor (MIM, 30 x 30 um) with nulling resistor (L 2 um, about 0.7 kohm): zero moved onto the 2nd-stage pole. Above the zero the OTA gain flattens at gm1*RZ; with L 4 um that flat gain met the local loops near 900 MHz and the global loop gain crossed unity again there (ss, -40 C, open load, 0.5-0.85 V). 21 x 21 um raised the crossover to 30-55 MHz at ss_hot but left 46 deg at 1.4 V into 20 ohm} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l46 lab=NZ}
 C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=RZ
 W=1
-L=4
+L=2
 model=res_high_po
 spiceprefix=X
 mult=1}

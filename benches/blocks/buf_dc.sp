@@ -16,9 +16,10 @@ RB3 ib_sns ib3_s 10k
 VSN isns 0 0.6
 RL vpa 0 20
 IZ 0 vpa dc 0 ac 1
-* bench servo: IN follows the target at dc only
+* bench servo: IN follows the target at dc only; its output is held inside the rails so that the
+* operating point cannot settle with IN tens of volts below ground
 VT vt 0 0.9
-ESV sx 0 vt vpa 1000
+BSV sx 0 V = max(0, min({vdd}, 0.9 + 1000*(v(vt) - v(vpa))))
 RSV sx in 1
 CSV in 0 1
 XB vdda 0 in vpa pg ng ib_buf en vpa vpa vpa vpa kv_buf

@@ -1,15 +1,17 @@
-* core_tran: kv_core closed loop, ENV steps 0.3 -> 0.9 -> 1.4 V into 20 ohm with the switcher's ripple current
-* ENV through 50 ohm with 1 ns edges; a 10 MHz triangle of 10 mA pp injected at VPA (the inductor's
-* ripple, which the linear amplifier absorbs); each IB pin sinks 10 uA from a bench source behind
-* 10 kohm (kv_bias stand-in); ISNS held at 0.6 V (the integrator's node); LA_EN through 50 ohm rises
-* at 0.1 us, so the run starts from power-down (every node parked) as the sequencer starts it.
-* Prints the DC error of VPA (mean over 10 periods) against the envelope source at each level, and
-* the ripple peak to peak at 0.9 V.
+* core_tran: kv_core closed loop at 0.3, 0.9 and 1.4 V into 20 ohm with the switcher's inductor current
+* ENV through 50 ohm, 20 ohm load, ISNS held at 0.6 V, each IB pin sinking 10 uA from a bench
+* source behind 10 kohm, LA_EN high through 50 ohm. A bench current source into VPA stands for the
+* 4.7 uH inductor of a switcher at its settled duty D = VPA/vdd: the load's DC current plus the
+* ripple, rising for D*100 ns and falling for the rest of each 100 ns period, with
+* VPA*(1 - D)*100 ns/4.7 uH peak to peak (about 6 mA at 1.4 V, 5 mA at 0.3 V). The buffer then carries
+* only the ripple, as in the loop. Each level runs 3 us; the last microsecond is measured.
+* Prints per level err_MMM_mv (mean VPA against ENV at the source) and ripple_MMM_mvpp, then
+* ripple_max_mvpp, the worst of the three.
 .include $ROOT/spice/kv_core.spice
+.csparam vsup=vdd
 VDD vdda 0 {vdd}
-VEN en_s 0 PWL(0 0 0.1u 0 0.101u {vdd})
+VEN en_s 0 {vdd}
 REN en_s la_en 50
-* bench bias: 10 uA into each IB pin's PMOS diode
 IB1 ib1_s 0 10u
 RB1 ib_ota ib1_s 10k
 IB2 ib2_s 0 10u
@@ -17,30 +19,40 @@ RB2 ib_buf ib2_s 10k
 IB3 ib3_s 0 10u
 RB3 ib_sns ib3_s 10k
 VSN isns 0 0.6
-* envelope: 0.3 V, 0.9 V from 2.5 us, 1.4 V from 5 us; 1 ns edges, 50 ohm
-VENV env_s 0 PWL(0 0.3 2.5u 0.3 2.501u 0.9 5u 0.9 5.001u 1.4)
+VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
-* switcher ripple: 10 mA pp triangle at 10 MHz
-ITRI 0 vpa PULSE(-5m 5m 0 50n 50n 1p 100n)
+ISW 0 vpa PULSE(0 1m 0 50n 50n 1p 100n)
 XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
-.save v(vpa) v(env_s) i(VDD)
+.save v(vpa) v(env_s)
 .control
 set num_threads=1
-tran 0.5n 7.5u
-meas tran v03 avg v(vpa) from=1.5u to=2.5u
-meas tran v09 avg v(vpa) from=4u to=5u
-meas tran v14 avg v(vpa) from=6.5u to=7.5u
-meas tran vmax max v(vpa) from=4u to=5u
-meas tran vmin min v(vpa) from=4u to=5u
-meas tran idd09 avg i(VDD) from=4u to=5u
-let err03_mv = (v03 - 0.3)*1000
-let err09_mv = (v09 - 0.9)*1000
-let err14_mv = (v14 - 1.4)*1000
-let ripple09_mvpp = (vmax - vmin)*1000
-echo "err03_mv = $&err03_mv"
-echo "err09_mv = $&err09_mv"
-echo "err14_mv = $&err14_mv"
-echo "ripple09_mvpp = $&ripple09_mvpp"
+let rmax = 0
+let lind = 4.7u
+let tper = 100n
+foreach lmv 300 900 1400
+  let lev = $lmv/1000
+  let duty = lev/vsup
+  let ton = duty*tper
+  let toff = tper - ton
+  let ipp = lev*(1 - duty)*tper/lind
+  let ilo = lev/20 - ipp/2
+  let ihi = lev/20 + ipp/2
+  alter VENV dc = $&lev
+  alter @ISW[pulse] = [ $&ilo $&ihi 0 $&ton $&toff 1p $&tper ]
+  tran 0.2n 3u 0 0.2n
+  meas tran vavg avg v(vpa) from=2u to=3u
+  meas tran vhi max v(vpa) from=2u to=3u
+  meas tran vlo min v(vpa) from=2u to=3u
+  let err = 1000*(vavg - lev)
+  let rpp = 1000*(vhi - vlo)
+  echo "err_{$lmv}_mv = $&err"
+  echo "ripple_{$lmv}_mvpp = $&rpp"
+  if rpp > rmax
+    let rmax = rpp
+  end
+  destroy all
+end
+echo "ripple_max_mvpp = $&rmax"
 .endc
 .end

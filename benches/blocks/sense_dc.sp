@@ -1,6 +1,6 @@
 * kv_sense bench (design-review R3): ISNS against i_a/N over VPA 0.3-1.4 V, DC and 10 MHz
-* Fixture: the output devices of kv_buf (PMOS 2000/0.15 as 1000 fingers of 2.0 um, NMOS 800/0.15 as 1000 of 0.8 um:
-* the finger width of the replicas, which the contract fixes) share PG and NG with the
+* Fixture: the output devices of kv_buf exactly as kv_buf writes them (PMOS hvt 3000/0.15 as 1000
+* fingers of 3 um, NMOS 800/0.15 as 1000 of 0.8 um, one finger with mult) share PG and NG with the
 * replicas. An ideal bench servo sets PG and NG so that the output devices carry
 * I_P = (i_a + sqrt(i_a^2 + 4 Iq^2))/2 and I_N = I_P - i_a (class AB, Iq = 0.5 mA), i_a = v(ia) in A.
 * VPA is held by a bench source through 0.1 ohm; ISNS is held at the integrator's voltage vc.
@@ -13,8 +13,8 @@ VSSA vssa 0 0
 Vvpa vpas 0 {vpa0}
 Rvpa vpas vpa 0.1
 * output devices (fixture), drain current read by 0 V sources
-XMOP dpo pg vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-XMON dno ng vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+XMOP dpo pg vdda vdda sky130_fd_pr__pfet_01v8_hvt L=0.15 W=3 nf=1 mult=1000 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+XMON dno ng vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 mult=1000 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 VIP dpo vpa 0
 VIN vpa dno 0
 * bench servo (ideal): target currents from v(ia)
