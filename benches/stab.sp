@@ -22,6 +22,9 @@
 *   pm_worst_r20                         1 when that point is the 20 ohm load, 0 when open
 *   pm_points                            the count of active loops measured (92 when all are active)
 .include $ROOT/spice/kv_core.spice
+.include $ROOT/build/xschem/kv_ota.spice
+.include $ROOT/build/xschem/kv_buf.spice
+.include $ROOT/build/xschem/kv_sense.spice
 VDD vdda 0 {vdd}
 * bias: IBIAS from a bench-only rail, clamped to it
 VBR vbr 0 {vdd}

@@ -22,7 +22,7 @@ set devices {
     ota.M3     nfet_01v8_lvt      10  0.5    2  1  N1 N2 VSSA VSSA
     ota.M6     nfet_01v8_lvt      50  0.5   10  1  OUT N1 VSSA VSSA
     ota.M7     pfet_01v8         200  0.5   40  1  OUT IB VDDA VDDA
-    ota.CC     cap_mim_m3_1       21   21    -  1  OUT NZ
+    ota.CC     cap_mim_m3_1       30   30    -  1  OUT NZ
     ota.RZ     res_high_po         1    2    -  1  N1 NZ VSSA
     ota.MSN1   nfet_01v8           1 0.15    1  1  N1 ENB VSSA VSSA
     ota.MSN2   nfet_01v8           1 0.15    1  1  N2 ENB VSSA VSSA
@@ -79,10 +79,10 @@ set devices {
     buf.MPCS   pfet_01v8_hvt       3 0.15    1 1000  VPA PG VDDA VDDA
     buf.MNCS   nfet_01v8         0.8 0.15    1 1000  VPA NG VSSA VSSA
     buf.CCP    cap_mim_m3_1       22   22    -  1  PG ZP
-    buf.RZP    res_high_po         1    1    -  1  VPA ZP VSSA
+    buf.RZP    res_high_po         2    1    -  1  VPA ZP VSSA
     buf.CCN    cap_mim_m3_1       22   22    -  1  NG ZN
-    buf.RZN    res_high_po         1    1    -  1  VPA ZN VSSA
-    buf.CMI    cap_mim_m3_1       22   22    -  1  MI VSSA
+    buf.RZN    res_high_po         2    1    -  1  VPA ZN VSSA
+    buf.CMI    cap_mim_m3_1       32   32    -  1  MI VSSA
     buf.MCPG   pfet_01v8          20 0.15    4  1  PG EN VDDA VDDA
     buf.MCNG   nfet_01v8          10 0.15    2  1  NG ENB VSSA VSSA
     buf.MCB    pfet_01v8           1 0.15    1  1  IB EN VDDA VDDA
@@ -253,7 +253,7 @@ proc pair {a b units rail} {
 
 proc resistor {name} {
     lassign [dict get $::table $name] model W L nf m nets
-    res $L {*}[lrange $nets 0 1]
+    res $W $L {*}[lrange $nets 0 1]
 }
 
 proc capacitor {name} {
@@ -281,9 +281,9 @@ set ::y 0.0
 # dividers interdigitated between dummies, then the other resistors
 begin_row
 begin_segment n VSSA
-res 30 VSSA VSSA
+res 1 30 VSSA VSSA
 foreach name [interdigit {core.RT1 core.RB1} {core.RT2 core.RB2}] {resistor $name}
-res 30 VSSA VSSA
+res 1 30 VSSA VSSA
 gap 2.0
 foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP} {resistor $name}
 end_segment

@@ -274,10 +274,10 @@ proc mos {model w l nf d g s} {
 
 # A poly resistor standing in the row: the top terminal rises in place, the bottom one through
 # a met2 jog beside the body.
-proc res {l top bottom} {
-    set c [kit_cell sky130_fd_pr__res_high_po [list w 1 l $l guard 0]]
+proc res {w l top bottom} {
+    set c [kit_cell sky130_fd_pr__res_high_po [list w $w l $l guard 0]]
     lassign [dict get $c box] bx0 by0 bx1 by1
-    set slot 3.0
+    set slot [expr {$w + 2.0}]
     set ox [expr {$::x + 1.0 - $bx0}]
     set oy [expr {$::y + 1.2 - $by0}]
     place [dict get $c name] $ox $oy

@@ -944,13 +944,13 @@ C {devices/lab_pin.sym} 220 2310 0 0 {name=l201 lab=VPA}
 C {devices/lab_pin.sym} 180 2340 0 0 {name=l202 lab=NG}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 220 2340 0 0 {name=l204 lab=VSSA}
-T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 1 um, L 0.5 um (about 0.16 kohm plus heads): with the output quiescent and I_f raised, L = 1 um left 51 deg at ss, -40 C, 0.75 V open (local crossover 650 MHz), L = 0.5 um 63 deg; L = 2 um 35 deg} 0 2520 0 0 0.2 0.2 {}
+T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 2 um, L 1 um (half a square, about 0.16 kohm plus heads): with the output quiescent and I_f raised, one square left 51 deg at ss, -40 C, 0.75 V open (local crossover 650 MHz), half a square 63 deg, four squares 35 deg. Drawn 2 um wide because Magic's res_high_po of L = 0.5 um breaks the xhrpoly width rule} 0 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2570 0 0 {name=l205 lab=PG}
 C {devices/lab_pin.sym} 0 2630 0 0 {name=l206 lab=ZP}
 C {sky130_fd_pr/res_high_po.sym} 200 2600 0 0 {name=RZP
-W=1
-L=0.5
+W=2
+L=1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -961,8 +961,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2600 0 0 {name=CCN model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 400 2570 0 0 {name=l210 lab=NG}
 C {devices/lab_pin.sym} 400 2630 0 0 {name=l211 lab=ZN}
 C {sky130_fd_pr/res_high_po.sym} 600 2600 0 0 {name=RZN
-W=1
-L=0.5
+W=2
+L=1
 model=res_high_po
 spiceprefix=X
 mult=1}
