@@ -64,8 +64,12 @@ clean:
 # kv_core's layout: Magic with the kit's device generators, into build/layout/ (GDS and .mag).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
-layout: build/layout/kv_core.gds
+layout: build/layout/kv_core.gds build/layout/kv_core_ext.spice
 build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kv_core.tcl > build/layout.log 2>&1 < /dev/null
 	@grep -q "^kv_core: " build/layout.log || { tail -20 build/layout.log; exit 1; }
+# The whole-loop benches' extracted core: capacitance only, parallel fingers merged.
+build/layout/kv_core_ext.spice: build/layout/kv_core.gds layout/kv_core_ext.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kv_core_ext.tcl > ext.log 2>&1 < /dev/null
+	@grep -q "^kv_core_ext: written" build/layout/ext.log || { tail -20 build/layout/ext.log; exit 1; }

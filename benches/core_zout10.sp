@@ -16,7 +16,9 @@ VSN isns 0 0.6
 VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
-IZ 0 vpa dc 0 ac 1
+* the switcher's DC share of the load comes from this source, as in the loop, so the buffer sits
+* at its quiescent point and carries only the ripple
+IZ 0 vpa dc 45m ac 1
 XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
 .control
 set num_threads=1

@@ -1,0 +1,30 @@
+# Capacitance-only extraction of kv_core for the whole-loop benches, run in build/layout. Parallel
+# fingers are merged into one instance each (ext2spice merge aggressive): the output arrays'
+# 2000 fingers as separate BSIM4 instances made every whole-loop run several times slower.
+crashbackups stop
+drc off
+gds read kv_core.gds
+load kv_core
+# flattened first: extracted cell by cell, the isolated p-wells of the device subcells kept bodies
+# of their own that never joined their sources
+flatten kv_core_flat
+load kv_core_flat
+select top cell
+expand
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge aggressive
+ext2spice -o kv_core_ext.spice
+
+# the subcircuit line with kv_core's ports, in the schematic's order
+set f [open kv_core_ext.spice]; set text [read $f]; close $f
+regsub -line {^\.subckt kv_core_flat.*$} $text {.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN} text
+set f [open kv_core_ext.spice w]; puts -nonewline $f $text; close $f
+puts "kv_core_ext: written"
+quit -noprompt

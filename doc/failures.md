@@ -142,7 +142,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     transparent only while CLK is low, so no short pulse): all 10 samples switch (`signoff sim
     signoff/kabvolt.toml eff --corner tt`).
 
-## Open after this issue (rows in signoff/pending)
+## Whole loop, sequencer and bench environment
 29. **Idle power read 12.8 mW at tt (limit 12), a symptom of the same race.** What: the idle
     row read 12.81 mW (10.5 mW from VDDA) in a `signoff run` with the sequencer of item 28, against
     6.1 mW once fixed. Cause: the switcher had not started, so the linear amplifier carried the
@@ -201,3 +201,93 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     1 ns and 22.66 mV with Gear at 0.25 ns; the smooth part (a 2 ns average) was 6.5-7.0 mV in all
     four. The spikes were under-resolved at 1 ns. Fix: the ripple and levels decks run the
     trapezoidal rule at a 0.25 ns largest step, where it agrees with Gear within 0.5 mV.
+
+## Linear amplifier: power-down leakage, ripple near 1.4 V, enable glitch, sense (C1, C7, C9, C10)
+Block decks through scripts/simblock.tcl at the locked corners unless named.
+35. **Output PMOS leaking 91 uA in power-down at ff, 85 C (C1).** Cause: a 2 mm standard-Vt
+    pfet_01v8 at L = 0.15 um stands the supply with Vgs = 0. Fix: XMPCS and its replicas are
+    pfet_01v8_hvt, 1000 fingers of 3 um (more width for the hvt threshold). kv_core then draws
+    0.169 uA at ff, 85 C, 1.89 V (core_pd.sp).
+36. **Leak through MP3B after C1.** What: 1.4 uA at ff, 85 C. Cause: the standard-Vt cascode
+    MP3B at L = 0.15 um stood the supply (YB parked at VDDA, NG at VSSA). Fix: MP3A, MP3B and the
+    diode MB4 are hvt.
+37. **Replica fixture unlike the circuit.** What: sense_dc.sp wrote the output devices as
+    W = 2 um, m = 1000 while kv_buf wrote W = 1000 um, nf = 500. Cause: the kit's narrow-width
+    shift is taken from the instance W, not the finger width. Fix: one finger with m = 1000 in
+    both, so the replicas match the array.
+38. **71 mV pp ripple at 1.4 V (core_tran.sp, tt, with the switcher's current injected).**
+    Cause: an output minimum of 0.25-0.5 mA and one follower left near the rail at 200 uA gave an
+    inductive Zout of 4-5 ohm at 10 MHz. Fix: the built-in class-AB imbalance from 20 to 125 uA
+    (output minimum 1.6 mA) and the follower current to 400 uA: 10.6 mV pp at tt, 14.1 at ss_hot.
+39. **OTA C_C at 15 x 15 um.** The global crossover rose to 86-184 MHz at ff_cold, above a third
+    of the local crossovers. Reverted.
+40. **C_CP and C_CN at 15 x 15 um with wider followers.** The global loop gain crossed unity again
+    near 600 MHz (-27 deg at ss_hot, 0.75 V open). Reverted.
+41. **OTA R_Z at L = 4 um.** Its flat gain above the zero gave a second unity crossing at
+    720-930 MHz (-18 deg at ss, -40 C). Fix: L = 2 um.
+42. **Enable glitch to 1.55 V (C9).** Cause: the buffer's large current-source gates were charged
+    by 10 uA alone (about 150 ns), so the OTA reached its rail first and the output devices
+    opened. Fix: an 80 uA bias for those gates: 2.4-3.2 mV above 0.9 V at the locked corners
+    (core_en.sp), 3.5-8.4 mV in the whole loop (wake bench).
+43. **Single-finger replicas.** What: sense offset up to 1.57 mA referred to the output (seed 1).
+    Fix: four separate one-finger replicas a side, the twins copying a quarter: 0.07-0.44 mA over
+    seeds 1-10 at tt (sense_dc.sp).
+44. **Sense mirrors shrunk 4x.** Gain error rose to 4-11%. Reverted.
+45. **Sense bias raised 4x.** The offset then moved 1.5 mA with the ISNS voltage. Reverted.
+46. **ISNS at 0.25 V read 6% low (R3).** Cause: channel-length modulation across the 0.5 V between
+    the N mirror's diode and its output. Fix: low-voltage cascodes on both flip mirrors: 2.7%
+    (ss_cold) and 4.2% (ff_cold) worst.
+47. **Local margin 51 deg at ss, -40 C, 0.75 V open, after the current increase.** Fix: R_ZP and
+    R_ZN at half a square: 63 deg.
+48. **Global margin 23 deg at the crossing ss, 85 C, low resistors, 1.4 V into 20 ohm.** Cause:
+    with the higher output minimum the class-AB node's pole (gm_MK / C_MI) rose to about 30 MHz.
+    Fix: C_MI 2 pF (50.4 deg there). 2.5 pF gave 22 mV pp ripple at 1.4 V at ss_hot and 5 pF
+    17.8 mV, because the pole then falls near 10 MHz.
+
+## Current loop and power stage (C4, R6, R10, crossed corners)
+49. **Damper switching in every dead time (C4).** What: VDDA and VSSA common mode -12/+7 mV at each
+    edge, 19 mV pp (drv_feed.sp, tt, substrate open). Cause: the damper was enabled whenever both
+    switches were off, so its 40 um gate swung four times a period and its charge returned through
+    VSSP. Fix: the damper also needs sw_en low, and VSW reaches the zero-current comparator through
+    20 kohm: 8.6 mV pp.
+50. **Common mode through the substrate (C4).** What: 64 mV pp with 5 ohm between VSSA and VSSP
+    (drv_feed.sp, tt). Cause: VSSP bounced about 160 mV pp with the driver and VSW charge through
+    the VDDP decap's 3 ohm. Fix: kv_top's 1 nF NMOS decap across VDDP (item 31); in the whole loop
+    with 30 ohm of substrate VSSA then moves 8.6 mV pp.
+51. **Short PWM pulses (R6).** What: 0.6-1.5 ns pulses left the body diode on for up to 1.15 ns
+    with the low-side gate at 0.32 V, and a first filter still left a 2.0 ns runt (drv_pulse.sp,
+    tt). Fix: a C-element of PWM and PWM delayed by four inverters (L = 1.2 um): no unclean pulse
+    at the four corners; duty is continuous to 0.93-0.96 and shorter pulses give a clean 100%.
+52. **Clamp diode leaking in power-down (R10).** What: kv_integ drew 1.85 uA at ff, 85 C, 1.89 V
+    (drv_pd.sp). Cause: the clamp gate was pulled to VDDA while the divider tap fell to 0, so the
+    10 um lvt reference diode stood the supply. Fix: the gate is pulled to VSSA and the divider
+    switch is hvt: 0.21 uA.
+53. **High clamp inside the ramp at ff, 85 C, 1.71 V (crossings x_ff_hot_lv, x_ff_hot_rh).** What:
+    0.949 V at 10 uA against a 0.989 V ramp top, leaking 15-23 uA at 0.95 V (integ_ac.sp). Cause:
+    a VDDA-ratio reference under a soft lvt clamp. Fix: the tap at 29/44 instead of 27/44 of VDDA
+    (+78 mV): 1.023 V against a 1.007 V top.
+54. **Comparator range at ff, 85 C, 1.71 V, high resistors (crossing x_ff_hot_rh).** What: no
+    output transition near 1.25 V (cmp_delay.sp). Cause: the native pair's threshold of -0.23 V put
+    its sources above its gates and out of saturation near 1.15 V. Fix: the pair from 40 to 10 um:
+    3.73 ns at 1.248 V, 2.89 ns worst inside the window.
+
+## Layout of kv_core
+55. **VDDA, VSSA and VPA shorted through the substrate.** Cause: the script loaded the previous
+    run's kv_core.mag and drew over it. Fix: the script empties its output folder first.
+56. **28 nets split in LVS.** Cause: Magic leaves `magscale 1 2` out of a .mag whose coordinates
+    are all even, so the geometry read back at half scale. Fix: the script reads magscale.
+57. **Common-centroid units wired to empty nets.** Cause: the pair procedure read the m column as
+    the nets. Fix: column 5.
+58. **Guard ring over the output fingers.** Cause: the middle row with the replicas is wider.
+    Fix: the array is sized from the middle row.
+59. **582 latch-up errors (LU.2, LU.3) in the 50 um wide arrays.** Cause: taps only at the ring.
+    Fix: a tap strip across every array row.
+60. **li.5, m1.5 and met3.6 errors at the ring corners and vias.** Fix: contacts off the corners,
+    0.5 um met3 pads.
+61. **Poly-contact slivers.** Cause: pads snapped corner by corner. Fix: snap the centre.
+62. **LVS lost after circuit changes.** Cause: the device table trailed the leaf schematics. Fix:
+    the table is updated with each change; `signoff extract signoff/kv_core.toml kv_core` checks it
+    in seconds.
+63. **xhrpoly width error on R_ZP and R_ZN.** What: Magic's DRC flagged 'xhrpoly resistor width
+    < 0.35um' on res_high_po of W = 1 um, L = 0.5 um. Fix: drawn W = 2 um, L = 1 um in both views
+    (the same half square).
