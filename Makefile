@@ -3,7 +3,7 @@
 #                                     sequencer and its SPICE netlist of kit cells
 #   make sim BENCH=levels CORNER=tt   one bench at one corner, through `signoff sim`
 #   make test                         tcltest, then `signoff run` on each configuration in signoff/
-#   make blocks                       the design review's block benches (recorded in docs/design-review.md)
+#   make blocks                       the design review's block benches (their figures are in the design review)
 SHELL := /bin/bash
 export TMPDIR := /tmp
 CELLS := kv_ota kv_buf kv_sense kv_integ kv_ramp kv_cmp kv_drv kv_bias
@@ -42,15 +42,24 @@ sim: build
 test: tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
+# The configurations run side by side (the core's runs fill the cores while the whole loop's
+# longest runs finish); each log is printed whole once all have ended.
 signoff: build
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	@mkdir -p build/logs; rc=0; pids=; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$n"; done; \
+	for p in $$pids; do wait $${p%%:*} || rc=1; done; \
+	for p in $$pids; do echo "== signoff run signoff/$${p##*:}.toml"; cat build/logs/signoff_$${p##*:}.log; done; \
+	exit $$rc
 
-# The design review's block runs (docs/design-review.md records their figures, failures too):
+# The design review's block runs (the design review records their figures, failures too):
 # DECK:CORNER pairs, each run by scripts/simblock.tcl into build/blocks/, its log kept there.
-BLOCK_RUNS := buf_dc:ss_cold core_zout:ss_hot core_zout:tt sense_dc:ss_cold sense_dc:ff_cold \
-  cmp_delay:ss_cold cmp_delay:ff_cold drv_ron:ss_hot drv_drain:tt drv_drain:ss_hot \
-  drv_drain:ff_cold core_ramp:tt core_ramp:ss_cold integ_ac:tt integ_ac:ss_hot ramp:tt \
-  bias_dc:tt core_tran:tt
+# The crossed corners (x_*) are run by hand, outside this list.
+BLOCK_RUNS := buf_dc:ss_cold core_zout:tt core_zout:ss_cold core_zout:ss_hot core_zout:ff_cold \
+  core_tran:ss_hot core_en:tt core_en:ss_hot core_en:ss_cold core_en:ff_cold core_pd:tt \
+  sense_dc:ss_cold sense_dc:ff_cold core_ramp:tt cmp_delay:ss_cold cmp_delay:ff_cold \
+  drv_ron:ss_hot drv_drain:tt drv_drain:ss_hot drv_drain:ff_cold drv_pulse:tt drv_feed:tt \
+  drv_pd:tt integ_ac:tt integ_ac:ss_hot ramp:tt bias_dc:tt
 blocks: build
 	@mkdir -p build/blocks; rc=0; for r in $(BLOCK_RUNS); do d=$${r%%:*}; c=$${r##*:}; \
 	  echo "== $$d at $$c"; \

@@ -32,16 +32,21 @@ free of body effect so that both conduct across the middle of the range at 1.71 
 | block | view | what it is |
 |---|---|---|
 | kv_ota | xschem/kv_ota.sch | two-stage Miller OTA, PMOS-lvt input pair |
-| kv_buf | xschem/kv_buf.sch | the class-AB composite buffer, 2 mm PMOS and 0.8 mm NMOS output devices |
-| kv_sense | xschem/kv_sense.sch | 1:1000 replicas with regulated drains, ISNS = i_a/1000 |
-| kv_core | spice/kv_core.spice | dividers, kv_ota, kv_buf, kv_sense: the linear amplifier |
+| kv_buf | xschem/kv_buf.sch | the class-AB composite buffer, 3 mm hvt PMOS and 0.8 mm NMOS output devices |
+| kv_sense | xschem/kv_sense.sch | four 1:1000 replicas a side with regulated drains, ISNS = i_a/1000 |
+| kv_core | spice/kv_core.spice, layout/kv_core.tcl | dividers, kv_ota, kv_buf, kv_sense: the linear amplifier, drawn |
 | kv_integ | xschem/kv_integ.sch | VC node: MIM C_I with R_z, C_p, clamps, precharge from ENV |
-| kv_ramp | xschem/kv_ramp.sch | 0.68 V pp ramp from a 0.24 V bottom, reset each CLK rise |
+| kv_ramp | xschem/kv_ramp.sch | 0.6-0.8 V pp ramp from a 0.2-0.28 V bottom, reset each CLK rise |
 | kv_cmp | xschem/kv_cmp.sch | PWM comparator, native NMOS input pair |
-| kv_drv | xschem/kv_drv.sch | non-overlap, drivers, 8 mm hvt PMOS and 3 mm NMOS switches, zero-current comparator |
+| kv_drv | xschem/kv_drv.sch | pulse filter, non-overlap, drivers, 8 mm hvt PMOS and 3 mm NMOS switches, zero-current latch |
 | kv_bias | xschem/kv_bias.sch | IBIAS behind a switch, seven 10 uA sinks |
 | kv_seq | rtl/kv_seq.sv | wake-up and power-down sequencer, synthesized to sky130_fd_sc_hd |
-| kv_top | spice/kv_top.spice | the macro: the blocks, damped decoupling, estimated wire loads |
+| kv_top | spice/kv_top.spice | the macro: the blocks, decoupling (1.3 nF on VDDP), estimated wire loads |
+
+The core's layout (about 243 x 500 um) is drawn by one Magic Tcl script; the rest of the macro is
+schematic with estimated wire loads.
+
+![kv_core layout](doc/kv_core_layout.png)
 
 ## Results
 
@@ -79,11 +84,11 @@ corners, item 32 there).
 
 ## Using it
 
-Tools this project needs: ngspice, xschem, Yosys (read_slang built in), Icarus Verilog, Tcl 8.6
-with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A), and `signoff`, the
-machine's sign-off command, which judges every row of the specification. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending.
+Tools this project needs: ngspice, xschem, Magic, Netgen and KLayout, Yosys (read_slang built in),
+Icarus Verilog, Tcl 8.6 with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT` (`$PDK` =
+sky130A), and `signoff`, the machine's sign-off command, which judges every row of the
+specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed is listed in signoff/pending.
 
 The main job, the whole loop tracking 0.3, 0.9 and 1.4 V at the typical corner:
 
@@ -93,18 +98,22 @@ The tests (tcltest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-`.ci/run` installs what is missing, builds everything from source (`make build`) and runs
-`make test`.
+`.ci/run` installs what is missing, builds everything from source (`make build`: the leaf
+netlists, the sequencer, kv_core's layout and its extraction) and runs `make test`.
+`make blocks` reruns the design review's block benches.
 
 ## Where things are
 
 - xschem/: leaf cells and their symbols; spice/: the levels above them (kv_core, kv_top).
+- layout/: kv_core's Magic Tcl layout and its extraction for the whole-loop benches.
 - rtl/kv_seq.sv, flow/seq_synth.ys, scripts/seq_spice.tcl: the sequencer, its synthesis and its
-  SPICE netlist of kit cells.
+  SPICE netlist of kit cells with estimated wire loads.
 - benches/: the whole-loop decks (one per figure of the specification) on benches/env.inc, the
-  bench environment; benches/blocks/: block benches for the design review's runs.
-- scripts/kvmeas.tcl, scripts/post.tcl: the measurements (Tcl), tested in tests/ on the cases in
-  tests/cases/.
-- signoff/kabvolt.toml: the sign-off configuration; signoff/kabvolt.limits.toml: the locked rows;
-  signoff/pending: every row not yet met and every part not built yet.
-- docs/design-review.md: the review's findings with their runs; docs/failures.md: design failures.
+  bench environment, and kv_core's own decks; benches/blocks/: block benches, run with
+  scripts/simblock.tcl at any locked or crossed corner.
+- scripts/kvmeas.tcl, scripts/post.tcl: the measurements and the checks that the loop ran (Tcl),
+  tested in tests/ on the cases in tests/cases/; tests/faults/: planted faults.
+- signoff/kabvolt.toml: the sign-off configuration of the macro; signoff/kv_core.toml: the drawn
+  core alone; signoff/kabvolt.limits.toml: the locked rows; signoff/pending: every row not yet met
+  and every part not built yet.
+- doc/design_review.rst: the review's findings with their runs; doc/failures.md: design failures.
