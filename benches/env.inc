@@ -10,8 +10,9 @@
 * charge than the default chgtol and a large step over a clock or switching edge could leave
 * a flop in its other state unchecked. The sequencer's nets carry estimated wire loads of at
 * least 2.25 fF (3.8 fC at 1.71 V): chgtol is set just below that charge. The decks also cap
-* the step at 0.25 ns: with 1-2 ns steps, 3 of 35 runs of a whole sign-off still mis-stepped
-* (ff_cold, 85 C, and one mismatch sample), and none did at 0.25 ns.
+* the step at 0.25 ns: with 1-2 ns steps, 3 of 35 runs of a whole sign-off still mis-stepped. At
+* ff_cold some runs still mis-step; every whole-loop figure is refused when the sequence did not
+* step as the RTL does.
 .options chgtol=3e-15
 
 * Supplies, each through 1 nH and 0.1 ohm, ground returns too.

@@ -154,8 +154,8 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     current to the linear amplifier. Fix: not yet (next issue).
 31. **Ripple edge spikes.** What: ripple 11.95-17.7 mV pp over the corners in `signoff run`,
     of which about 4 mV pp was the smooth triangle and the rest spikes at VSW's edges. Once the
-    bench carried a 30 ohm substrate resistance between VSSA and VSSP (design-review C4), the spikes grew to
-    about +-10 mV and the figure to 20.9 mV pp at tt. Cause: the high side turns on hard after the
+    bench carried a 30 ohm substrate resistance between VSSA and VSSP (design-review C4), the
+    spikes grew to about +-10 mV and the figure to 20.9 mV pp at tt. Cause: the high side turns on hard after the
     dead time (the low side's body diode conducts, VSW swings from -0.6 to 1.76 V), drawing 10-20 pC
     from VDDP in under a nanosecond. The 200 pF decap behind its 3 ohm damper could not supply it,
     so VDDP fell by 187 mV and VSSP rose by 164 mV at each rise (273 and 244 mV pp), and the
@@ -291,3 +291,10 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
 63. **xhrpoly width error on R_ZP and R_ZN.** What: Magic's DRC flagged 'xhrpoly resistor width
     < 0.35um' on res_high_po of W = 1 um, L = 0.5 um. Fix: drawn W = 2 um, L = 1 um in both views
     (the same half square).
+64. **The extracted core too large for the whole-loop runs.** What: the first sign-off run with
+    kv_core extracted by signoff was stopped after 8 minutes with none of its runs finished.
+    Cause: every finger of the output arrays was its own instance, 3051 devices against the
+    schematic's 185. Fix: the whole-loop benches and kv_core's own configuration simulate an
+    extraction with parallel fingers merged (Magic's `ext2spice merge aggressive`,
+    layout/kv_core_ext.tcl), which signoff matches to the schematic first; its Zout at 10 MHz
+    agrees with the unmerged one within 0.1% (0.5743 against 0.5736 ohm at ss_hot).
