@@ -34,4 +34,225 @@ Where the figures come from:
      - Severity
      - Fix, or reason for none
      - Run or test, figure
-@@ROWS@@
+   * - R1
+     - Ripple at ss_hot with the plan's Zout budgets: about 21 mV pp at 0.9 V into 20 ohm.
+     - high
+     - Budgets set at ss_hot: closed-loop Zout at 10 MHz at most 1.2 ohm, at most 2.5 ohm peak to 50
+       MHz, global crossover at least 30 MHz. The Zout at 10 MHz is met; the peak and the crossover
+       are not (the margins at the locked corners are 61-65 deg, so the loop was not pushed
+       further).
+     - core_zout.sp, buffer at its quiescent point, schematic: worst Zout at 10 MHz 0.44 (tt), 0.37
+       (ss_cold), 0.78 (ss_hot), 0.21 (ff_cold) ohm; peak to 50 MHz 4.7, 4.0, 6.8, 2.3 ohm (budget
+       2.5: missed). Global crossover 13-21 MHz (stab.sp; plan 30 MHz: missed). kv_core alone,
+       extracted (`signoff run signoff/kv_core.toml`): 0.18-0.57 ohm at 10 MHz. Ripple row in the
+       sign-off run: 11.19 (tt), 8.89 (ss_cold), 11.51 (ss_hot), 10.04 (ff_cold) mV pp on the
+       extracted core in CI's run; in the work-tree run of the same design ff_cold gave no figure
+       (sequencer mis-step, see C2).
+   * - R2
+     - Followers without headroom at 0.9 V on 1.71 V, ss_cold.
+     - high
+     - Followers without body effect (lvt in isolated wells, bodies at their sources); hand-over
+       outside 0.75-1.05 V.
+     - buf_dc.sp at ss_cold: the 1.4 V point converges (1.3995 V, 70 mA); least active-follower
+       margin 416 mV; open-loop Zout at 10 MHz at most 0.14 ohm; the PMOS follower carries 43 uA
+       from 0.6 V, the NMOS follower 16 uA at 1.05 V, so the upper hand-over sits at the edge of the
+       band. Crossings: -24 mV margin at x_ff_hot_lv and x_ff_hot_rh (the PMOS follower at 0.3 V, 75
+       uA), open.
+   * - R3
+     - Replica drains not held at VPA at 0.3 and 1.4 V, ss_cold.
+     - high
+     - Regulated replica paths; four separate one-finger replicas a side (their mismatch averages);
+       cascoded flip mirrors.
+     - sense_dc.sp: gain error 2.7% (ss_cold), 4.2% (ff_cold) worst including ISNS at 0.25 V (was
+       6%); offset 0.14 and 0.19 mA referred to the output; 4.8% and 2.8% at 10 MHz. Seeds 1-10 at
+       tt: offset 0.07-0.44 mA (limit 1 mA, 3 sigma); the gain error under mismatch is 5-28%, open.
+       Crossing x_ss_hot_rl: 7.1% gain error (run on an earlier cut), open. Switcher share in the
+       sign-off run: 95.4-98.4% at the four corners in CI's run.
+   * - R4
+     - PWM crossing levels outside one comparator pair; a MOS C_I depletes.
+     - high
+     - Ramp from a reference bottom; VC window inside the native pair's range; C_I a MIM capacitor.
+     - cmp_delay.sp: worst delay 2.42 (tt), 2.14 (ss_cold), 2.84 (ss_hot), 1.93 ns (ff_cold),
+       2.46-2.87 ns at the window's edges; the window (clamps at 60 uA) runs 0.058-1.236 V, inside
+       the pair's switching range of -0.05 V to 0.73 VDDA at every corner. integ_ac.sp: zero 278,
+       227, 213, 375 kHz; crossover 0.93-1.08 MHz; margin 62.8-65.3 deg. Crossings: 2.97 ns at
+       x_ff_hot_lv, and a zero of 384 kHz at x_ss_cold_rl (margin 61.3 deg).
+   * - R5
+     - .noise needs an operating point and can't take the switcher.
+     - medium
+     - .noise on the linear path (kv_bias and kv_core) at 0.9 V, with no load and carrying 20 ohm,
+       the larger reported.
+     - Noise row in the sign-off run (a .noise estimate): 119.4 (tt), 100.9 (ss_cold), 138.1
+       (ss_hot), 96.0 (ff_cold) uV rms.
+   * - R6
+     - Duty and switches can't deliver the switcher's share at 1.4 V on 1.71 V.
+     - high
+     - 8 mm hvt PMOS and 3 mm NMOS switches; short PWM pulses filtered (a C-element of PWM and PWM
+       delayed by four inverters): a pulse shorter than the delay is dropped, so the duty runs to
+       0.93-0.96 and then to a clean 100%.
+     - drv_ron.sp at ss_hot: R_on 0.637 ohm (high side), 0.379 ohm (low side); dead time 1.12-1.99
+       ns over the locked corners. drv_pulse.sp: no unclean pulse at the four locked corners
+       (before: 4 of 10 at tt). Share at 1.4 V in the sign-off run: see R3.
+   * - R7
+     - Power-down entered with inductor current flowing.
+     - high
+     - Reverse sequence: high side off, low side on until the zero-current latch opens it, then the
+       amplifier, then the bias; a damper on VSW while both switches are off and the switcher is
+       stopped.
+     - drv_drain.sp: current at the low side's opening -7.1/-5.0 (tt), -5.2/-2.8 (ss_cold),
+       -6.6/-4.5 (ss_hot), -7.6/-5.6 mA (ff_cold) from 1.4/0.9 V; VSW within -0.078 and 1.396 V.
+       Whole loop from 0.9 V into 20 ohm (rows pd_vsw_low, pd_vsw_high): -0.035 to 0.944 V at 85 C
+       at every corner (the work-tree run). Entering power-down from 1.4 V into 20 ohm and at no
+       load in the whole loop: not run.
+   * - R8
+     - The clock stops while the switcher runs.
+     - high
+     - A bias-fed clock-loss timer. Not built.
+     - None; listed in signoff/pending (clock_loss).
+   * - R9
+     - Gates floating in power-down; the bias source's current misread.
+     - high
+     - PG to VDDA and NG to VSSA in power-down, comparator parked, the bench's IBIAS on its own
+       rail.
+     - pd row, entered from a running loop: 0.139 (tt), 0.089 (ss), 0.380 uA (ff) at 85 C in the
+       work-tree run; order and time met at every corner (switcher off 0.8-1.0 ns, amplifier 626-627
+       ns, bias 726 ns after EN). The 50 ns clamp time of PG and NG is not measured.
+   * - R10
+     - Power-down leakage without margin at ff, 85 C, 1.89 V.
+     - high
+     - Leakage budgeted device by device; hvt where a device stands the supply.
+     - core_pd.sp (ff devices, 85 C, 1.89 V): kv_core 0.169 uA, largest the lvt followers MNSFA and
+       MNSFB (70 nA each) and XMPCS (15.5 nA). drv_pd.sp at x_ff_hot_rh, 1.89 V: kv_drv, kv_integ,
+       kv_ramp, kv_cmp and kv_bias 0.253 uA, largest three kv_integ precharge PMOS (78-79 nA each)
+       and the high side (40.3 nA). Power-down row: see C1.
+   * - R11
+     - The model's 25% nearly used up by what it lacks.
+     - medium
+     - Damped decaps, a large-signal Zout fit. The model is not built.
+     - None; listed in signoff/pending (model).
+   * - R12
+     - The sign-off run can't fit CI's 30 minutes as planned.
+     - low
+     - See C5.
+     - See C5.
+   * - S1
+     - A power-down row measured from power-down passes a broken power-down.
+     - high
+     - pd.sp wakes the loop at 0.9 V into 20 ohm, lowers EN and checks the order and time of the
+       steps and VSW, then the current.
+     - Rows pd_sequence, pd_vsw_low, pd_vsw_high, power_down in the sign-off run: met at every
+       corner at 85 C (see R9).
+   * - S2
+     - Stability only at 0.3, 0.9 and 1.4 V misses the hand-over regions.
+     - high
+     - stab.sp sweeps 0.3-1.4 V in 50 mV steps, open and 20 ohm; core_ramp.sp ramps the envelope
+       through both hand-overs.
+     - Stability row in the sign-off run: 53.5 deg worst (ss, 85 C, the global loop), 54.8 (ff, -40
+       C), 60.2-65.0 elsewhere. Crossing x_ss_hot_rl: 50.4 deg (stab.sp). core_ramp.sp at tt: 4.1 mV
+       worst error, 0.18 mV pp ringing.
+   * - C1
+     - The output PMOS leaks 91.4 uA at ff, 85 C, 1.89 V in power-down.
+     - high
+     - Output PMOS and its replicas pfet_01v8_hvt, 1000 fingers of 3 um; MP3A, MP3B and MB4 hvt.
+     - Power-down row in the sign-off run (85 C at every corner): 0.139 (tt), 0.089 (ss_cold and
+       ss_hot), 0.380 uA (ff_cold) at 85 C (the work-tree run). core_pd.sp: see R10.
+   * - C2
+     - The sequencer's flops mis-step: ngspice does not control the step on the kit's cells.
+     - high
+     - Estimated wire loads on every net of the sequencer (2.25-11.25 fF), chgtol 3e-15 (under the
+       smallest wire load's charge) and a 0.25 ns largest step in every whole-loop deck; every
+       whole-loop figure is refused unless the sequence stepped as the RTL does.
+     - Lead's runs of a 3.2 us wake-up deck at the four corners for each choice (the table in the
+       design failures notes): only wire loads with chgtol 1e-15 or 3e-15 stepped right at all four.
+       A whole sign-off run with 1-2 ns steps still mis-stepped in 3 of 35 runs (ff_cold at 85 C,
+       ff_cold, one mismatch sample); at 0.25 ns: in the work-tree run of this landing's design
+       every run at tt, ss_cold, ss_hot and at ff, 85 C stepped right and every whole-loop run at
+       ff_cold (-40 C) mis-stepped (READY 9 or 10 periods after sw_en, a counter flop changing at a
+       falling clock edge inside one 0.23 ns step); in CI's run on a clean clone every run stepped
+       right. The step control is marginal at ff, -40 C; a clock with time points through both of
+       its edges stepped right in the one deck tried. Open, listed in signoff/pending.
+   * - C3
+     - Five benches pass a circuit whose switcher never starts.
+     - high
+     - scripts/post.tcl refuses a figure unless READY and sw_en are high over its window, VSW swings
+       once a period, the inductor carries at least 90% of a 20 ohm load, and the sequence stepped
+       3, 6, 2 and 8 periods apart.
+     - tests/post.test: a stalled switcher, a missing READY (two ways), a late READY (two ways), a
+       half share and a mis-stepped sequence are each refused; a ringing VSW is accepted; the good
+       run passes.
+   * - C4
+     - The ripple figure is set by edge spikes and moves with the step.
+     - high
+     - Convergence run, then the trapezoidal rule at a 0.25 ns largest step; 30 ohm of substrate
+       between VSSA and VSSP in the bench; the bounce cut with 1 nF of NMOS decap across VDDP, and
+       kv_drv's damper held off while switching.
+     - Lead's runs at tt (5.5 us, window 4.5-5.5 us): 20.87 mV pp trapezoidal at 1 ns, 23.18 at 0.25
+       ns, 22.53 Gear at 1 ns, 22.66 Gear at 0.25 ns (329-896 s). With the decap the ripple fell
+       from 21.5 to 11.0 mV pp and VSSA's bounce from 38 to 8.6 mV pp (lead's runs). drv_feed.sp:
+       common mode 19 to 8.6 mV pp with the damper fix. Ripple rows in the sign-off run: 11.19 (tt),
+       8.89 (ss_cold), 11.51 (ss_hot), 10.04 (ff_cold) mV pp on the extracted core in CI's run; in
+       the work-tree run of the same design ff_cold gave no figure (sequencer mis-step, see C2);
+       stretch: met at ss_cold (8.89 mV pp), missed at tt, ss_hot and ff_cold (10.0-11.5 mV pp).
+   * - C5
+     - The sign-off run four to ten times slower than planned.
+     - medium
+     - Profiled (ngspice rusage in every deck): device evaluation is about three quarters of the
+       analysis time and subcircuit expansion about 18 s a run. Cuts: records shortened (5.5 to
+       3.6-5 us, levels 9.5 to 8 us, pd 8 to 7 us), the extracted core's parallel fingers merged
+       (3051 to 185 instances). The step control of C2 and C4 costs more than the cuts save.
+     - Per-bench CPU time at tt in CI's run (one thread, eight runs at once on 8 cores): wake 420 s,
+       eff 569 s, tone 594 s, ripple 599 s, idle 637 s, pd 729 s, levels 1021 s (aim 300 s: missed).
+       .ci/run on a clean clone: 62.9 minutes on 8 cores (3772 s, 374 CPU-minutes) (limit 45, aim
+       30: missed)
+   * - C6
+     - Block figures stated at corners they were not run at.
+     - medium
+     - scripts/simblock.tcl applies each corner's resistor and capacitor corners as signoff does.
+     - Every block deck rerun at the four locked corners; the figures in this table are from those
+       runs.
+   * - C7
+     - R2 and R3 still open from the plan.
+     - high
+     - See R2 and R3.
+     - buf_dc.sp at ss_cold, sense_dc.sp at ss_cold and ff_cold and with ten seeds: see R2, R3.
+       Efficiency under mismatch in the sign-off run: 86.0-88.4% in the five samples that held VPA
+       within 20 mV of 1.4 V; samples 1, 5, 6, 9 and 10 sat 22-31 mV off (the untrimmed offset under
+       mismatch) and their figures are refused; open.
+   * - C8
+     - Project files credited helpers by name.
+     - low
+     - The credits are removed.
+     - `git grep` for such credits finds none.
+   * - C9
+     - VPA jumps 0.6-0.7 V above its level as the amplifier is enabled.
+     - high
+     - An 80 uA bias charges the buffer's large current-source gates, so the local loops hold before
+       the OTA reaches its rail.
+     - core_en.sp: 2.4-3.2 mV above 0.9 V at the locked corners, 2.2-3.0 mV at the crossings, none
+       as LA_EN falls. Rows glitch_wake and glitch_pd in the sign-off run: 4.3-9.6 mV at wake-up,
+       3.8-5.2 mV at power-down (85 C), every corner.
+   * - C10
+     - The ripple at 1.4 V is three times the limit.
+     - high
+     - Output minimum current 1.6 mA and follower current 400 uA, so the buffer still absorbs the
+       ripple current where the NMOS follower is cut off.
+     - Closed-loop Zout at 10 MHz against VPA, buffer at its quiescent point (core_zout.sp,
+       schematic), at 0.3 / 0.6 / 0.9 / 1.2 / 1.4 V: tt 0.17 / 0.12 / 0.21 / 0.40 / 0.44 ohm;
+       ss_cold 0.15 / 0.20 / 0.25 / 0.37 / 0.33; ss_hot 0.26 / 0.18 / 0.44 / 0.78 / 0.75; ff_cold
+       0.09 / 0.06 / 0.11 / 0.14 / 0.21. core_tran.sp at 1.4 V: 10.6 (tt), 9.7 (ss_cold), 14.1
+       (ss_hot), 6.8 mV pp (ff_cold). Rows ripple_low and ripple_high in the sign-off run: 0.3 V:
+       7.3-9.5 mV pp (met); 1.4 V: 14.3 (ss_cold), 15.6 (ff_cold), 19.4 (tt), 26.4 mV pp (ss_hot,
+       missed: the extracted core at ss_hot; the schematic's levels run read 18.0 mV there); open.
+   * - X
+     - Crossed corners: each block's shortest bench at ff, 85 C, 1.71 V; ss with low R and C; ff
+       with high R and C.
+     - medium
+     - kv_integ's high clamp raised (it sat inside the ramp at ff, 85 C, 1.71 V and leaked 15-23
+       uA); kv_cmp's native pair narrowed (no transition near 1.25 V at x_ff_hot_rh); C_MI 2 pF (23
+       deg at x_ss_hot_rl).
+     - After the fixes: kv_drv dead time 1.12-1.99 ns and R_on at most 0.64/0.38 ohm at every
+       crossing; kv_cmp at most 2.97 ns in the window; kv_ramp 0.60-0.79 V pp; kv_integ margin at
+       least 61.3 deg; kv_bias 10.04-10.05 uA; core_en 2.2-3.0 mV; core_zout at most 0.76 ohm at 10
+       MHz. Open: the integrator's precharge error 0.116 V at the ff, 85 C crossings; the clamp's
+       in-window leak 2.95 and 4.78 uA there; buf_dc's -24 mV margin (R2); stab 50.4 deg at
+       x_ss_hot_rl (met, under the plan's 55).

@@ -195,6 +195,25 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     the 3.8 fC that the smallest wire load holds at 1.71 V, so that no flop can change state
     without the step being checked on a net it drives. Every whole-loop figure is now refused
     unless the sequence stepped as the RTL does (scripts/post.tcl).
+    Open: in the first whole sign-off run with these settings (1-2 ns largest steps), 3 of 35 runs
+    still mis-stepped (tone and pd at ff_cold, one eff mismatch sample); with a 0.25 ns largest
+    step in every deck those two reruns stepped right (`signoff sim`), but in the next whole run,
+    with the extracted core, every whole-loop run at ff_cold and -40 C mis-stepped the same way
+    (READY 9 or 10 periods after sw_en instead of 8: ripple, tone, eff, wake), while every run at
+    tt, ss_cold, ss_hot and at ff, 85 C stepped right. The 3.2 us wake-up deck at ff_cold with
+    the same circuits and settings, run outside signoff, stepped right, and so did it with the
+    clock written as a PWL with a point every 25 ps over each rise, which makes ngspice place time
+    points through the flops' switching (53% more time points; lead's runs). The sign-off run's
+    own wake deck at ff_cold, rerun with the sequencer's nodes saved, showed the cause: at a
+    falling clock edge the gated clock fell from 1.90 to 0.17 V inside one 0.23 ns step, and the
+    counter flop cnt_0 fell from 1.89 to 0.37 V in the same step (a positive-edge flop changing at
+    a falling edge), so the counter lost one period. Its 6 fF wire load did not stop the step.
+    In CI's run on a clean clone of the same design every ff_cold run stepped right: the
+    extraction made there lists its capacitors in another order (Magic's output order is not
+    stable), and that is enough to change the outcome, so the mis-step is marginal and not
+    reproducible run to run. The wake deck that mis-stepped, rerun with the clock written with a
+    time point every 25 ps through both of its edges, stepped right, at 2.25 times the time points
+    (lead's run). Next: that clock, or a cheaper one, checked over whole sign-off runs.
 34. **Ripple figure set by the step (design-review C4).** The ripple deck at tt (commit 968aefb's
     circuits, 5.5 us, window 4.5-5.5 us, wire loads and chgtol 1e-15) read 20.87 mV pp with the
     trapezoidal rule at a 1 ns largest step, 23.18 mV at 0.25 ns, 22.53 mV with Gear (maxord 2) at
