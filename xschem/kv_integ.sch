@@ -427,7 +427,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 920 0 0 {name=l104 lab=DH13}
-C {devices/lab_pin.sym} 1700 980 0 0 {name=l105 lab=DH14}
+C {devices/lab_pin.sym} 1700 980 0 0 {name=l105 lab=NH}
 C {devices/lab_pin.sym} 1680 950 0 0 {name=l106 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2000 950 0 0 {name=RDH15
 W=0.5
@@ -435,8 +435,8 @@ L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2000 920 0 0 {name=l107 lab=DH14}
-C {devices/lab_pin.sym} 2000 980 0 0 {name=l108 lab=NH}
+C {devices/lab_pin.sym} 2000 920 0 0 {name=l107 lab=NH}
+C {devices/lab_pin.sym} 2000 980 0 0 {name=l108 lab=DH15}
 C {devices/lab_pin.sym} 1980 950 0 0 {name=l109 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2300 950 0 0 {name=RDH16
 W=0.5
@@ -444,7 +444,7 @@ L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2300 920 0 0 {name=l110 lab=NH}
+C {devices/lab_pin.sym} 2300 920 0 0 {name=l110 lab=DH15}
 C {devices/lab_pin.sym} 2300 980 0 0 {name=l111 lab=DH16}
 C {devices/lab_pin.sym} 2280 950 0 0 {name=l112 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RDH17
@@ -738,7 +738,7 @@ C {devices/lab_pin.sym} 1720 1980 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 1720 1950 0 0 {name=l204 lab=VSSA}
 T {reference sink} 1660 1995 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1950 0 0 {name=MHC
-W=80
+W=10
 L=0.35
 nf=1
 mult=1
@@ -751,11 +751,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 1980 0 0 {name=l205 lab=VSSA}
+C {devices/lab_pin.sym} 2020 1980 0 0 {name=l205 lab=HX}
 C {devices/lab_pin.sym} 1980 1950 0 0 {name=l206 lab=GH}
 C {devices/lab_pin.sym} 2020 1920 0 0 {name=l207 lab=VC}
 C {devices/lab_pin.sym} 2020 1950 0 0 {name=l208 lab=VDDA}
-T {high clamp, 8x the reference: sinks VC above NH (29 of 44 units, 0.66 VDDA)} 1960 1995 0 0 0.15 0.15 {}
+T {high clamp sensor, 1x the reference: passes 1 uA into HX at VC = NH} 1960 1995 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1950 0 0 {name=MHU
 W=0.5
 L=0.15
@@ -897,7 +897,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 2420 0 0 {name=l240 lab=ENV}
 C {devices/lab_pin.sym} 200 2480 0 0 {name=l241 lab=PA1}
 C {devices/lab_pin.sym} 180 2450 0 0 {name=l242 lab=VSSA}
-T {R_a 5 units: ENV weight 0.38} 160 2495 0 0 0.15 0.15 {}
+T {R_a 7 units: ENV weight 0.39} 160 2495 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 500 2450 0 0 {name=RPA2
 W=0.5
 L=10
@@ -932,7 +932,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1400 2420 0 0 {name=l252 lab=PA4}
-C {devices/lab_pin.sym} 1400 2480 0 0 {name=l253 lab=PN}
+C {devices/lab_pin.sym} 1400 2480 0 0 {name=l253 lab=PA5}
 C {devices/lab_pin.sym} 1380 2450 0 0 {name=l254 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 2450 0 0 {name=MPBS
 W=2
@@ -962,7 +962,7 @@ mult=1}
 C {devices/lab_pin.sym} 2000 2420 0 0 {name=l259 lab=PT}
 C {devices/lab_pin.sym} 2000 2480 0 0 {name=l260 lab=PB1}
 C {devices/lab_pin.sym} 1980 2450 0 0 {name=l261 lab=VSSA}
-T {R_b 14 units: 0.25 V offset} 1960 2495 0 0 0.15 0.15 {}
+T {R_b 19 units: 0.145 VDDA offset} 1960 2495 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2450 0 0 {name=RPB2
 W=0.5
 L=10
@@ -1078,7 +1078,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 2920 0 0 {name=l298 lab=PB13}
-C {devices/lab_pin.sym} 1100 2980 0 0 {name=l299 lab=PN}
+C {devices/lab_pin.sym} 1100 2980 0 0 {name=l299 lab=PB14}
 C {devices/lab_pin.sym} 1080 2950 0 0 {name=l300 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1400 2950 0 0 {name=RPC1
 W=0.5
@@ -1089,7 +1089,7 @@ mult=1}
 C {devices/lab_pin.sym} 1400 2920 0 0 {name=l301 lab=PN}
 C {devices/lab_pin.sym} 1400 2980 0 0 {name=l302 lab=PC1}
 C {devices/lab_pin.sym} 1380 2950 0 0 {name=l303 lab=VSSA}
-T {R_c 4 units} 1360 2995 0 0 0.15 0.15 {}
+T {R_c 6 units} 1360 2995 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 2950 0 0 {name=RPC2
 W=0.5
 L=10
@@ -1115,7 +1115,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 2920 0 0 {name=l310 lab=PC3}
-C {devices/lab_pin.sym} 2300 2980 0 0 {name=l311 lab=PS}
+C {devices/lab_pin.sym} 2300 2980 0 0 {name=l311 lab=PC4}
 C {devices/lab_pin.sym} 2280 2950 0 0 {name=l312 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=MPCS
 W=2
@@ -1175,8 +1175,8 @@ C {devices/lab_pin.sym} 820 3170 0 0 {name=l323 lab=BTS}
 C {devices/lab_pin.sym} 820 3200 0 0 {name=l324 lab=VDDA}
 T {tail switch: on while PRI} 760 3245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 3200 0 0 {name=MBP1
-W=120
-L=0.35
+W=180
+L=0.5
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1192,10 +1192,10 @@ C {devices/lab_pin.sym} 1120 3230 0 0 {name=l325 lab=BD}
 C {devices/lab_pin.sym} 1080 3200 0 0 {name=l326 lab=PN}
 C {devices/lab_pin.sym} 1120 3170 0 0 {name=l327 lab=BT}
 C {devices/lab_pin.sym} 1120 3200 0 0 {name=l328 lab=BT}
-T {PMOS lvt pair, body at source} 1060 3245 0 0 0.15 0.15 {}
+T {PMOS lvt pair, body at source; L = 0.5 um for gain (0.35 um left up to 36 mV of offset)} 1060 3245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3200 0 0 {name=MBP2
-W=120
-L=0.35
+W=180
+L=0.5
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1211,10 +1211,10 @@ C {devices/lab_pin.sym} 1420 3230 0 0 {name=l329 lab=OB}
 C {devices/lab_pin.sym} 1380 3200 0 0 {name=l330 lab=NI}
 C {devices/lab_pin.sym} 1420 3170 0 0 {name=l331 lab=BT}
 C {devices/lab_pin.sym} 1420 3200 0 0 {name=l332 lab=BT}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 3200 0 0 {name=MBM1
-W=60
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 3200 0 0 {name=MBM1
+W=240
 L=1
-nf=6
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1222,18 +1222,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 3170 0 0 {name=l333 lab=BD}
 C {devices/lab_pin.sym} 1680 3200 0 0 {name=l334 lab=BD}
 C {devices/lab_pin.sym} 1720 3230 0 0 {name=l335 lab=VSSA}
 C {devices/lab_pin.sym} 1720 3200 0 0 {name=l336 lab=VSSA}
-T {mirror load} 1660 3245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3200 0 0 {name=MBM2
-W=60
+T {mirror load: lvt, 240 um, so BD stays under 0.48 V and the pair saturated with PN at 0.35 V (ff, 85 C)} 1660 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 3200 0 0 {name=MBM2
+W=240
 L=1
-nf=6
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1241,7 +1241,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 3170 0 0 {name=l337 lab=OB}
@@ -1304,6 +1304,144 @@ C {devices/lab_pin.sym} 520 3480 0 0 {name=l349 lab=OB}
 C {devices/lab_pin.sym} 480 3450 0 0 {name=l350 lab=PRN}
 C {devices/lab_pin.sym} 520 3420 0 0 {name=l351 lab=NI}
 C {devices/lab_pin.sym} 520 3450 0 0 {name=l352 lab=VDDA}
+C {sky130_fd_pr/res_high_po.sym} 200 3700 0 0 {name=RPA6
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 3670 0 0 {name=l400 lab=PA5}
+C {devices/lab_pin.sym} 200 3730 0 0 {name=l401 lab=PA6}
+C {devices/lab_pin.sym} 180 3700 0 0 {name=l402 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 500 3700 0 0 {name=RPA7
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 3670 0 0 {name=l403 lab=PA6}
+C {devices/lab_pin.sym} 500 3730 0 0 {name=l404 lab=PN}
+C {devices/lab_pin.sym} 480 3700 0 0 {name=l405 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 800 3700 0 0 {name=RPB15
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 3670 0 0 {name=l406 lab=PB14}
+C {devices/lab_pin.sym} 800 3730 0 0 {name=l407 lab=PB15}
+C {devices/lab_pin.sym} 780 3700 0 0 {name=l408 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 1100 3700 0 0 {name=RPB16
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 3670 0 0 {name=l409 lab=PB15}
+C {devices/lab_pin.sym} 1100 3730 0 0 {name=l410 lab=PB16}
+C {devices/lab_pin.sym} 1080 3700 0 0 {name=l411 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 1400 3700 0 0 {name=RPB17
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 3670 0 0 {name=l412 lab=PB16}
+C {devices/lab_pin.sym} 1400 3730 0 0 {name=l413 lab=PB17}
+C {devices/lab_pin.sym} 1380 3700 0 0 {name=l414 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 1700 3700 0 0 {name=RPB18
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 3670 0 0 {name=l415 lab=PB17}
+C {devices/lab_pin.sym} 1700 3730 0 0 {name=l416 lab=PB18}
+C {devices/lab_pin.sym} 1680 3700 0 0 {name=l417 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 2000 3700 0 0 {name=RPB19
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 3670 0 0 {name=l418 lab=PB18}
+C {devices/lab_pin.sym} 2000 3730 0 0 {name=l419 lab=PN}
+C {devices/lab_pin.sym} 1980 3700 0 0 {name=l420 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 2300 3700 0 0 {name=RPC5
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 3670 0 0 {name=l421 lab=PC4}
+C {devices/lab_pin.sym} 2300 3730 0 0 {name=l422 lab=PC5}
+C {devices/lab_pin.sym} 2280 3700 0 0 {name=l423 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 200 3950 0 0 {name=RPC6
+W=0.5
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 3920 0 0 {name=l424 lab=PC5}
+C {devices/lab_pin.sym} 200 3980 0 0 {name=l425 lab=PS}
+C {devices/lab_pin.sym} 180 3950 0 0 {name=l426 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 4450 0 0 {name=MHT
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 4420 0 0 {name=l500 lab=HX}
+C {devices/lab_pin.sym} 180 4450 0 0 {name=l501 lab=NB}
+C {devices/lab_pin.sym} 220 4480 0 0 {name=l502 lab=VSSA}
+C {devices/lab_pin.sym} 220 4450 0 0 {name=l503 lab=VSSA}
+T {1 uA threshold, as MHS} 160 4495 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4450 0 0 {name=MHK
+W=10
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 4420 0 0 {name=l510 lab=VC}
+C {devices/lab_pin.sym} 480 4450 0 0 {name=l511 lab=HX}
+C {devices/lab_pin.sym} 520 4480 0 0 {name=l512 lab=VSSA}
+C {devices/lab_pin.sym} 520 4450 0 0 {name=l513 lab=VSSA}
+T {high clamp sink: 60 uA at HX = 0.8 V (ss, -40 C), L = 0.5 um for its off-state leakage} 460 4495 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 4450 0 0 {name=MHX
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 4420 0 0 {name=l520 lab=HX}
+C {devices/lab_pin.sym} 780 4450 0 0 {name=l521 lab=ENB}
+C {devices/lab_pin.sym} 820 4480 0 0 {name=l522 lab=VSSA}
+C {devices/lab_pin.sym} 820 4450 0 0 {name=l523 lab=VSSA}
+T {EN low: HX to VSSA} 760 4495 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VC}
@@ -1313,5 +1451,6 @@ C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=IB}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=EN}
 T {kv_integ: VC node of the current loop. ISNS lands on VC; R_z (12 k) and C_I (53 pF MIM) to VSSA give
 the integrator and its zero (250 kHz), C_p (2.6 pF) the ripple pole. Clamps from a 44-unit divider of VDDA
-(NH at 29, NL at 3 units) through reference diodes: 1.00-1.17 V and 0.13-0.16 V at 10 uA over the corners. PRE: a follower drives C_I to
-0.25 + 0.38*ENV through a transmission gate. EN low: VC at VSSA, clamps, divider and bias off.} -600 -260 0 0 0.2 0.2 {}
+(NH at 30, NL at 3 units). High clamp: a 1x copy of the reference diode passes its current into HX against a 1 uA sink, and HX
+drives the sink MHK: 1.05-1.22 V from 10 to 60 uA over the corners, under 0.25 uA drawn at 0.95 V. Low clamp: passive source follower,
+0.13-0.16 V at 10 uA. PRE: a follower drives C_I to 0.145 VDDA + 0.39 ENV through a transmission gate. EN low: VC at VSSA, clamps, divider and bias off.} -600 -260 0 0 0.2 0.2 {}

@@ -127,10 +127,12 @@ let lk20 = abs(@m.xint.xmpbs.msky130_fd_pr__pfet_01v8[id])*1e9
 echo "leak_na xint.xmpbs $&lk20"
 let lk21 = abs(@m.xint.xmvcd.msky130_fd_pr__nfet_01v8[id])*1e9
 echo "leak_na xint.xmvcd $&lk21"
-let lk22 = abs(@m.xint.xmbm1.msky130_fd_pr__nfet_01v8[id])*1e9
+let lk22 = abs(@m.xint.xmbm1.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 echo "leak_na xint.xmbm1 $&lk22"
-let lk23 = abs(@m.xint.xmbm2.msky130_fd_pr__nfet_01v8[id])*1e9
+let lk23 = abs(@m.xint.xmbm2.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 echo "leak_na xint.xmbm2 $&lk23"
+let lk29 = abs(@m.xint.xmhk.msky130_fd_pr__nfet_01v8[id])*1e9
+echo "leak_na xint.xmhk $&lk29"
 let lk24 = abs(@m.xramp.xmnrst.msky130_fd_pr__nfet_01v8[id])*1e9
 echo "leak_na xramp.xmnrst $&lk24"
 let lk25 = abs(@m.xramp.xmpc_charge.msky130_fd_pr__pfet_01v8[id])*1e9
