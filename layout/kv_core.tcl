@@ -3,26 +3,26 @@ source [file join [file dirname [info script]] kv_procs.tcl]
 
 # ---- DEVICES ------------------------------------------------------------------------------------
 # As in build/xschem/*.spice: name, model, W, L, nf, m, then the terminals (d g s b, or the
-# two ends of a resistor or capacitor). Capacitors take W and L in um; resistors are 1 um wide.
+# two ends of a resistor or capacitor). Resistors and capacitors take W and L in um.
 set devices {
-    core.RT1   res_high_po         1   30    -  1  ENV INP VSSA
-    core.RB1   res_high_po         1   30    -  1  INP VSSA VSSA
-    core.RT2   res_high_po         1   30    -  1  VPA INN VSSA
-    core.RB2   res_high_po         1   30    -  1  INN VSSA VSSA
-    core.CT1   cap_mim_m3_1        8    8    -  1  ENV INP
-    core.CT2   cap_mim_m3_1        8    8    -  1  VPA INN
+    core.RT1   res_high_po         4   66    -  1  ENV INP VSSA
+    core.RB1   res_high_po         4   66    -  1  INP VSSA VSSA
+    core.RT2   res_high_po         4   66    -  1  VPA INN VSSA
+    core.RB2   res_high_po         4   66    -  1  INN VSSA VSSA
+    core.CT1   cap_mim_m3_1       32   32    -  1  ENV INP
+    core.CT2   cap_mim_m3_1       32   32    -  1  VPA INN
     ota.MINVP  pfet_01v8           1 0.15    1  1  ENB EN VDDA VDDA
     ota.MINVN  nfet_01v8         0.5 0.15    1  1  ENB EN VSSA VSSA
     ota.MB     pfet_01v8           8  0.5    2  1  IB IB VDDA VDDA
     ota.MSB    pfet_01v8           1 0.15    1  1  IB EN VDDA VDDA
     ota.MT     pfet_01v8          80  0.5   16  1  TAIL IB VDDA VDDA
-    ota.M1     pfet_01v8_lvt      40  0.5    8  1  N1 INP TAIL VDDA
-    ota.M2     pfet_01v8_lvt      40  0.5    8  1  N2 INN TAIL VDDA
-    ota.M4     nfet_01v8_lvt      10  0.5    2  1  N2 N2 VSSA VSSA
-    ota.M3     nfet_01v8_lvt      10  0.5    2  1  N1 N2 VSSA VSSA
-    ota.M6     nfet_01v8_lvt      50  0.5   10  1  OUT N1 VSSA VSSA
+    ota.M1     pfet_01v8_lvt      80    1   16  1  N1 INP TAIL VDDA
+    ota.M2     pfet_01v8_lvt      80    1   16  1  N2 INN TAIL VDDA
+    ota.M4     nfet_01v8_lvt      30  1.5    6  1  N2 N2 VSSA VSSA
+    ota.M3     nfet_01v8_lvt      30  1.5    6  1  N1 N2 VSSA VSSA
+    ota.M6     nfet_01v8_lvt     100    1   20  1  OUT N1 VSSA VSSA
     ota.M7     pfet_01v8         200  0.5   40  1  OUT IB VDDA VDDA
-    ota.CC     cap_mim_m3_1       30   30    -  1  OUT NZ
+    ota.CC     cap_mim_m3_1       26   26    -  1  OUT NZ
     ota.RZ     res_high_po         1    2    -  1  N1 NZ VSSA
     ota.MSN1   nfet_01v8           1 0.15    1  1  N1 ENB VSSA VSSA
     ota.MSN2   nfet_01v8           1 0.15    1  1  N2 ENB VSSA VSSA
@@ -281,9 +281,9 @@ set ::y 0.0
 # dividers interdigitated between dummies, then the other resistors
 begin_row
 begin_segment n VSSA
-res 1 30 VSSA VSSA
+res 4 66 VSSA VSSA
 foreach name [interdigit {core.RT1 core.RB1} {core.RT2 core.RB2}] {resistor $name}
-res 1 30 VSSA VSSA
+res 4 66 VSSA VSSA
 gap 2.0
 foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP} {resistor $name}
 end_segment

@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 220 290 0 0 {name=l13 lab=IB}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l14 lab=EN}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l16 lab=VDDA}
-T {Tail 10x (100 uA); input pair pfet lvt W*L = 20 um2 each for offset, body at VDDA (raises Vsg: drain room at 0.15 V input common mode)} 0 440 0 0 0.2 0.2 {}
+T {Tail 10x (100 uA); input pair pfet lvt 80/1 (80 um2 each) for offset and gain, body at VDDA (raises Vsg: drain room at 0.15 V input common mode). At 40/0.5 the pair's gds held the first stage to a gain of 9-16, so the current the buffer's level shifters draw from OUT (+-40 uA over 0.3-1.4 V) showed as 8 mV of level-dependent error at VPA} 0 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MT
 W=80
 L=0.5
@@ -105,9 +105,9 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l18 lab=IB}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l19 lab=VDDA}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l20 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M1
-W=40
-L=0.5
-nf=8
+W=80
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,9 +123,9 @@ C {devices/lab_pin.sym} 180 520 0 0 {name=l22 lab=INP}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 220 520 0 0 {name=l24 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M2
-W=40
-L=0.5
-nf=8
+W=80
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,11 +140,11 @@ C {devices/lab_pin.sym} 420 550 0 0 {name=l25 lab=N2}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l26 lab=INN}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l27 lab=TAIL}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l28 lab=VDDA}
-T {Mirror load, nfet lvt (Vgs ~0.45 V leaves the pair drain room at 0.15 V input common mode); diode on the INN side, so OUT falls when INN rises; density equal to M6 (no systematic offset)} 0 700 0 0 0.2 0.2 {}
+T {Mirror load, nfet lvt 30/1.5 (45 um2 each: at 5 um2 the mirror gave as much offset as the pair); W/L 20 keeps Vgs low for the pair's drain room at 0.15 V input common mode; diode on the INN side, so OUT falls when INN rises; W/L a fifth of M6's (systematic offset 0.4 mV at VPA)} 0 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=M4
-W=10
-L=0.5
-nf=2
+W=30
+L=1.5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -160,9 +160,9 @@ C {devices/lab_pin.sym} -20 780 0 0 {name=l30 lab=N2}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l32 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 780 0 0 {name=M3
-W=10
-L=0.5
-nf=2
+W=30
+L=1.5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,11 +177,11 @@ C {devices/lab_pin.sym} 220 750 0 0 {name=l33 lab=N1}
 C {devices/lab_pin.sym} 180 780 0 0 {name=l34 lab=N2}
 C {devices/lab_pin.sym} 220 810 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l36 lab=VSSA}
-T {Second stage 250 uA: NMOS CS M6 (lvt, 5x M3) and PMOS source M7 (25x MB); wide devices, small Vdsat: OUT within 0.15 V of the rails} 0 960 0 0 0.2 0.2 {}
+T {Second stage 250 uA: NMOS CS M6 (lvt 100/1, 5x the mirror's W/L; L 1 rather than the mirror's 1.5 keeps N1's capacitance down) and PMOS source M7 (25x MB); wide devices, small Vdsat: OUT within 0.15 V of the rails} 0 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M6
-W=50
-L=0.5
-nf=10
+W=100
+L=1
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,8 +214,8 @@ C {devices/lab_pin.sym} 220 1070 0 0 {name=l41 lab=OUT}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l42 lab=IB}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 220 1040 0 0 {name=l44 lab=VDDA}
-T {Miller capacitor (MIM, 30 x 30 um) with nulling resistor (L 2 um, about 0.7 kohm): zero moved onto the 2nd-stage pole. Above the zero the OTA gain flattens at gm1*RZ; with L 4 um that flat gain met the local loops near 900 MHz and the global loop gain crossed unity again there (ss, -40 C, open load, 0.5-0.85 V). 21 x 21 um raised the crossover to 30-55 MHz at ss_hot but left 46 deg at 1.4 V into 20 ohm} 0 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {Miller capacitor (MIM, 26 x 26 um) with nulling resistor (L 2 um, about 0.7 kohm): zero moved onto the 2nd-stage pole. Above the zero the OTA gain flattens at gm1*RZ; with L 4 um that flat gain met the local loops near 900 MHz and the global loop gain crossed unity again there (ss, -40 C, open load, 0.5-0.85 V). 21 x 21 um raised the crossover to 30-55 MHz at ss_hot but left 46 deg at 1.4 V into 20 ohm. 26 x 26 um with the dividers' lead capacitors (32 x 32 um, kv_core): crossover 41 MHz at 1.2-1.4 V at ss_hot, so closed-loop Zout(10 MHz) 0.49 ohm there against 0.78 at 30 x 30 um with 8 x 8 um lead capacitors} 0 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l46 lab=NZ}
 C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=RZ
