@@ -54,12 +54,20 @@ signoff: build
 
 # The design review's block runs (the design review records their figures, failures too):
 # DECK:CORNER pairs, each run by scripts/simblock.tcl into build/blocks/, its log kept there.
-# The crossed corners (x_*) are run by hand, outside this list.
+# `make crossings` runs the same way at the crossed corners (x_*).
 BLOCK_RUNS := buf_dc:ss_cold core_zout:tt core_zout:ss_cold core_zout:ss_hot core_zout:ff_cold \
   core_tran:ss_hot core_en:tt core_en:ss_hot core_en:ss_cold core_en:ff_cold core_pd:tt \
   sense_dc:ss_cold sense_dc:ff_cold core_ramp:tt cmp_delay:ss_cold cmp_delay:ff_cold \
   drv_ron:ss_hot drv_drain:tt drv_drain:ss_hot drv_drain:ff_cold drv_pulse:tt drv_feed:tt \
-  drv_pd:tt integ_ac:tt integ_ac:ss_hot ramp:tt bias_dc:tt
+  drv_pd:tt integ_ac:tt integ_ac:ss_hot ramp:tt bias_dc:tt \
+  seq_step:tt seq_step:ss_cold seq_step:ss_hot seq_step:ff_cold
+# The crossings that the specification's ranges allow: each block's shortest bench.
+CROSS_DECKS := buf_dc core_zout core_en sense_dc cmp_delay drv_ron ramp integ_ac bias_dc seq_step
+CROSS_RUNS := $(foreach c,x_ff_hot_lv x_ss_cold_rl x_ss_hot_rl x_ff_cold_rh x_ff_hot_rh,\
+  $(foreach d,$(CROSS_DECKS),$(d):$(c)))
+.PHONY: crossings
+crossings: BLOCK_RUNS := $(CROSS_RUNS)
+crossings: blocks
 blocks: build
 	@mkdir -p build/blocks; rc=0; for r in $(BLOCK_RUNS); do d=$${r%%:*}; c=$${r##*:}; \
 	  echo "== $$d at $$c"; \

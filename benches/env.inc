@@ -7,12 +7,11 @@
 .options klu
 
 * The kit's logic cells carry no junction areas or wiring, so a flop's inner nodes hold less
-* charge than the default chgtol and a large step over a clock or switching edge could leave
-* a flop in its other state unchecked. The sequencer's nets carry estimated wire loads of at
-* least 2.25 fF (3.8 fC at 1.71 V): chgtol is set just below that charge. The decks also cap
-* the step at 0.25 ns: with 1-2 ns steps, 3 of 35 runs of a whole sign-off still mis-stepped. At
-* ff_cold some runs still mis-step; every whole-loop figure is refused when the sequence did not
-* step as the RTL does.
+* charge than the default chgtol, and a step longer than the flop's own delays across an edge of
+* the sequencer's clock can leave the flop in its other state with no error reported (at ff_cold
+* with 0.5-1 ns steps, 8 of 16 runs of benches/blocks/seq_step.sp mis-stepped). The sequencer's nets
+* carry estimated wire loads of at least 2.25 fF (3.8 fC at 1.71 V) and chgtol is set just below that
+* charge; VSTEP then holds the step short through every clock edge (see below).
 .options chgtol=3e-15
 
 * Supplies, each through 1 nH and 0.1 ohm, ground returns too.
@@ -36,6 +35,15 @@ RSUB VSSA VSSP 30
 .csparam vdd=vdd
 VCK ck_s 0 PULSE(0 {vdd} 25n 1n 1n {tck/2-1n} {tck})
 RCK ck_s CLK 50
+
+* Step control. VSTEP drives nothing: its corners are breakpoints every 0.25 ns over the first
+* 1.5 ns of each edge of VCK, and ngspice restarts the step at a tenth of that after each one, so
+* the step stays under about 0.1 ns wherever the sequencer's gated clock can move. Elsewhere the
+* decks let the step grow to 1 ns. The times assume the 100 ns clock above; r= must repeat the
+* first time exactly as written.
+VSTEP stp 0 PWL(0 0 25.00n 0 25.25n 0 25.50n 0 25.75n 0 26.00n 0 26.25n 0 26.50n 0
++ 75.00n 0 75.25n 0 75.50n 0 75.75n 0 76.00n 0 76.25n 0 76.50n 0 125.00n 0) r=25.00n
+RSTEP stp 0 1meg
 VEN en_s 0 PWL(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 REN en_s EN 50
 

@@ -14,7 +14,7 @@
 * each level is read over its last tw, against the envelope's open-circuit voltage
 VENV env_s 0 PWL(0 {lv1} {tl1} {lv1} {tl1+1n} {lv2} {tl2} {lv2} {tl2+1n} {lv3})
 RL VPA 0 {rl}
-.tran 0.25n 8u 0 0.25n
+.tran 0.25n 8u 0 1n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)

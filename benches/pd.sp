@@ -12,7 +12,7 @@
 * the clock keeps running; the bias input's 10 uA comes from the bench's own rail
 VENV env_s 0 {lv}
 RL VPA 0 {rl}
-.tran 0.25n 7u 0 0.25n
+.tran 0.25n 7u 0 1n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) i(vsa) i(vsp)

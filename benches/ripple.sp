@@ -9,7 +9,7 @@
 .csparam tw1=tw1
 VENV env_s 0 {lv}
 RL VPA 0 {rl}
-.tran 0.25n 4.5u 0 0.25n
+.tran 0.25n 4.5u 0 1n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)

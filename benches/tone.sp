@@ -11,7 +11,7 @@
 * the gain is read against the envelope's open-circuit voltage
 VENV env_s 0 SIN({lv} 0.05 {f} {tstart} 0 0)
 RL VPA 0 {rl}
-.tran 0.25n 4.6u 0 0.25n
+.tran 0.25n 4.6u 0 1n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready) v(env_s)

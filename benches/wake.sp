@@ -7,7 +7,7 @@
 .csparam rl=rl
 VENV env_s 0 {lv}
 RL VPA 0 {rl}
-.tran 0.25n 3.6u 0 0.25n
+.tran 0.25n 3.6u 0 1n
 .control
 set num_threads=1
 save v(vpa) v(vsw) i(vil) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)

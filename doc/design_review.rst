@@ -160,17 +160,17 @@ Where the figures come from:
      - The sequencer's flops mis-step: ngspice does not control the step on the kit's cells.
      - high
      - Estimated wire loads on every net of the sequencer (2.25-11.25 fF), chgtol 3e-15 (under the
-       smallest wire load's charge) and a 0.25 ns largest step in every whole-loop deck; every
-       whole-loop figure is refused unless the sequence stepped as the RTL does.
-     - Lead's runs of a 3.2 us wake-up deck at the four corners for each choice (the table in the
-       design failures notes): only wire loads with chgtol 1e-15 or 3e-15 stepped right at all four.
-       A whole sign-off run with 1-2 ns steps still mis-stepped in 3 of 35 runs (ff_cold at 85 C,
-       ff_cold, one mismatch sample); at 0.25 ns: in the work-tree run of this landing's design
-       every run at tt, ss_cold, ss_hot and at ff, 85 C stepped right and every whole-loop run at
-       ff_cold (-40 C) mis-stepped (READY 9 or 10 periods after sw_en, a counter flop changing at a
-       falling clock edge inside one 0.23 ns step); in CI's run on a clean clone every run stepped
-       right. The step control is marginal at ff, -40 C; a clock with time points through both of
-       its edges stepped right in the one deck tried. Open, listed in signoff/pending.
+       smallest wire load's charge), and VSTEP in the bench environment: a source that drives
+       nothing, with breakpoints every 0.25 ns over the first 1.5 ns of each clock edge, so the
+       step stays short wherever the gated clock moves; elsewhere the step may grow to 1 ns. Every
+       whole-loop figure is refused unless the sequence stepped as the RTL does, and the row
+       seq_stepping runs benches/blocks/seq_step.sp at every corner.
+     - seq_step.sp with the clock moved against the step grid (four delays, 0.5 and 1 ns largest
+       steps, the four corners): without VSTEP 5 of 8 runs mis-stepped at ff_cold and 1 of 8 at
+       tt; with it none of 48 (lead's runs). With 0.25 ns steps and no VSTEP, every whole-loop run
+       at ff_cold had mis-stepped in one work-tree run of the previous design. Whole-loop runs at
+       ff_cold with VSTEP and 1 ns: ripple, tone, eff, levels, pd, idle and wake stepped right
+       (lead's runs).
    * - C3
      - Five benches pass a circuit whose switcher never starts.
      - high

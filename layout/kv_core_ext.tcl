@@ -25,6 +25,18 @@ ext2spice -o kv_core_ext.spice
 # the subcircuit line with kv_core's ports, in the schematic's order
 set f [open kv_core_ext.spice]; set text [read $f]; close $f
 regsub -line {^\.subckt kv_core_flat.*$} $text {.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN} text
+
+# A merged transistor draws its mismatch once, from the kit's sigma over sqrt(l*w*mult): mult is
+# set to the finger count, so that the draw has the spread of the fingers' sum, as the schematic's
+# nf devices have (with mult=1 the merged pairs read sqrt(M) times their mismatch).
+set lines {}
+foreach line [split $text \n] {
+    if {[regexp {^X\S+ .* sky130_fd_pr__[np]fet\S* .* M=(\d+)\s*$} $line -> m] && $m > 1} {
+        append line " mult=$m"
+    }
+    lappend lines $line
+}
+set text [join $lines \n]
 set f [open kv_core_ext.spice w]; puts -nonewline $f $text; close $f
 puts "kv_core_ext: written"
 quit -noprompt

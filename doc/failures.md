@@ -317,3 +317,47 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     extraction with parallel fingers merged (Magic's `ext2spice merge aggressive`,
     layout/kv_core_ext.tcl), which signoff matches to the schematic first; its Zout at 10 MHz
     agrees with the unmerged one within 0.1% (0.5743 against 0.5736 ohm at ss_hot).
+
+## Crossed corners of kv_integ, step control, extracted mismatch
+65. **Precharge 0.116 V high at ENV 0.3 V, ff at 85 C and 1.71 V (x_ff_hot_lv).** Cause: the lvt
+    pair's threshold falls to 0.12 V there, so its source sat at 0.76 V; against the 0.69 V mirror
+    diode the PN-side device had 64 mV across it and was in triode. Fix: a 240 um lvt mirror (0.48
+    V). integ_ac.sp: 0.043 V (x_ff_hot_lv), 0.048 V (x_ff_hot_rh).
+66. **Precharge follower gain error (-36 mV at PN 0.78 V).** Cause: the pair at L = 0.35 um gave a
+    gain of about 6. Fix: L = 0.5 um.
+67. **Precharge divider error with the supply (-52 mV at 1.71 V, ENV 1.4 V).** Cause: a passive
+    divider's intercept scales with VDDA while the target's slope scales with 1/VDD. Fix: 7/19/6
+    units; about 0.04 V remains, which no passive divider removes.
+68. **Clamp leaking 2.95 and 4.78 uA inside the comparator's window at the ff, 85 C crossings.**
+    Cause: a passive lvt follower turns on at 90-95 mV a decade at 85 C from a VDDA-ratio level.
+    Fix: the high clamp as a current comparator (a 1x sensor of the reference diode against a 1 uA
+    threshold drives the sink on VC): 140 and 232 nA at 0.95 V.
+69. **The new clamp only 24 mV over the ramp top at x_ff_hot_lv.** Cause: the sensor has about 1 V
+    across it against the diode's 0.2 V, so through DIBL it passes its 1 uA some 70 mV below NH.
+    Fix: the tap at 30/44 of VDDA. Still open: at 1.71 V the clamp follows VDDA and the ramp top
+    does not, so 557 nA flow at the very ramp top (1.007 V) at x_ff_hot_lv (an operating point
+    run); the clamp rings at about 40 MHz for four cycles on a 60 uA step there (a transient of
+    the block, no project deck).
+70. **drv_pd.sp stopped on the mirror's old model name.** Fix: its leak lines follow the cell.
+71. **The sequencer still mis-stepped at ff_cold with a 0.25 ns largest step (design-review C2).**
+    benches/blocks/seq_step.sp (the sequencer alone through wake-up and power-down) was run with
+    the clock moved against the step grid (delays 25, 25.06, 25.12, 25.18 ns) at 0.5 and 1 ns
+    largest steps, each with and without the bench's step control. Without it, 5 of 8 runs
+    mis-stepped at ff_cold and 1 of 8 at tt (none at ss_cold and ss_hot); an earlier set of the
+    same deck without power-down mis-stepped 4 of 8 at ff_cold at 0.5 and 1 ns, and none of 4 at
+    0.25 ns. Cause: ngspice cuts the step only at a source's breakpoints; the gated clock's edges
+    come 0.1-0.5 ns after the clock pin's, where the step had grown back to 0.2 ns or more, and
+    the flops' inner nodes hold too little charge for the truncation error to stop it. Fix: VSTEP
+    in the bench environment, a source that drives nothing, with breakpoints every 0.25 ns over
+    the first 1.5 ns of each clock edge; then the step may grow to 1 ns elsewhere. With it none of
+    the 48 runs mis-stepped at any of the four corners. The deck is a sign-off row (seq_stepping).
+72. **Ripple figure against the largest step, with the step control of 71.** The ripple deck at tt
+    (lead's runs, extracted core of commit a1679f6): 11.16 mV pp at 0.25 ns without VSTEP (25,061
+    time points, 593 s), 11.07 at 0.5 ns (18,744, 390 s), 11.30 at 1 ns (15,349, 320 s): the
+    figure moves by 2% at most, so the decks take 1 ns.
+73. **Offset under mismatch twice the schematic's on the extracted core.** What: offset_mismatch
+    3.3-45.4 mV over seeds 1-10 extracted against 4.9-19.7 mV on the schematic. Cause: the kit
+    draws a transistor's mismatch with a spread over sqrt(l*w*mult); a merged extracted device
+    (w of one finger, M fingers) drew one finger's spread for all M. Fix: layout/kv_core_ext.tcl
+    sets mult to the finger count of every merged transistor: 5.1-22.1 mV over the same seeds
+    (`signoff sim ... core_offset --samples 10`, tt, the same design).
