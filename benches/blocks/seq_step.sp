@@ -31,13 +31,13 @@ RSTEP stp 0 1meg
 .control
 set num_threads=1
 tran 0.25n 3.3u 0 $&tmx
-meas tran tb when v(bias_en)=0.9 rise=1
-meas tran tl when v(la_en)=0.9 rise=1
-meas tran tp when v(int_pre)=0.9 rise=1
-meas tran ts when v(sw_en)=0.9 rise=1
-meas tran tr when v(ready)=0.9 rise=1
-meas tran tlf when v(la_en)=0.9 fall=1
-meas tran tbf when v(bias_en)=0.9 fall=1
+meas tran tb when v(bias_en)=0.9 rise=1 td=0.2u
+meas tran tl when v(la_en)=0.9 rise=1 td=0.2u
+meas tran tp when v(int_pre)=0.9 rise=1 td=0.2u
+meas tran ts when v(sw_en)=0.9 rise=1 td=0.2u
+meas tran tr when v(ready)=0.9 rise=1 td=0.2u
+meas tran tlf when v(la_en)=0.9 fall=1 td=2.45u
+meas tran tbf when v(bias_en)=0.9 fall=1 td=2.45u
 let p1 = (tl - tb)/100n
 let p2 = (tp - tl)/100n
 let p3 = (ts - tp)/100n
