@@ -11,16 +11,18 @@
 * loops (each follower half through PG or NG) as one return ratio, which is what sets the buffer's
 * stability (a follower's loops measured alone are shadowed by the other's where both conduct). The
 * local loop is measured with the global loop opened for ac only (bench-only 1 H in series, 1 uF to
-* ground at kv_buf's input; both shrunk to nothing for the global measurement).
-* Prints, per point, LOOP_MMM_LOAD_fc_mhz and LOOP_MMM_LOAD_pm_deg (LOOP glob or loc, MMM the ENV
+* ground at kv_buf's input; both shrunk to nothing for the global measurement). The class-AB loop
+* (ab) is broken between kv_buf's minimum node MI and the injection devices' gates MIK, with every
+* other loop closed.
+* Prints, per point, LOOP_MMM_LOAD_fc_mhz and LOOP_MMM_LOAD_pm_deg (LOOP glob, loc or ab, MMM the ENV
 * level in mV, LOAD open or r20); a loop with no unity crossing is inactive there (its follower cut
 * off) and prints fc 0 and no margin; the crossover is the last falling unity crossing. Then:
-*   glob_fc_min_mhz, local_fc_min_mhz   the least crossovers of each kind
-*   pm_global_deg, pm_local_deg          the worst margin of each kind
+*   glob_fc_min_mhz, local_fc_min_mhz, ab_fc_min_mhz   the least crossovers of each kind
+*   pm_global_deg, pm_local_deg, pm_ab_deg             the worst margin of each kind
 *   pm_deg                               the row's figure: the worst margin of any active loop
 *   pm_worst_vpa_v                       the ENV level (= VPA) where pm_deg occurs
 *   pm_worst_r20                         1 when that point is the 20 ohm load, 0 when open
-*   pm_points                            the count of active loops measured (92 when all are active)
+*   pm_points                            the count of active loops measured (138 when all are active)
 .include $ROOT/spice/kv_core.spice
 .include $ROOT/build/xschem/kv_ota.spice
 .include $ROOT/build/xschem/kv_buf.spice
@@ -38,7 +40,7 @@ VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
 VSN isns 0 0.6
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl fl fl fl kv_core_open
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl fl fl fl mi mik kv_core_open
 * probes: V* in series (+ at the loop's input), I* into the driven side
 VPG g1 otao dc 0 ac 0
 IPG 0 otao dc 0 ac 0
@@ -46,6 +48,8 @@ LOP g1 bufi 1p
 COP bufi 0 1f
 VLS fl vpa dc 0 ac 0
 ILS 0 vpa dc 0 ac 0
+VAB mik mi dc 0 ac 0
+IAB 0 mi dc 0 ac 0
 .control
 set num_threads=1
 let pmw = 180
@@ -56,6 +60,8 @@ let rw = 0
 let npts = 0
 let fcg = 1e12
 let fcl = 1e12
+let pma = 180
+let fca = 1e12
 let il = 0
 while il < 23
   let lev = 0.3 + 0.05*il
@@ -152,16 +158,60 @@ while il < 23
       echo "loc_{$&lmv}_{$ld}_fc_mhz = 0"
     end
     destroy all
+    * ---- class-AB loop: minimum node to the injection gates, every other loop closed
+    alter LOP = 1p
+    alter COP = 1f
+    alter vab acmag=1
+    alter iab acmag=0
+    ac dec 20 100k 2g
+    set p1 = $curplot
+    alter vab acmag=0
+    alter iab acmag=1
+    ac dec 20 100k 2g
+    let tv = -{$p1}.v(mi)/{$p1}.v(mik)
+    let ifw = -i(vab)
+    let ti = (1 - ifw)/ifw
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tm = mag(t)
+    let ph = 180/pi*cph(t)
+    alter iab acmag=0
+    if vecmax(tm) > 1
+      meas ac fc when tm=1 fall=last
+      meas ac phc find ph when tm=1 fall=last
+      let pm = 180 + phc
+      let pm = pm - 360*floor((pm + 180)/360)
+      let fcm = fc/1e6
+      echo "ab_{$&lmv}_{$ld}_fc_mhz = $&fcm"
+      echo "ab_{$&lmv}_{$ld}_pm_deg = $&pm"
+      let npts = npts + 1
+      if pm < pmw
+        let pmw = pm
+        let vw = lev
+        let rw = ir
+      end
+      if pm < pma
+        let pma = pm
+      end
+      if fc < fca
+        let fca = fc
+      end
+    else
+      echo "ab_{$&lmv}_{$ld}_fc_mhz = 0"
+    end
+    destroy all
     let ir = ir + 1
   end
   let il = il + 1
 end
 let fcgm = fcg/1e6
 let fclm = fcl/1e6
+let fcam = fca/1e6
 echo "glob_fc_min_mhz = $&fcgm"
 echo "local_fc_min_mhz = $&fclm"
+echo "ab_fc_min_mhz = $&fcam"
 echo "pm_global_deg = $&pmg"
 echo "pm_local_deg = $&pml"
+echo "pm_ab_deg = $&pma"
 echo "pm_worst_vpa_v = $&vw"
 echo "pm_worst_r20 = $&rw"
 echo "pm_points = $&npts"

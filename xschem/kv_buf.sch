@@ -16,6 +16,8 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=FNA}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=FNB}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=FPA}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=FPB}
+C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=MI}
+C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=MIK}
 T {EN inverter (minimum size)} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MINVP
 W=1
@@ -834,7 +836,7 @@ C {devices/lab_pin.sym} 1020 1790 0 0 {name=l177 lab=MI}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l178 lab=MI}
 C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
-T {Class-AB injection k*min at the cascode SOURCES (k = 16): MK2 sinks it from XB (NG down), MK3/MQ/MQ2 source it into YA (PG up); the branches carry a built-in imbalance D = 125 uA (MN1A and MP1B +10 units) that k*min must cancel: min(Ip,In) = 200*D/k = 1.6 mA set. The output gm at that minimum carries the ripple near the top rail, where only the PMOS follower is left: D = 20 uA (0.25 mA) left 71 mV pp at 1.4 V with the switcher ripple, 125 uA 12-13 mV} 0 2000 0 0 0.2 0.2 {}
+T {Class-AB injection k*min at the cascode SOURCES (k = 16). MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there: MK2 sinks it from XB (NG down), MK3/MQ/MQ2 source it into YA (PG up); the branches carry a built-in imbalance D = 125 uA (MN1A and MP1B +10 units) that k*min must cancel: min(Ip,In) = 200*D/k = 1.6 mA set. The output gm at that minimum carries the ripple near the top rail, where only the PMOS follower is left: D = 20 uA (0.25 mA) left 71 mV pp at 1.4 V with the switcher ripple, 125 uA 12-13 mV} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
 W=8.0
 L=0.5
@@ -850,7 +852,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l181 lab=XB}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l182 lab=MI}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l182 lab=MIK}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l183 lab=VSSA}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l184 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MK3
@@ -868,7 +870,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 2050 0 0 {name=l185 lab=QQ}
-C {devices/lab_pin.sym} 180 2080 0 0 {name=l186 lab=MI}
+C {devices/lab_pin.sym} 180 2080 0 0 {name=l186 lab=MIK}
 C {devices/lab_pin.sym} 220 2110 0 0 {name=l187 lab=VSSA}
 C {devices/lab_pin.sym} 220 2080 0 0 {name=l188 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2080 0 0 {name=MQ

@@ -45,5 +45,11 @@ T {FPA} -75 25 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=FPB dir=in}
 L 7 -100 50 -80 50 {}
 T {FPB} -75 45 0 0 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=MI dir=inout}
+L 7 80 30 100 30 {}
+T {MI} 75 25 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=MIK dir=in}
+L 7 80 50 100 50 {}
+T {MIK} 75 45 0 1 0.2 0.2 {}
 T {@symname} -75 75 0 0 0.2 0.2 {}
 T {@name} -75 -95 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ VT vt 0 0.9
 BSV sx 0 V = max(0, min({vdd}, 0.9 + 1000*(v(vt) - v(vpa))))
 RSV sx in 1
 CSV in 0 1
-XB vdda 0 in vpa pg ng ib_buf en vpa vpa vpa vpa kv_buf
+XB vdda 0 in vpa pg ng ib_buf en vpa vpa vpa vpa mi mi kv_buf
 XS vdda 0 pg ng vpa isns ib_sns en kv_sense
 .control
 set num_threads=1

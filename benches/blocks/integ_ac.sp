@@ -62,15 +62,15 @@ destroy all
 
 * second run: clamp leakage at the ramp's ends, ripple, precharge and park (by alter in transient)
 .control
-* clamp current drawn by VC held at 0.25 and 0.95 V (inside the window: leakage into the loop)
+* clamp current (magnitude) at VC held at 0.25 and 0.95 V (inside the window: leakage into the loop)
 alter RDC r = 1
 alter VDC dc = 0.25
 op
-let il = 1e9*i(VDC)
+let il = 1e9*abs(i(VDC))
 echo "integ_leak_at_0p25V_nA = $&il"
 alter VDC dc = 0.95
 op
-let il = 1e9*i(VDC)
+let il = 1e9*abs(i(VDC))
 echo "integ_leak_at_0p95V_nA = $&il"
 alter VDC dc = 0.6
 op
