@@ -197,13 +197,16 @@ Where the figures come from:
      - The sign-off run four to ten times slower than planned.
      - medium
      - Profiled (ngspice rusage in every deck): device evaluation is about three quarters of the
-       analysis time and subcircuit expansion about 18 s a run. Cuts: records shortened (5.5 to
-       3.6-5 us, levels 9.5 to 8 us, pd 8 to 7 us), the extracted core's parallel fingers merged
-       (3051 to 185 instances). The step control of C2 and C4 costs more than the cuts save.
-     - Per-bench CPU time at tt in CI's run (one thread, eight runs at once on 8 cores): wake 420 s,
-       eff 569 s, tone 594 s, ripple 599 s, idle 637 s, pd 729 s, levels 1021 s (aim 300 s: missed).
-       .ci/run on a clean clone: 62.9 minutes on 8 cores (3772 s, 374 CPU-minutes) (limit 45, aim
-       30: missed)
+       analysis time, and the sequencer's 43 kit cells (about 490 transistors, half the loop's)
+       take about half of it although they idle once READY is high; 4 to 5 Newton iterations a
+       time point. Cuts: records shortened (5.5 to 3.6-5 us, levels 9.5 to 8 us, pd 8 to 7 us),
+       the extracted core's parallel fingers merged (3051 to 185 instances), and the largest step
+       from 0.25 to 1 ns once VSTEP holds the step short through the clock edges (C2); the ripple
+       figure moved by 2% at most (failure note 72).
+     - CPU time at tt on one thread, seven runs at once on 8 cores (lead's runs, commit f91bbef):
+       wake 280 s, idle 257 s, pd 279 s, eff 333 s, ripple 344 s, tone 380 s, levels 576 s (aim
+       300 s: met by three, missed by four; at 0.25 ns they were 420-1021 s). .ci/run's total: see
+       the README.
    * - C6
      - Block figures stated at corners they were not run at.
      - medium
@@ -215,9 +218,11 @@ Where the figures come from:
      - high
      - See R2 and R3.
      - buf_dc.sp at ss_cold, sense_dc.sp at ss_cold and ff_cold and with ten seeds: see R2, R3.
-       Efficiency under mismatch in the sign-off run: 86.0-88.4% in the five samples that held VPA
-       within 20 mV of 1.4 V; samples 1, 5, 6, 9 and 10 sat 22-31 mV off (the untrimmed offset under
-       mismatch) and their figures are refused; open.
+       Efficiency under mismatch: 83.9-87.3% in all ten samples, VPA 1.389-1.399 V (lead's run of
+       commit 36dc077, `signoff sim ... eff --samples 10`, tt), after kv_core's offset was designed
+       down (OTA pair 80/1 um, mirror 30/1.5 um, dividers 4/66 um): core_offset.sp over seeds 1-10 at
+       tt reads 2.3-6.1 mV on the schematic (was 4.9-19.7) and 1.2-8.5 mV on the extracted core once
+       each merged transistor draws its mismatch over its finger count (failure note 73).
    * - C8
      - Project files credited helpers by name.
      - low
@@ -235,24 +240,29 @@ Where the figures come from:
      - The ripple at 1.4 V is three times the limit.
      - high
      - Output minimum current 1.6 mA and follower current 400 uA, so the buffer still absorbs the
-       ripple current where the NMOS follower is cut off.
-     - Closed-loop Zout at 10 MHz against VPA, buffer at its quiescent point (core_zout.sp,
-       schematic), at 0.3 / 0.6 / 0.9 / 1.2 / 1.4 V: tt 0.17 / 0.12 / 0.21 / 0.40 / 0.44 ohm;
-       ss_cold 0.15 / 0.20 / 0.25 / 0.37 / 0.33; ss_hot 0.26 / 0.18 / 0.44 / 0.78 / 0.75; ff_cold
-       0.09 / 0.06 / 0.11 / 0.14 / 0.21. core_tran.sp at 1.4 V: 10.6 (tt), 9.7 (ss_cold), 14.1
-       (ss_hot), 6.8 mV pp (ff_cold). Rows ripple_low and ripple_high in the sign-off run: 0.3 V:
-       7.3-9.5 mV pp (met); 1.4 V: 14.3 (ss_cold), 15.6 (ff_cold), 19.4 (tt), 26.4 mV pp (ss_hot,
-       missed: the extracted core at ss_hot; the schematic's levels run read 18.0 mV there); open.
+       ripple current where the NMOS follower is cut off. Then the cause found: kv_buf's class-AB
+       loop crosses near 13 MHz with 11-24 deg; the stability bench now opens it (pm_ab_deg).
+     - Whole-loop ripple at 1.4 V, ss_hot, extracted core: 26.4 mV pp in CI's run of commit 69ef1d8;
+       32.7 mV pp (levels) and 32-34 mV pp in steady state (a 9 us ripple run at 1.4 V) in the
+       lead's runs of commit f91bbef; 20.1 mV pp at tt. core_tran.sp at 1.4 V, ss_hot: 15.4 mV pp
+       schematic, 32.3 extracted. Closed-loop Zout at 10 MHz at 1.4 V, ss_hot (core_zout.sp): 0.47
+       ohm schematic, 0.75 extracted; peak to 50 MHz 7.1 and 11.0 ohm. Class-AB loop (stab.sp):
+       12.0 deg at tt, 11.1 at ss_hot. Three attempts are in the design failure notes (75-77);
+       ripple_high and stability stay open.
    * - X
      - Crossed corners: each block's shortest bench at ff, 85 C, 1.71 V; ss with low R and C; ff
        with high R and C.
      - medium
      - kv_integ's high clamp raised (it sat inside the ramp at ff, 85 C, 1.71 V and leaked 15-23
-       uA); kv_cmp's native pair narrowed (no transition near 1.25 V at x_ff_hot_rh); C_MI 2 pF (23
-       deg at x_ss_hot_rl).
-     - After the fixes: kv_drv dead time 1.12-1.99 ns and R_on at most 0.64/0.38 ohm at every
-       crossing; kv_cmp at most 2.97 ns in the window; kv_ramp 0.60-0.79 V pp; kv_integ margin at
-       least 61.3 deg; kv_bias 10.04-10.05 uA; core_en 2.2-3.0 mV; core_zout at most 0.76 ohm at 10
-       MHz. Open: the integrator's precharge error 0.116 V at the ff, 85 C crossings; the clamp's
-       in-window leak 2.95 and 4.78 uA there; buf_dc's -24 mV margin (R2); stab 50.4 deg at
-       x_ss_hot_rl (met, under the plan's 55).
+       uA), then rebuilt as a current comparator with an lvt precharge mirror; kv_cmp's native pair
+       narrowed (no transition near 1.25 V at x_ff_hot_rh); C_MI 2 pF (23 deg at x_ss_hot_rl). The
+       ff, 85 C, 1.71 V, low R and C crossing is kept as two rows (integ_precharge_cross,
+       integ_leak_cross, through `at` on ff_cold); the others are `make crossings`.
+     - kv_drv dead time 1.12-1.99 ns and R_on at most 0.64/0.38 ohm at every crossing; kv_cmp at
+       most 2.97 ns in the window; kv_ramp 0.60-0.79 V pp; kv_bias 10.04-10.05 uA; core_en 2.2-3.0
+       mV; core_zout at most 0.76 ohm at 10 MHz (block runs of the previous landing). kv_integ after
+       its mend (integ_ac.sp, this landing): precharge error 0.043 and 0.048 V (was 0.116), clamp
+       leak at 0.95 V 140 and 232 nA (was 2.95 and 4.78 uA), margin 61.4-65.0 deg at every
+       crossing. stab.sp (global and local loops) 50.5-67.9 deg at the crossings after the OTA
+       change. Open, in signoff/pending (crossings): buf_dc's -24 mV follower margin at the ff, 85
+       C crossings; kv_integ's clamp passing 557 nA at the very ramp top at x_ff_hot_lv.

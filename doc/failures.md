@@ -361,3 +361,35 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     (w of one finger, M fingers) drew one finger's spread for all M. Fix: layout/kv_core_ext.tcl
     sets mult to the finger count of every merged transistor: 5.1-22.1 mV over the same seeds
     (`signoff sim ... core_offset --samples 10`, tt, the same design).
+74. **Ripple read while the current loop still settles.** What: in the levels deck at ss_hot the
+    ripple at 0.9 and 1.4 V grew period by period through each level's last microsecond (0.9 V:
+    11 to 19 mV pp; 1.4 V: 22 to 33 mV pp; lead's run, commit f91bbef, extracted core). Cause:
+    the switcher's current approaches the load from below after each step, and as the linear
+    amplifier's DC share nears zero its class-AB output stage crosses over on every period. The
+    ripple deck's window was checked against the steady state: a 9 us run of the same deck at
+    ss_hot read 12.4 mV pp at 3.5-4.5 us, 15.5 at 5-6 us (the inductor's current passing the
+    load, 98%) and 11.3-11.7 at 6-9 us, so the ripple row's figure is the settled one. The
+    levels deck's 1.4 V figure (row ripple_high) is read 1-2 us after its step and stays open.
+
+## Ripple at 1.4 V and the class-AB loop (design-review C10)
+75. **Attempt 1 at the ripple at 1.4 V: more standing current.** The output minimum raised to 1.6
+    mA and the follower current to 400 uA: whole-loop ripple at 1.4 V from 64 to 26.4 mV pp at
+    ss_hot (CI's run of commit 69ef1d8, extracted core). Still over the 20 mV limit.
+76. **Attempt 2: a lower closed-loop Zout at 10 MHz.** The OTA and dividers of commit ad21760 took
+    core_zout.sp's 10 MHz Zout at 1.2-1.4 V, ss_hot from 0.78 to 0.49 ohm (schematic) but
+    core_tran.sp's ripple at 1.4 V did not follow (14.6 to 15.3 mV pp schematic, 31.0 to 32.2
+    extracted), and the whole-loop figure rose to 32.7 mV pp at ss_hot (lead's levels run). Cause:
+    the ripple's harmonics sit at 20-50 MHz, where the buffer's own class-AB loop acts.
+77. **Attempt 3: the class-AB loop found and slowed.** What: the drawn core doubles the ripple at
+    1.4 V, ss_hot (core_tran.sp 15 to 32 mV pp). Cause: kv_buf's class-AB loop (the minimum of the
+    two output currents on MI drives the injection devices MK2 and MK3) crosses at 13 MHz with 21
+    deg on the schematic and 15 deg with the extracted capacitances (a block deck breaking it at
+    the MK gates); about 2.4 pF of wiring over the buffer's nets takes the margin down, and no
+    single net or layout change removes it (all buffer nets at half their extracted capacitance
+    still gave 21 mV pp). The stability bench never opened this loop: it now does (pm_ab_deg),
+    and reads 11-12 deg at tt and ss_hot, so the row stability is open with ripple_high. Tried:
+    injection gain 16 to 4, built-in imbalance 125 to 31 uA and CMI 2 to 4 pF: the loop at 4.6 MHz
+    with 31 deg and core_tran.sp at 14.6 mV pp extracted, but buf_dc.sp's open-loop Zout at 10 MHz
+    rose from 0.14 to 0.47 ohm and the global and local margins fell to 48 deg at x_ss_hot_rl, so
+    it was not kept; a series resistor with CMI gave the class-AB loop 60 deg but left the global
+    loop 38 deg at ss_hot.
