@@ -120,7 +120,9 @@ The tests (tcltest, then `signoff run` on each configuration in signoff/):
 
 `.ci/run` installs what is missing, builds everything from source (`make build`: the leaf
 netlists, the sequencer, kv_core's layout and its extraction) and runs `make test`.
-`make blocks` reruns the design review's block benches.
+`make blocks` reruns the design review's block benches, and `make crossings` runs each block's
+shortest bench at the crossed corners (fast devices hot on 1.71 V, slow devices with low resistors
+and capacitors, fast devices with high ones).
 
 ## Where things are
 
