@@ -49,10 +49,10 @@ set devices {
     buf.MPRA   pfet_01v8          40 0.15    8  1  YA IN SPA VDDA
     buf.MP3A   pfet_01v8_hvt      40 0.15    8  1  PG VBPC YA VDDA
     buf.MN3A   nfet_01v8          20 0.15    4  1  PG VBNC XA VSSA
-    buf.MN1A   nfet_01v8         130  0.5   26  1  XA VBN VSSA VSSA
+    buf.MN1A   nfet_01v8          95  0.5   20  1  XA VBN VSSA VSSA
     buf.MN2A   nfet_01v8         160  0.5   32  1  SNA VBN VSSA VSSA
     buf.MNRA   nfet_01v8          20 0.15    4  1  XA IN SNA VSSA
-    buf.MP1B   pfet_01v8         260  0.5   52  1  YB VBP VDDA VDDA
+    buf.MP1B   pfet_01v8         178  0.5   40  1  YB VBP VDDA VDDA
     buf.MP2B   pfet_01v8         320  0.5   64  1  SPB VBP VDDA VDDA
     buf.MPRB   pfet_01v8          40 0.15    8  1  YB IN SPB VDDA
     buf.MP3B   pfet_01v8_hvt      40 0.15    8  1  NG VBPC YB VDDA
@@ -60,29 +60,29 @@ set devices {
     buf.MN1B   nfet_01v8          80  0.5   16  1  XB VBN VSSA VSSA
     buf.MN2B   nfet_01v8         160  0.5   32  1  SNB VBN VSSA VSSA
     buf.MNRB   nfet_01v8          20 0.15    4  1  XB IN SNB VSSA
-    buf.MSP    pfet_01v8_hvt       3 0.15    1  5  SQP PG VDDA VDDA
-    buf.MLP    pfet_01v8_lvt       1 0.35    1  1  DP VINP SQP SQP
-    buf.MDN    nfet_01v8           2  0.5    1  1  DP DP VSSA VSSA
-    buf.MSN    nfet_01v8         0.8 0.15    1  5  SQN NG VSSA VSSA
-    buf.MLN    nfet_01v8_lvt       1 0.15    1  1  DN VINN SQN SQN
-    buf.MDP    pfet_01v8           4  0.5    1  1  DN DN VDDA VDDA
-    buf.MDP2   pfet_01v8           4  0.5    1  1  MM DN VDDA VDDA
-    buf.MDN2   nfet_01v8           2  0.5    1  1  MM DP VSSA VSSA
-    buf.ME     nfet_01v8           2  0.5    1  1  MM MM VSSA VSSA
-    buf.MDP3   pfet_01v8           4  0.5    1  1  MI DN VDDA VDDA
-    buf.ME2    nfet_01v8           2  0.5    1  1  MI MM VSSA VSSA
-    buf.MK     nfet_01v8         0.5  0.5    1  1  MI MI VSSA VSSA
-    buf.MK2    nfet_01v8         8.0  0.5    2  1  XB MI VSSA VSSA
-    buf.MK3    nfet_01v8         8.0  0.5    2  1  QQ MI VSSA VSSA
-    buf.MQ     pfet_01v8          40  0.5    8  1  QQ QQ VDDA VDDA
-    buf.MQ2    pfet_01v8          40  0.5    8  1  YA QQ VDDA VDDA
+    buf.MSP    pfet_01v8_hvt       3 0.15    1 20  SQP PG VDDA VDDA
+    buf.MLP    pfet_01v8_lvt       4 0.35    1  1  DP VINP SQP SQP
+    buf.MDN    nfet_01v8           8  0.5    2  1  DP DP VSSA VSSA
+    buf.MSN    nfet_01v8         0.8 0.15    1 20  SQN NG VSSA VSSA
+    buf.MLN    nfet_01v8_lvt       4 0.15    1  1  DN VINN SQN SQN
+    buf.MDP    pfet_01v8          16  0.5    4  1  DN DN VDDA VDDA
+    buf.MDP2   pfet_01v8          16  0.5    4  1  MM DN VDDA VDDA
+    buf.MDN2   nfet_01v8           8  0.5    2  1  MM DP VSSA VSSA
+    buf.ME     nfet_01v8           8  0.5    2  1  MM MM VSSA VSSA
+    buf.MDP3   pfet_01v8          16  0.5    4  1  MI DN VDDA VDDA
+    buf.ME2    nfet_01v8           8  0.5    2  1  MI MM VSSA VSSA
+    buf.MK     nfet_01v8           4  0.5    1  1  MI MI VSSA VSSA
+    buf.MK2    nfet_01v8           3  0.5    1  1  XB MI VSSA VSSA
+    buf.MK3    nfet_01v8           5  0.5    1  1  QQ MI VSSA VSSA
+    buf.MQ     pfet_01v8          12  0.5    3  1  QQ QQ VDDA VDDA
+    buf.MQ2    pfet_01v8          12  0.5    3  1  YA QQ VDDA VDDA
     buf.MPCS   pfet_01v8_hvt       3 0.15    1 1000  VPA PG VDDA VDDA
     buf.MNCS   nfet_01v8         0.8 0.15    1 1000  VPA NG VSSA VSSA
     buf.CCP    cap_mim_m3_1       22   22    -  1  PG ZP
     buf.RZP    res_high_po         2    1    -  1  VPA ZP VSSA
     buf.CCN    cap_mim_m3_1       22   22    -  1  NG ZN
     buf.RZN    res_high_po         2    1    -  1  VPA ZN VSSA
-    buf.CMI    cap_mim_m3_1       32   32    -  1  MI VSSA
+    buf.CMI    cap_mim_m3_1        5    5    -  1  MI VSSA
     buf.MCPG   pfet_01v8          20 0.15    4  1  PG EN VDDA VDDA
     buf.MCNG   nfet_01v8          10 0.15    2  1  NG ENB VSSA VSSA
     buf.MCB    pfet_01v8           1 0.15    1  1  IB EN VDDA VDDA

@@ -420,9 +420,9 @@ C {devices/lab_pin.sym} 780 1040 0 0 {name=l86 lab=VBNC}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l87 lab=XA}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l88 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=MN1A
-W=130
+W=95
 L=0.5
-nf=26
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -475,9 +475,9 @@ C {devices/lab_pin.sym} 1420 1070 0 0 {name=l99 lab=SNA}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l100 lab=VSSA}
 T {Branch B (drives NG), same as A} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP1B
-W=260
+W=178
 L=0.5
-nf=52
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -618,12 +618,12 @@ C {devices/lab_pin.sym} 1420 1270 0 0 {name=l129 lab=XB}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l130 lab=IN}
 C {devices/lab_pin.sym} 1420 1330 0 0 {name=l131 lab=SNB}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l132 lab=VSSA}
-T {Feedback class-AB, minimum selector: sense replicas 1/200 of the output devices (MSP from PG, MSN from NG); their drains held near VPA by lvt cascodes MLP (gate VINP) and MLN (gate VINN), so drain bias (DIBL in weak inversion) matches the output devices; Ip copied down by MDN/MDN2, In up by MDP/MDP2/MDP3} 0 1480 0 0 0.2 0.2 {}
+T {Feedback class-AB, minimum selector: sense replicas 1/50 of the output devices (MSP from PG, MSN from NG, 20 fingers each); their drains held near VPA by lvt cascodes MLP (gate VINP) and MLN (gate VINN), so drain bias (DIBL in weak inversion) matches the output devices; Ip copied down by MDN/MDN2, In up by MDP/MDP2/MDP3. At 1/200 the selector ran on 8 uA, and the pole of MI (with 2 pF) fell near 5 MHz, under the class-AB crossover (12-21 deg at ss_hot); 1/50 puts about 32 uA in it, with the mirrors scaled to match} 0 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1560 0 0 {name=MSP
 W=3
 L=0.15
 nf=1
-mult=5
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -638,7 +638,7 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l134 lab=PG}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l135 lab=VDDA}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l136 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1560 0 0 {name=MLP
-W=1
+W=4
 L=0.35
 nf=1
 mult=1
@@ -656,9 +656,9 @@ C {devices/lab_pin.sym} 180 1560 0 0 {name=l138 lab=VINP}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l139 lab=SQP}
 C {devices/lab_pin.sym} 220 1560 0 0 {name=l140 lab=SQP}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MDN
-W=2
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -677,7 +677,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MSN
 W=0.8
 L=0.15
 nf=1
-mult=5
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 580 1560 0 0 {name=l146 lab=NG}
 C {devices/lab_pin.sym} 620 1590 0 0 {name=l147 lab=VSSA}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l148 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1560 0 0 {name=MLN
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -710,9 +710,9 @@ C {devices/lab_pin.sym} 780 1560 0 0 {name=l150 lab=VINN}
 C {devices/lab_pin.sym} 820 1590 0 0 {name=l151 lab=SQN}
 C {devices/lab_pin.sym} 820 1560 0 0 {name=l152 lab=SQN}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1560 0 0 {name=MDP
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -729,9 +729,9 @@ C {devices/lab_pin.sym} 1020 1530 0 0 {name=l155 lab=VDDA}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=l156 lab=VDDA}
 T {min(Ip,In): MDP2 sources In into MM, MDN2 sinks Ip, ME takes the excess In - Ip; MDP3 - ME2 leave In - excess = min in diode MK} 0 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MDP2
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -747,9 +747,9 @@ C {devices/lab_pin.sym} -20 1820 0 0 {name=l158 lab=DN}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l159 lab=VDDA}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l160 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1820 0 0 {name=MDN2
-W=2
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -765,9 +765,9 @@ C {devices/lab_pin.sym} 180 1820 0 0 {name=l162 lab=DP}
 C {devices/lab_pin.sym} 220 1850 0 0 {name=l163 lab=VSSA}
 C {devices/lab_pin.sym} 220 1820 0 0 {name=l164 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1820 0 0 {name=ME
-W=2
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -783,9 +783,9 @@ C {devices/lab_pin.sym} 380 1820 0 0 {name=l166 lab=MM}
 C {devices/lab_pin.sym} 420 1850 0 0 {name=l167 lab=VSSA}
 C {devices/lab_pin.sym} 420 1820 0 0 {name=l168 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MDP3
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -801,9 +801,9 @@ C {devices/lab_pin.sym} 580 1820 0 0 {name=l170 lab=DN}
 C {devices/lab_pin.sym} 620 1790 0 0 {name=l171 lab=VDDA}
 C {devices/lab_pin.sym} 620 1820 0 0 {name=l172 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=ME2
-W=2
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -819,7 +819,7 @@ C {devices/lab_pin.sym} 780 1820 0 0 {name=l174 lab=MM}
 C {devices/lab_pin.sym} 820 1850 0 0 {name=l175 lab=VSSA}
 C {devices/lab_pin.sym} 820 1820 0 0 {name=l176 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1820 0 0 {name=MK
-W=0.5
+W=4
 L=0.5
 nf=1
 mult=1
@@ -836,11 +836,11 @@ C {devices/lab_pin.sym} 1020 1790 0 0 {name=l177 lab=MI}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l178 lab=MI}
 C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
-T {Class-AB injection k*min at the cascode SOURCES (k = 16). MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there: MK2 sinks it from XB (NG down), MK3/MQ/MQ2 source it into YA (PG up); the branches carry a built-in imbalance D = 125 uA (MN1A and MP1B +10 units) that k*min must cancel: min(Ip,In) = 200*D/k = 1.6 mA set. The output gm at that minimum carries the ripple near the top rail, where only the PMOS follower is left: D = 20 uA (0.25 mA) left 71 mV pp at 1.4 V with the switcher ripple, 125 uA 12-13 mV} 0 2000 0 0 0.2 0.2 {}
+T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.25), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 37.5 uA (MN1A +15 um) and DB = 22.5 uA (MP1B +18 um), which sets min(Ip,In) near 1.6 mA. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gives 0.18. The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
-W=8.0
+W=3
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -856,9 +856,9 @@ C {devices/lab_pin.sym} -20 2080 0 0 {name=l182 lab=MIK}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l183 lab=VSSA}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l184 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MK3
-W=8.0
+W=5
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -874,9 +874,9 @@ C {devices/lab_pin.sym} 180 2080 0 0 {name=l186 lab=MIK}
 C {devices/lab_pin.sym} 220 2110 0 0 {name=l187 lab=VSSA}
 C {devices/lab_pin.sym} 220 2080 0 0 {name=l188 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2080 0 0 {name=MQ
-W=40
+W=12
 L=0.5
-nf=8
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -892,9 +892,9 @@ C {devices/lab_pin.sym} 380 2080 0 0 {name=l190 lab=QQ}
 C {devices/lab_pin.sym} 420 2050 0 0 {name=l191 lab=VDDA}
 C {devices/lab_pin.sym} 420 2080 0 0 {name=l192 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2080 0 0 {name=MQ2
-W=40
+W=12
 L=0.5
-nf=8
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -971,8 +971,8 @@ mult=1}
 C {devices/lab_pin.sym} 600 2570 0 0 {name=l212 lab=ZN}
 C {devices/lab_pin.sym} 600 2630 0 0 {name=l213 lab=VPA}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l214 lab=VSSA}
-T {Class-AB loop pole: CMI (MIM, 32 x 32 um, about 2 pF) on the min node MI, whose own pole is gm_MK / C. With the output minimum at 1.6 mA, MK carries about 8 uA and 1 pF put that pole near 30 MHz: the class-AB loop peaked there where the output PMOS is in triode (1.4 V into 20 ohm, ss, 85 C, resistors low: global PM 23 deg, Zout peak 26 ohm). 2 pF gives 50 deg there. Larger is worse for the ripple at 1.4 V, because the pole then falls near 10 MHz (2.5 pF: 22 mV pp at ss_hot against 14)} 800 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2600 0 0 {name=CMI model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {CMI (MIM, 5 x 5 um, about 50 fF) only pads MI: with MK at 32 uA its pole is above 150 MHz, well over the class-AB crossover (16-45 MHz). 2 pF, needed when MK ran on 8 uA, put it near 5 MHz, under the crossover} 800 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2600 0 0 {name=CMI model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2570 0 0 {name=l283 lab=MI}
 C {devices/lab_pin.sym} 800 2630 0 0 {name=l284 lab=VSSA}
 T {EN low: PG to VDDA, NG to VSSA (R9, < 50 ns), follower gates and cascode nodes to their off rails, bias gates parked} 0 2780 0 0 0.2 0.2 {}
