@@ -90,3 +90,8 @@ build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl
 build/layout/kv_core_ext.spice: build/layout/kv_core.gds layout/kv_core_ext.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kv_core_ext.tcl > ext.log 2>&1 < /dev/null
 	@grep -q "^kv_core_ext: written" build/layout/ext.log || { tail -20 build/layout/ext.log; exit 1; }
+
+# The layout picture in doc/ (KLayout's Python with the kit's layer colours); not part of CI.
+.PHONY: png
+png: build/layout/kv_core.gds
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/kv_core.gds doc/kv_core_layout.png

@@ -241,14 +241,15 @@ Where the figures come from:
      - high
      - Output minimum current 1.6 mA and follower current 400 uA, so the buffer still absorbs the
        ripple current where the NMOS follower is cut off. Then the cause found: kv_buf's class-AB
-       loop crosses near 13 MHz with 11-24 deg; the stability bench now opens it (pm_ab_deg).
-     - Whole-loop ripple at 1.4 V, ss_hot, extracted core: 26.4 mV pp in CI's run of commit 69ef1d8;
-       32.7 mV pp (levels) and 32-34 mV pp in steady state (a 9 us ripple run at 1.4 V) in the
-       lead's runs of commit f91bbef; 20.1 mV pp at tt. core_tran.sp at 1.4 V, ss_hot: 15.4 mV pp
-       schematic, 32.3 extracted. Closed-loop Zout at 10 MHz at 1.4 V, ss_hot (core_zout.sp): 0.47
-       ohm schematic, 0.75 extracted; peak to 50 MHz 7.1 and 11.0 ohm. Class-AB loop (stab.sp):
-       12.0 deg at tt, 11.1 at ss_hot. Three attempts are in the design failure notes (75-77);
-       ripple_high and stability stay open.
+       loop crossed near 13 MHz with 11-24 deg. The stability bench now opens it (pm_ab_deg), and
+       the loop was redesigned: sense ratio 1/50, CMI 5 x 5 um, asymmetric injection.
+     - Whole-loop ripple at 1.4 V, ss_hot, extracted core: 26.4 mV pp in CI's run of commit
+       69ef1d8; 32.7 mV pp (levels) and 32-34 mV pp in steady state (a 9 us run) before the
+       class-AB redesign, lead's runs of commit f91bbef; 19.2 mV pp at ss_hot after it (lead's
+       levels run of the final cut, failure note 79). Class-AB loop (stab.sp, schematic): 12.0 deg
+       at tt and 11.1 at ss_hot before, 49.1-58.8 deg for the worst loop of every kind after, at
+       the four corners and both temperatures. Four attempts are in the design failure notes
+       (75-78), the enable kick that the fourth caused in 79. Figures of CI's run: README.
    * - X
      - Crossed corners: each block's shortest bench at ff, 85 C, 1.71 V; ss with low R and C; ff
        with high R and C.

@@ -49,7 +49,7 @@ set devices {
     buf.MPRA   pfet_01v8          40 0.15    8  1  YA IN SPA VDDA
     buf.MP3A   pfet_01v8_hvt      40 0.15    8  1  PG VBPC YA VDDA
     buf.MN3A   nfet_01v8          20 0.15    4  1  PG VBNC XA VSSA
-    buf.MN1A   nfet_01v8          95  0.5   20  1  XA VBN VSSA VSSA
+    buf.MN1A   nfet_01v8          105  0.5   21  1  XA VBN VSSA VSSA
     buf.MN2A   nfet_01v8         160  0.5   32  1  SNA VBN VSSA VSSA
     buf.MNRA   nfet_01v8          20 0.15    4  1  XA IN SNA VSSA
     buf.MP1B   pfet_01v8         178  0.5   40  1  YB VBP VDDA VDDA
@@ -73,7 +73,7 @@ set devices {
     buf.ME2    nfet_01v8           8  0.5    2  1  MI MM VSSA VSSA
     buf.MK     nfet_01v8           4  0.5    1  1  MI MI VSSA VSSA
     buf.MK2    nfet_01v8           3  0.5    1  1  XB MI VSSA VSSA
-    buf.MK3    nfet_01v8           5  0.5    1  1  QQ MI VSSA VSSA
+    buf.MK3    nfet_01v8           6.5  0.5    1  1  QQ MI VSSA VSSA
     buf.MQ     pfet_01v8          12  0.5    3  1  QQ QQ VDDA VDDA
     buf.MQ2    pfet_01v8          12  0.5    3  1  YA QQ VDDA VDDA
     buf.MPCS   pfet_01v8_hvt       3 0.15    1 1000  VPA PG VDDA VDDA

@@ -393,3 +393,32 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     rose from 0.14 to 0.47 ohm and the global and local margins fell to 48 deg at x_ss_hot_rl, so
     it was not kept; a series resistor with CMI gave the class-AB loop 60 deg but left the global
     loop 38 deg at ss_hot.
+78. **Attempt 4: the class-AB loop made fast and well damped.** The sense ratio of the minimum
+    selector from 1/200 to 1/50 (about 32 uA in it), MK 4 um wide, CMI from 32 x 32 to 5 x 5 um
+    (MI's pole from about 5 MHz to above 150 MHz), and asymmetric injection (1.25 on the PG side,
+    0.75 on the NG side, built-in imbalances 37.5 and 22.5 uA). stab.sp on the schematic: class-AB
+    loop 75.5 (tt), 79.4 (ss_cold), 70.6 (ss_hot), 77.3 deg (ff_cold), global and local loops at
+    least 54 deg; core_tran.sp at 1.4 V, ss_hot, extracted: 16.5 mV pp (was 32.3); buf_dc.sp at
+    ss_cold: open-loop Zout at 10 MHz 0.185 ohm (was 0.14), follower margin 394 mV (was 416);
+    kv_core's quiescent current at tt 4.33 mA (was 3.93). Failures met on the way:
+    - A fast loop (1/100, k 8, CMI at most 0.5 pF) crossed at 32-85 MHz with -10 to 35 deg and
+      took the global loop to -18 to -32 deg at ss_hot, because its crossover fell on the global
+      and local ones (35-55 MHz). Fix: lower loop gain, sense ratio and k together.
+    - A slow, well-damped loop left the 10 MHz Zout at 0.38-0.43 ohm: the output stage's gain at
+      10 MHz comes largely through this loop (VPA through CCN to NG, the NMOS current, the
+      injection into YA, PG). Equal injection at 1/25-1/33 flattened the loop gain between 10 and
+      40 MHz (22-46 deg with the extracted capacitances, global 38-49 deg at 1.4 V into 20 ohm,
+      ss_hot). Fix: more injection on the PG side than on the NG side.
+    - Open: with small imbalances the resting output current follows branch errors about 40 times
+      (12.5 before), so three mismatch seeds gave 4.70-5.02 mA of quiescent current at tt; a
+      narrower MP3A restores the follower margin but costs 0.6 mA.
+79. **Enable kick after attempt 4.** What: VPA 77 mV over its level as the loop woke at ss_hot
+    (wake deck, lead's run of commit 03157bb; 85 mV in core_en.sp with the extracted core, 0 on
+    the schematic). Cause: with the PG-side imbalance DA at 37.5 uA, PG falls for a few
+    nanoseconds as the buffer is enabled and the output PMOS kicks VPA up; CMI and MK2 had no
+    effect on it (85.0-85.1 mV over four variants). Fix: DA 62.5 uA (MN1A 105 um) with kA 1.625
+    (MK3 6.5 um) to hold the resting current: core_en.sp extracted 0 mV at ss_hot and tt; whole
+    loop glitch_wake 3.8 mV at ss_hot; stab.sp 49.1-58.8 deg at the four corners and both
+    temperatures; buf_dc.sp at ss_cold open-loop Zout 0.142 ohm, follower margin 399 mV; kv_core
+    4.56 mA at tt; and the ripple at 1.4 V, ss_hot, 19.2 mV pp in the levels deck (lead's runs).
+    DA 50 uA left 33 mV; DA 62.5 uA with kA 2 or 2.5 took the class-AB loop to 47 and 32 deg.
