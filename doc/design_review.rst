@@ -247,9 +247,9 @@ Where the figures come from:
        69ef1d8; 32.7 mV pp (levels) and 32-34 mV pp in steady state (a 9 us run) before the
        class-AB redesign, lead's runs of commit f91bbef; 19.2 mV pp at ss_hot after it (lead's
        levels run of the final cut, failure note 79). Class-AB loop (stab.sp, schematic): 12.0 deg
-       at tt and 11.1 at ss_hot before, 49.1-58.8 deg for the worst loop of every kind after, at
-       the four corners and both temperatures. Four attempts are in the design failure notes
-       (75-78), the enable kick that the fourth caused in 79. Figures of CI's run: README.
+       at tt and 11.1 at ss_hot before; after it the row's figure, the worst of every loop, reads
+       49.1-58.8 deg at the four corners and both temperatures. Four attempts are in the design
+       failure notes (75-78), the enable kick that the fourth caused in 79. CI's figures: README.
    * - X
      - Crossed corners: each block's shortest bench at ff, 85 C, 1.71 V; ss with low R and C; ff
        with high R and C.
