@@ -204,9 +204,12 @@ Where the figures come from:
        from 0.25 to 1 ns once VSTEP holds the step short through the clock edges (C2); the ripple
        figure moved by 2% at most (failure note 72).
      - CPU time at tt on one thread, seven runs at once on 8 cores (lead's runs, commit f91bbef):
-       wake 280 s, idle 257 s, pd 279 s, eff 333 s, ripple 344 s, tone 380 s, levels 576 s (aim
-       300 s: met by three, missed by four; at 0.25 ns they were 420-1021 s). .ci/run's total: see
-       the README.
+       wake 280 s, idle 257 s, pd 279 s, eff 333 s, ripple 344 s, tone 380 s, levels 576 s; in
+       CI's run of commit 022c8e5 (eight runs at once): wake 307 s, ripple 303 s, tone 347 s, eff
+       428 s, idle 464 s, pd 465 s, levels 799 s (aim 300 s: missed by five; at 0.25 ns they were
+       420-1021 s). .ci/run on a clean clone: 43.4 minutes on 8 cores (2603 s; limit 45 met, aim 30
+       missed); signoff starts the four levels runs about 23 minutes in, and they end the run
+       (ff_cold took 16 minutes).
    * - C6
      - Block figures stated at corners they were not run at.
      - medium

@@ -43,7 +43,7 @@ free of body effect so that both conduct across the middle of the range at 1.71 
 | kv_seq | rtl/kv_seq.sv | wake-up and power-down sequencer, synthesized to sky130_fd_sc_hd |
 | kv_top | spice/kv_top.spice | the macro: the blocks, decoupling (1.3 nF on VDDP), estimated wire loads |
 
-The core's layout (about 243 x 500 um) is drawn by one Magic Tcl script; the rest of the macro is
+The core's layout (about 248 x 526 um) is drawn by one Magic Tcl script; the rest of the macro is
 schematic with estimated wire loads.
 
 ![kv_core layout](doc/kv_core_layout.png)
@@ -51,56 +51,60 @@ schematic with estimated wire loads.
 ## Results
 
 The tables are the spec/table.md files that `signoff run` wrote in CI's run of this landing on a
-clean clone (`.ci/run`, the design of commit 69ef1d8). In the macro's table kv_core is its
-drawn layout, extracted with capacitance only, and every other block is schematic with estimated
-wire loads; the stability row opens the core's loops on the schematic, and the noise figure is an
+clean clone (`.ci/run` on commit 022c8e5, the design; later commits change only README, doc/ and
+the reasons in signoff/pending). In the macro's table kv_core is its drawn layout, extracted with
+capacitance only, and every other block is schematic with estimated wire loads; the stability row
+opens the core's loops (global, local and class-AB) on the schematic, and the noise figure is an
 estimate from .noise. The corners are tt (27 C), ss_cold (-40 C), ss_hot (85 C) and ff_cold
 (-40 C); the power-down rows run at 85 C and the stability row at -40 and 85 C at each. A
 whole-loop figure is refused, and the row reads "not measured", unless READY and sw_en were high
 and VSW switched over its window, the inductor carried at least 90% of a 20 ohm load, and the
-sequencer stepped as its RTL does. Each open row is in signoff/pending with its reason. The status
-column's "on the schematic" is signoff's word for a run in which some blocks are schematic; kv_core
-is its extraction in every whole-loop row. CI's run took 62.9 minutes on 8 cores.
+sequencer stepped as its RTL does. The status column's "on the schematic" is signoff's word for a
+run in which some blocks are schematic; kv_core is its extraction in every whole-loop row. Every
+transistor row is met; the rows still open are those of the model and the sequencer's own bench
+and flow, which are not built yet (signoff/pending). CI's run took 43.4 minutes on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 11.51 | mV pp | ss_hot | 8.887 | 11.51 | met on the schematic |
-| Ripple at VPA, stretch | at most 10 | 11.51 | mV pp | ss_hot | 8.887 | 11.51 | missed on the schematic (stretch) |
-| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.32 | dB | ss_hot | -0.32 | -0.117 | met on the schematic |
-| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 138.15 | uV rms | ss_hot | 95.975 | 138.15 | met on the schematic |
-| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 85.29 | % | ff_cold | 85.29 | 86.3 | met on the schematic |
-| Efficiency under mismatch | at least 65 |  | % |  |  |  | not measured |
-| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6665 | us | ss_hot | 0.6311 | 0.6665 | met on the schematic |
-| Power-down supply current at 85 C | at most 20 | 0.3849 | uA | ff_cold temp=85 | 0.08959 | 0.3849 | met on the schematic |
-| Idle supply power, 0.9 V, no load | at most 12 | 10.38 | mW | tt | 10.38 | 10.38 | met on the schematic |
-| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.209 | mV | tt | 6.209 | 6.209 | met on the schematic |
-| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 6.791 | mV | ss_hot | 5.078 | 6.791 | met on the schematic |
-| Switcher share of the DC load current | at least 90 | 95.39 | % | ss_hot | 95.39 | 98.35 | met on the schematic |
-| Phase margin, worst loop of the linear amplifier | at least 45 | 53.47 | deg | ss_cold temp=85 | 53.47 | 65.043 | met on the schematic |
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 11.11 | mV pp | ss_hot | 8.48 | 11.11 | met on the schematic |
+| Ripple at VPA, stretch | at most 10 | 11.11 | mV pp | ss_hot | 8.48 | 11.11 | missed on the schematic (stretch) |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3539 | dB | ss_hot | -0.3539 | -0.1698 | met on the schematic |
+| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 107.69 | uV rms | ss_hot | 77.83 | 107.69 | met on the schematic |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.96 | % | ff_cold | 83.96 | 85.36 | met on the schematic |
+| Efficiency under mismatch | at least 65 | 84.99 | % | tt sample 7 | 84.99 | 86.12 | met on the schematic |
+| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6388 | us | ss_cold | 0.6155 | 0.6388 | met on the schematic |
+| Power-down supply current at 85 C | at most 20 | 0.3842 | uA | ff_cold temp=85 | 0.08935 | 0.3842 | met on the schematic |
+| Idle supply power, 0.9 V, no load | at most 12 | 11.73 | mW | tt | 11.73 | 11.73 | met on the schematic |
+| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.968 | mV | tt | 6.968 | 6.968 | met on the schematic |
+| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.117 | mV | ff_cold | 5.994 | 8.117 | met on the schematic |
+| Switcher share of the DC load current | at least 90 | 95.15 | % | ss_hot | 95.15 | 97.41 | met on the schematic |
+| Phase margin, worst loop of the linear amplifier | at least 45 | 49.112 | deg | tt temp=85 | 49.112 | 58.802 | met on the schematic |
 | Model ripple against transistors | at most 25 |  | % |  |  |  | not measured |
 | Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 |  | tt temp=85 | 1 | 1 | met on the schematic |
-| VSW through the power-down drain, lowest | at least -0.3 | -0.03478 | V | ss_cold temp=85 | -0.03478 | -0.02596 | met on the schematic |
-| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9487 | V | ff_cold temp=85 | 0.8969 | 0.9487 | met on the schematic |
-| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 9.644 | mV | ff_cold | 4.302 | 9.644 | met on the schematic |
-| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 5.157 | mV | tt temp=85 | 3.784 | 5.157 | met on the schematic |
-| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 9.508 | mV pp | ss_hot | 7.334 | 9.508 | met on the schematic |
-| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 26.38 | mV pp | ss_hot | 14.3 | 26.38 | missed on the schematic |
-| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 45.408 | mV | tt sample 3 | 3.3332 | 45.408 | missed |
+| VSW through the power-down drain, lowest | at least -0.3 | -0.04145 | V | ss_cold temp=85 | -0.04145 | -0.02631 | met on the schematic |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9479 | V | ff_cold temp=85 | 0.8958 | 0.9479 | met on the schematic |
+| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.831 | mV | ss_hot | 0.1203 | 3.831 | met on the schematic |
+| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 4.482 | mV | ff_cold temp=85 | 3.498 | 4.482 | met on the schematic |
+| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.472 | mV pp | ss_hot | 6.407 | 8.472 | met on the schematic |
+| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.05 | mV pp | ss_hot | 10.84 | 19.05 | met on the schematic |
+| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 6.0993 | mV | tt sample 4 | 1.594 | 6.0993 | met |
+| Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 |  | tt | 1 | 1 | met |
+| kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | V | ff_cold temp=85 vdd=1.71 | 0.042685 | 0.042685 | met on the schematic |
+| kv_integ clamp leak at 0.95 V inside the window, ff at 85 C and 1.71 V | at most 1000 | 143.64 | nA | ff_cold temp=85 vdd=1.71 | 143.64 | 143.64 | met on the schematic |
 
 The untrimmed DC tracking error under mismatch (row offset_mismatch, kv_core alone, ten seeds at
-tt) is 3.3-45.4 mV (seeds 3, 6 and 9 over the 20 mV of the function row) on the extracted core, whose merged fingers share one mismatch draw each; the
-same deck on the schematic reads 4.9-19.7 mV (block bench, seeds 1-10).
+tt, extracted) is 1.6-6.1 mV.
 
 kv_core alone (`signoff run signoff/kv_core.toml`, SIGNOFF PASS: DRC, LVS, extraction, and a
 planted layout fault caught by LVS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| kv_core closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, the load current from the switcher | at most 1.2 | 0.57427 | ohm | ss_hot | 0.18055 | 0.57427 | met |
+| kv_core closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, the load current from the switcher | at most 1.2 | 0.18601 | ohm | ss_hot | 0.073998 | 0.18601 | met |
 
 ## Using it
 
