@@ -41,13 +41,12 @@ Where the figures come from:
        MHz, global crossover at least 30 MHz. The Zout at 10 MHz is met; the peak and the crossover
        are not (the margins at the locked corners are 61-65 deg, so the loop was not pushed
        further).
-     - core_zout.sp, buffer at its quiescent point, schematic: worst Zout at 10 MHz 0.44 (tt), 0.37
-       (ss_cold), 0.78 (ss_hot), 0.21 (ff_cold) ohm; peak to 50 MHz 4.7, 4.0, 6.8, 2.3 ohm (budget
-       2.5: missed). Global crossover 13-21 MHz (stab.sp; plan 30 MHz: missed). kv_core alone,
-       extracted (`signoff run signoff/kv_core.toml`): 0.18-0.57 ohm at 10 MHz. Ripple row in the
-       sign-off run: 11.19 (tt), 8.89 (ss_cold), 11.51 (ss_hot), 10.04 (ff_cold) mV pp on the
-       extracted core in CI's run; in the work-tree run of the same design ff_cold gave no figure
-       (sequencer mis-step, see C2).
+     - core_zout.sp, buffer at its quiescent point, schematic (commit ad21760, before kv_buf's
+       class-AB redesign): worst Zout at 10 MHz 0.29 (tt), 0.24 (ss_cold), 0.49 (ss_hot), 0.15
+       (ff_cold) ohm; peak to 50 MHz 4.4, 3.5, 7.1, 1.9 ohm (budget 2.5: missed). Global crossover
+       13-21 MHz (stab.sp, previous landing; plan 30 MHz: missed). kv_core alone, extracted, in
+       CI's run of commit 022c8e5: 0.074-0.186 ohm at 10 MHz. Ripple row in that run: 10.07 (tt),
+       8.76 (ss_cold), 11.11 (ss_hot), 8.48 (ff_cold) mV pp on the extracted core.
    * - R2
      - Followers without headroom at 0.9 V on 1.71 V, ss_cold.
      - high
@@ -189,10 +188,10 @@ Where the figures come from:
      - Lead's runs at tt (5.5 us, window 4.5-5.5 us): 20.87 mV pp trapezoidal at 1 ns, 23.18 at 0.25
        ns, 22.53 Gear at 1 ns, 22.66 Gear at 0.25 ns (329-896 s). With the decap the ripple fell
        from 21.5 to 11.0 mV pp and VSSA's bounce from 38 to 8.6 mV pp (lead's runs). drv_feed.sp:
-       common mode 19 to 8.6 mV pp with the damper fix. Ripple rows in the sign-off run: 11.19 (tt),
-       8.89 (ss_cold), 11.51 (ss_hot), 10.04 (ff_cold) mV pp on the extracted core in CI's run; in
-       the work-tree run of the same design ff_cold gave no figure (sequencer mis-step, see C2);
-       stretch: met at ss_cold (8.89 mV pp), missed at tt, ss_hot and ff_cold (10.0-11.5 mV pp).
+       common mode 19 to 8.6 mV pp with the damper fix. The ripple against the largest step with
+       VSTEP (C2): 11.16, 11.07 and 11.30 mV pp at 0.25, 0.5 and 1 ns (failure note 72). Ripple rows
+       in CI's run of commit 022c8e5: 10.07 (tt), 8.76 (ss_cold), 11.11 (ss_hot), 8.48 (ff_cold) mV
+       pp on the extracted core; stretch met at ss_cold and ff_cold, missed at tt and ss_hot.
    * - C5
      - The sign-off run four to ten times slower than planned.
      - medium
