@@ -44,7 +44,8 @@ Where the figures come from:
      - core_zout.sp, buffer at its quiescent point, schematic (commit ad21760, before kv_buf's
        class-AB redesign): worst Zout at 10 MHz 0.29 (tt), 0.24 (ss_cold), 0.49 (ss_hot), 0.15
        (ff_cold) ohm; peak to 50 MHz 4.4, 3.5, 7.1, 1.9 ohm (budget 2.5: missed). Global crossover
-       13-21 MHz (stab.sp, previous landing; plan 30 MHz: missed). kv_core alone, extracted, in
+       32-47 MHz in CI's run of commit 022c8e5 (stab.sp; plan 30 MHz: met; 13-21 MHz before the OTA
+       change). kv_core alone, extracted, in
        CI's run of commit 022c8e5: 0.074-0.186 ohm at 10 MHz. Ripple row in that run: 10.07 (tt),
        8.76 (ss_cold), 11.11 (ss_hot), 8.48 (ff_cold) mV pp on the extracted core.
    * - R2
