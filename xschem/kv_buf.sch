@@ -836,7 +836,7 @@ C {devices/lab_pin.sym} 1020 1790 0 0 {name=l177 lab=MI}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l178 lab=MI}
 C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
-T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.625), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 62.5 uA (MN1A +25 um) and DB = 22.5 uA (MP1B +18 um), which sets the output's resting current (kv_core draws 4.56 mA at tt, 0.9 V, no load). DA is kept above about 60 uA because a smaller one lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA rises with it to hold the quiescent current. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gives 0.18. The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
+T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.625), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 62.5 uA (MN1A +25 um) and DB = 22.5 uA (MP1B +18 um), which sets the output's resting current (kv_core draws 4.56 mA at tt, 0.9 V, no load). DA is kept above about 60 uA because a smaller one lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA rises with it to hold the quiescent current. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gave 0.18 and 1.625/0.75 gives 0.14 (buf_dc.sp, open-loop 10 MHz Zout). The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
 W=3
 L=0.5

@@ -2,8 +2,9 @@
 
 Each failure met while designing Kabvolt: what failed, its cause, its fix. Runs are named by the
 bench and corner that showed them (block benches in benches/blocks/ run with scripts/simblock.tcl;
-whole-loop benches through `signoff sim signoff/kabvolt.toml BENCH --corner C`). All figures here
-are from the schematic.
+whole-loop benches through `signoff sim signoff/kabvolt.toml BENCH --corner C`). A figure is from
+the schematic unless it says that kv_core was extracted; every whole-loop run from item 64 on
+simulates kv_core extracted.
 
 ## kv_sense
 1. **Replica finger width.** What: 1:N replicas of another finger width than the output devices
