@@ -355,7 +355,9 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
 72. **Ripple figure against the largest step, with the step control of 71.** The ripple deck at tt
     (lead's runs, extracted core of commit a1679f6): 11.16 mV pp at 0.25 ns without VSTEP (25,061
     time points, 593 s), 11.07 at 0.5 ns (18,744, 390 s), 11.30 at 1 ns (15,349, 320 s): the
-    figure moves by 2% at most, so the decks take 1 ns.
+    figure moves by 2% at most, so the decks take 1 ns. The levels deck at ss_hot on CI's netlists
+    of commit 022c8e5 (extracted core): ripple at 1.4 V 19.05 mV pp at 1 ns (CI's run) and 18.76
+    at 0.25 ns (lead's run), at 0.3 V 8.47 and 8.42, tracking error 6.09 and 6.08 mV.
 73. **Offset under mismatch twice the schematic's on the extracted core.** What: offset_mismatch
     3.3-45.4 mV over seeds 1-10 extracted against 4.9-19.7 mV on the schematic. Cause: the kit
     draws a transistor's mismatch with a spread over sqrt(l*w*mult); a merged extracted device
