@@ -10,7 +10,6 @@ package require Tcl 8.6
 
 namespace eval seqspice {
     variable power {VPWR VDD VPB VDD VGND VSS VNB VSS}
-    variable ports {VDD VSS clk en zc bias_en la_en int_pre sw_en ls_on ready}
     variable wire_ff {1.5 0.75}
 }
 
@@ -32,10 +31,14 @@ proc seqspice::node {name} {
     return [string map {[ _ ] {} . _} $name]
 }
 
-# instances {name cell {pin net ...}} and assigns {lhs rhs} of one flat module
+# ports, instances {name cell {pin net ...}} and assigns {lhs rhs} of one flat module
 proc seqspice::parse {text} {
     regsub -all {/\*.*?\*/} $text {} text
     regsub -all {//[^\n]*} $text {} text
+    if {![regexp {module\s+kv_seq\s*\(([^)]*)\)\s*;} $text -> plist]} {
+        error "no module kv_seq with a port list"
+    }
+    set ports [lmap p [split $plist ,] {node $p}]
     set insts {}; set assigns {}
     foreach {- lhs rhs} [regexp -all -inline {assign\s+(\S+(?:\s*\])?)\s*=\s*([^;]+);} $text] {
         lappend assigns [node $lhs] [node $rhs]
@@ -47,13 +50,14 @@ proc seqspice::parse {text} {
         }
         lappend insts [list [node $inst] $cell $conn]
     }
-    return [list $insts $assigns]
+    return [list $ports $insts $assigns]
 }
 
 proc seqspice::convert {vtext celltext incpath} {
-    variable power; variable ports; variable wire_ff
+    variable power; variable wire_ff
     set pins [cellpins $celltext]
-    lassign [parse $vtext] insts assigns
+    lassign [parse $vtext] ports insts assigns
+    set ports [list VDD VSS {*}$ports]
     # merged nets: an alias resolves to a port name when one of the two is a port
     set alias [dict create]
     foreach {a b} $assigns {

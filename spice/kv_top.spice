@@ -23,7 +23,7 @@ XCMP  VDDA VSSA vc ramp pwm sw_en ib_cmp kv_cmp
 XDRV  VDDP VSSP VDDA VSSA pwm sw_en ls_on VSW zc ib_zc kv_drv
 
 * Wake-up and power-down sequencer (kit standard cells on VDDA).
-XSEQ  VDDA VSSA CLK EN zc bias_en la_en int_pre sw_en ls_on READY kv_seq
+XSEQ  VDDA VSSA CLK EN zc VSSA bias_en la_en int_pre sw_en ls_on READY kv_seq
 
 * On-core decoupling. VDDA: 100 pF of MIM (56 units of 30 um x 30 um, about 1.8 pF each) behind
 * a 4 ohm poly resistor: with the supply's and the ground's leads (2 nH in all) an undamped 100 pF

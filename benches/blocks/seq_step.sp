@@ -1,5 +1,5 @@
 * seq_step: the sequencer alone through wake-up and power-down, to check the step control
-* CLK and EN with 1 ns edges through 50 ohm, zc held high (an idle inductor), 20 fF on each output.
+* CLK and EN with 1 ns edges through 50 ohm, zc held high (an idle inductor), lost low, 20 fF on each output.
 * EN rises at 0.2 us and falls at 2.45 us. Prints the number of clock periods between the steps
 * (bias_en to la_en 3, la_en to int_pre 6, int_pre to sw_en 2, sw_en to READY 8; after EN falls,
 * la_en then bias_en one period apart) and seq_ok, 1 when all six are as the RTL steps.
@@ -11,7 +11,7 @@ VCK ck_s 0 PULSE(0 {vdd} {dly} 1n 1n 49n 100n)
 RCK ck_s clk 50
 VEN en_s 0 PWL(0 0 0.2u 0 0.201u {vdd} 2.45u {vdd} 2.451u 0)
 REN en_s en 50
-XS vdd 0 clk en vdd bias_en la_en int_pre sw_en ls_on ready kv_seq
+XS vdd 0 clk en vdd 0 bias_en la_en int_pre sw_en ls_on ready kv_seq
 Cl1 bias_en 0 20f
 Cl2 la_en 0 20f
 Cl3 int_pre 0 20f

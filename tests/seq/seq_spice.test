@@ -28,7 +28,7 @@ test pins-1 {power pins in the kit's order, bits renamed, assign merged into the
     lsearch -inline -all [split $out \n] X*
 } {{X_1_ t_0 VSS VSS VDD VDD ready sky130_fd_sc_hd__inv_1} {X_2_ VSS VSS VDD VDD _006_ nc_1 sky130_fd_sc_hd__conb_1}}
 
-test subckt-1 {subcircuit line in the contract's port order} {
+test subckt-1 {subcircuit line in the netlist's port order} {
     set out [seqspice::convert $verilog $cells ""]
     lsearch -inline [split $out \n] .subckt*
 } {.subckt kv_seq VDD VSS clk en zc bias_en la_en int_pre sw_en ls_on ready}
@@ -44,7 +44,16 @@ test wire-1 {a wire load on every net, 1.5 fF and 0.75 fF a pin; none on the rai
 } {{Cw__006_ _006_ VSS 2.25f} {Cw_ready ready VSS 2.25f} {Cw_t_0 t_0 VSS 2.25f}}
 
 test unknown-1 {a cell missing from the kit's SPICE is an error} -body {
-    seqspice::convert {sky130_fd_sc_hd__nope_1 _9_ ( .A(x) );} $cells ""
+    seqspice::convert {module kv_seq(x); sky130_fd_sc_hd__nope_1 _9_ ( .A(x) ); endmodule} $cells ""
 } -returnCodes error -match glob -result {cell sky130_fd_sc_hd__nope_1*}
+
+test noports-1 {a netlist with no kv_seq port list is an error} -body {
+    seqspice::convert {sky130_fd_sc_hd__inv_1 _9_ ( .A(x) );} $cells ""
+} -returnCodes error -result {no module kv_seq with a port list}
+
+test ports-1 {the ports follow the netlist's own port list} {
+    set v [string map {"zc, bias_en" "zc, lost, bias_en"} $verilog]
+    lsearch -inline [split [seqspice::convert $v $cells ""] \n] .subckt*
+} {.subckt kv_seq VDD VSS clk en zc lost bias_en la_en int_pre sw_en ls_on ready}
 
 cleanupTests

@@ -1,14 +1,12 @@
-// Self-checking Icarus bench for rtl/kv_seq.sv: reset from unknown flops, wake-up timing,
-// power-down with zc seen, with the 16-cycle timeout, en dropped during wake-up, clock gating.
-//   iverilog -g2012 -o /tmp/kv_seq_tb rtl/kv_seq.sv tests/seq/tb_kv_seq.sv && vvp /tmp/kv_seq_tb
 `timescale 1ns/1ps
 module tb_kv_seq;
-    logic clk = 1'b0, en = 1'b0, zc = 1'b1;
+    logic clk = 1'b0, en = 1'b0, zc = 1'b1, lost = 1'b0;
+    bit clk_run = 1'b1;
     logic bias_en, la_en, int_pre, sw_en, ls_on, ready;
     int errors = 0;
     int e0;
     kv_seq dut (.*);
-    always #50 clk = ~clk;                      // 10 MHz
+    always #50 if (clk_run) clk = ~clk;        // 10 MHz, stopped by clk_run
 
     task automatic check(input bit cond, input string what);
         if (!cond) begin
@@ -119,6 +117,41 @@ module tb_kv_seq;
         #0.1 check(int_pre === 1'b0, "int_pre falls at once");
         repeat (3) @(posedge clk);
         #1 check({bias_en, la_en, ls_on, int_pre, sw_en} === 5'b0, "all low after a precharge abort");
+
+        // 7. clock lost while ready, held high for 2 us; the timer's flag drives lost
+        wake();
+        @(posedge clk);
+        #10 clk_run = 1'b0;
+        #290 lost = 1'b1;
+        #0.1;
+        check(ready === 1'b0 && sw_en === 1'b0, "ready and sw_en fall at once on lost");
+        check(ls_on === 1'b1 && int_pre === 1'b1, "drain and precharge while the clock is lost");
+        check(la_en === 1'b1 && bias_en === 1'b1, "amplifier and bias kept through the loss");
+        #1700 clk_run = 1'b1;
+        @(negedge clk);
+        #2 lost = 1'b0;                         // the timer releases after CLK's first edge
+        @(posedge clk);
+        #1 check(int_pre === 1'b1 && sw_en === 1'b0 && ls_on === 1'b0, "precharge after the clock returns");
+        repeat (3) @(posedge clk);
+        #1 check(sw_en === 1'b1 && int_pre === 1'b0, "switcher restarts after the precharge");
+        repeat (8) @(posedge clk);
+        #1 check(ready === 1'b1, "ready again 8 cycles after sw_en");
+
+        // 8. clock lost low during the la_en phase of a wake-up
+        en = 1'b0;
+        repeat (25) @(posedge clk);
+        zc = 1'b1;
+        #13 en = 1'b1;
+        repeat (6) @(posedge clk);
+        #1 check(la_en === 1'b1 && int_pre === 1'b0, "in the la_en phase");
+        #40 clk_run = 1'b0;
+        #300 lost = 1'b1;
+        #0.1 check(sw_en === 1'b0 && ls_on === 1'b0 && ready === 1'b0, "nothing to drain before sw_en");
+        #1000 clk_run = 1'b1;
+        @(posedge clk);
+        #2 lost = 1'b0;
+        repeat (16) @(posedge clk);
+        #1 check(ready === 1'b1, "wake-up completes after the clock returns");
 
         if (errors == 0) $display("PASS kv_seq");
         else             $display("FAILED kv_seq: %0d errors", errors);
