@@ -65,16 +65,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata fit_core.txt v(vpa) i(VSA) i(VSN) i(VINJ)
 echo "kvsched vdd=$&vdd lv=$&lv rl=$&rl ipp=$&ipp tck=100e-9 tw0=0.7e-6 tw1=1.5e-6"
-destroy all
-
-* power-down: bias and amplifier off, no load current
-alter VBE dc = 0
-alter VLE dc = 0
-alter @ISW[pulse] = [ 0 0 0 1n 1n 1n 100n ]
-tran 1n 300n
-meas tran ipd avg i(VSA) from=200n to=300n
-let ipd_a = -ipd
-echo "fit_core_pd_a = $&ipd_a"
 rusage totcputime
 .endc
 .end

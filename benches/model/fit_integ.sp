@@ -42,14 +42,25 @@ let idd = -i(VDDA)
 echo "fit_integ_idd_a = $&idd"
 destroy all
 
-* PRECHARGE LEVEL
+* PRECHARGE LEVEL AT 0.3 AND 1.4 V
 alter RDC r = 1G
 alter VPRE dc = $&vdd
+alter VENV dc = 0.3
 op
 let vpre = v(vc)
-echo "fit_integ_pre_v = $&vpre"
+let ev = v(env)
+echo "fit_integ_pre_lo_v = $&vpre"
+echo "fit_integ_env_lo_v = $&ev"
+destroy all
+alter VENV dc = 1.4
+op
+let vpre = v(vc)
+let ev = v(env)
+echo "fit_integ_pre_hi_v = $&vpre"
+echo "fit_integ_env_hi_v = $&ev"
 destroy all
 alter VPRE dc = 0
+alter VENV dc = $&lv
 
 * POWER-DOWN: EN low, bias off, VC held at 0.6 V
 alter VEN dc = 0

@@ -69,11 +69,11 @@ Isink vsw 0 {isw}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vsw) v(vpa) i(VSP) i(VSA)
+save v(vsw) v(vpa) v(pwm) i(VSP) i(VSA)
 tran 0.05n 700n 0 0.05n
 rusage tranpoints totcputime
-linearize v(vsw) v(vpa) i(VSP)
-wrdata fit_stage.txt v(vsw) v(vpa) i(VSP)
+linearize v(vsw) v(vpa) v(pwm) i(VSP) i(VSA)
+wrdata fit_stage.txt v(vsw) v(vpa) v(pwm) i(VSP) i(VSA)
 echo "kvsched vdd=$&vdd isw=$&isw duty=$&duty lv=$&lv tck=100e-9 tw0=0.4e-6 tw1=0.7e-6"
 destroy all
 
