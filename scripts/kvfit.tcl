@@ -180,8 +180,8 @@ proc kvfit::line {x y} {
 # ---- INTEGRATOR -----------------------------------------------------------------------------------
 # rc_branch F ZRE ZIM -> dict rz ci cp: the node's impedance Z = 1 / (s C_p + 1 / (R_z + 1/(s C_I)))
 # fitted at every frequency of the sweep. The admittance less s C_p must be a series R C, so C_p
-# is the value that makes R_z most nearly the same at every frequency; it is found by a golden
-# search, then R_z and C_I are the means of the series branch's values.
+# is the value that makes R_z most nearly the same at every frequency; it is found on a grid and
+# refined by a golden search, then R_z and C_I are the means of the series branch's values.
 proc kvfit::rc_branch {f zre zim} {
     if {[llength $f] < 3 || [llength $f] != [llength $zre] || [llength $f] != [llength $zim]} {
         fail "rc_branch needs three or more frequencies with their impedance"
@@ -196,15 +196,22 @@ proc kvfit::rc_branch {f zre zim} {
         set c [expr {-$im / $m2 / $w}]
         if {$c > $ymax} { set ymax $c }
     }
-    set lo 0.0; set hi $ymax
+    # the spread has more than one dip, so a grid finds the deepest before a golden search
+    set best 1; set sbest Inf
+    for {set i 1} {$i < 400} {incr i} {
+        set sp [rc_spread $f $zre $zim [expr {$ymax * $i / 400.0}]]
+        if {$sp < $sbest} { set sbest $sp; set best $i }
+    }
+    set lo [expr {$ymax * ($best - 1) / 400.0}]; set hi [expr {$ymax * ($best + 1) / 400.0}]
     set g [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set it 0} {$it < 80} {incr it} {
+    for {set it 0} {$it < 60} {incr it} {
         set a [expr {$hi - $g * ($hi - $lo)}]
         set b [expr {$lo + $g * ($hi - $lo)}]
         if {[rc_spread $f $zre $zim $a] < [rc_spread $f $zre $zim $b]} { set hi $b } else { set lo $a }
     }
     set cp [expr {($lo + $hi) / 2.0}]
     lassign [rc_series $f $zre $zim $cp] rz ci
+    if {$ci == 0.0} { fail "no frequency where C_I's reactance exceeds 3 R_z" }
     if {$rz <= 0 || $ci <= 0 || $cp <= 0} { fail "no series R C fits (R_z $rz, C_I $ci, C_p $cp)" }
     return [dict create rz $rz ci $ci cp $cp]
 }
@@ -228,21 +235,22 @@ proc kvfit::rc_series {f zre zim cp} {
     foreach x $cs fi $f {
         if {1.0 / (2.0 * acos(-1) * $fi * $x) > 3.0 * abs($r)} { set c [expr {$c + $x}]; incr k }
     }
-    if {$k == 0} { fail "no frequency where C_I's reactance exceeds 3 R_z" }
-    return [list $r [expr {$c / $k}] $rs]
+    return [list $r [expr {$k ? $c / $k : 0.0}] $rs]
 }
 
 proc kvfit::rc_spread {f zre zim cp} {
-    lassign [rc_series $f $zre $zim $cp] r c rs
+    set rs [lindex [rc_series $f $zre $zim $cp] 2]
+    set n [llength $rs]
+    set r 0.0; foreach x $rs { set r [expr {$r + $x / $n}] }
     set s 0.0
     foreach x $rs { set s [expr {$s + ($x - $r) ** 2}] }
-    return $s
+    return [expr {$s / ($n * $r * $r)}]
 }
 
 # ---- RAMP AND COMPARATOR -----------------------------------------------------------------------------
 # ramp T RAMP CLK VDD T0 T1 -> dict bottom slope start vpp: over each whole period in [T0, T1]
 # (CLK rise to CLK rise at half supply) the bottom (least value), the top (greatest) and the
-# rise's slope, fitted over its middle half; start is the time from the CLK rise to where that
+# rise's slope, fitted over its middle half after the bottom; start is the time from the CLK rise to where that
 # line leaves the bottom. The values are the periods' means.
 proc kvfit::ramp {t ramp clk vdd t0 t1} {
     set ups [kvmeas::crossings $t $clk [expr {$vdd / 2.0}] up $t0 $t1]
@@ -252,9 +260,10 @@ proc kvfit::ramp {t ramp clk vdd t0 t1} {
         lassign [kvmeas::extremes $t $ramp $ta $tb] bot top
         if {$top - $bot < 0.05} { fail "the ramp swings [expr {$top - $bot}] V in a period: not running" }
         lassign [kvmeas::window $t $ramp $ta $tb] wt wv
+        set tbot [lindex $wt [lsearch -exact -real $wv $bot]]
         set xs {}; set ys {}
         foreach ti $wt vi $wv {
-            if {$vi > $bot + 0.25 * ($top - $bot) && $vi < $bot + 0.75 * ($top - $bot)
+            if {$ti > $tbot && $vi > $bot + 0.25 * ($top - $bot) && $vi < $bot + 0.75 * ($top - $bot)
                     && $ti < $ta + 0.9 * ($tb - $ta)} {
                 lappend xs [expr {$ti - $ta}]; lappend ys $vi
             }

@@ -36,18 +36,20 @@ proc deck_start {name body_file} {
     set out [open $dir/.spiceinit w]
     puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $out
-    set pid [exec sh -c "cd $dir && exec ngspice -b deck.sp > run.log 2>&1; echo \$? > exit.code" &]
+    set here [pwd]
+    cd $dir
+    set ::runs($dir) [open "|ngspice -b deck.sp >& run.log" w]
+    cd $here
     return $dir
 }
 
 proc deck_wait {dir} {
-    while {![file exists $dir/exit.code]} { after 500 }
-    after 100
-    set f [open $dir/exit.code]; set rc [string trim [read $f]]; close $f
+    set rc [catch {close $::runs($dir)} msg]
+    unset ::runs($dir)
     set f [open $dir/run.log]; set log [read $f]; close $f
-    if {$rc ne "0" || [regexp -line -nocase {^\s*error} $log]
+    if {$rc || [regexp -line -nocase {^\s*error} $log]
             || [regexp -line -nocase {^(?!.*(gmin|source) stepping).*\mmeas\M.*fail} $log]} {
-        fail "[file tail $dir]: ngspice failed (exit $rc); see $dir/run.log"
+        fail "[file tail $dir]: ngspice failed ([expr {$rc ? $msg : {error in its log}}]); see $dir/run.log"
     }
     return $log
 }
@@ -224,14 +226,14 @@ proc main {} {
     set rdir [deck_start ripple $::root/benches/ripple.sp]
     set fits {}
     foreach name {fit_core fit_stage fit_ramp fit_integ} {
-        lappend fits $name [deck_start $name $::root/benches/model/$name.sp]
-        if {$name in {fit_core fit_stage}} { deck_wait [dict get $fits $name] }
+        set dir [deck_start $name $::root/benches/model/$name.sp]
+        lappend fits $name [list $dir [deck_wait $dir]]
     }
 
     set p [dict create vdd_v $vdd tck_ns 100 t_lost_ns 300 ind_l_h 4.7e-6 ind_rs_ohm 0.2 ind_rp_ohm 11.8e3 \
         zout_dt_ns [expr {$::zbin * 1e9}] zout_taps $::ztaps ft_dt_ns [expr {$::fbin * 1e9}] ft_taps $::ftaps]
-    dict for {name dir} $fits {
-        set p [dict merge $p [$name $dir [deck_wait $dir]]]
+    dict for {name run} $fits {
+        set p [dict merge $p [$name {*}$run]]
     }
     dict set p iq_run_a [expr {[dict get $p iq_stage_a] + [dict get $p iq_ramp_a] + [dict get $p iq_integ_a]}]
     dict set p i_pd_a [expr {[dict get $p i_pd_stage_a] + [dict get $p i_pd_ramp_a] + [dict get $p i_pd_integ_a]}]
@@ -254,6 +256,17 @@ proc main {} {
     dict for {k v} $p { report $k $v }
 }
 
+# a failed step ends the runs still going
+proc stop_runs {} {
+    foreach dir [array names ::runs] {
+        catch {exec kill {*}[pid $::runs($dir)]}
+    }
+}
+
 if {[info script] eq $::argv0} {
-    if {[catch {main} msg]} { puts stderr "model_bench: $msg"; exit 1 }
+    if {[catch {main} msg]} {
+        stop_runs
+        puts stderr "model_bench: $msg"
+        exit 1
+    }
 }
