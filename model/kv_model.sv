@@ -45,7 +45,7 @@ module kv_model #(
     real vdd;
     real la_gain, la_offset, la_f3db;                     // ENV to VPA, closed loop
     real zout_r, zout_dt;                                 // Zout: R0, kernel bin
-    real zout_k[0:63];                                    // Zout kernel, H a bin
+    real zout_k[0:63];                                    // Zout kernel on the switcher's current, H a bin
     int  zout_taps;
     real ft_dt;
     real ft_k[0:63];                                      // VSW edge feedthrough kernel, s a bin
@@ -170,12 +170,17 @@ module kv_model #(
     real v_ref;                      // ENV through the amplifier's closed-loop bandwidth
     real v_ni;                       // C_I's top plate (between R_z and C_I)
     real isns;
-    real ia_hist [0:HIST-1];
+    real il_hist [0:HIST-1];
     real vsw_hist[0:HIST-1];
     int  head = 0;
 
-    // past(k, steps): index of the sample k bins of the given length back from now
-    function automatic int past(input int k, input int steps);
+    // Index of the sample k bins of the given length back from now. While a step is computed the
+    // newest stored il is the present one, and the newest stored vsw is one step old.
+    function automatic int past_il(input int k, input int steps);
+        return (head - k * steps) & (HIST - 1);
+    endfunction
+
+    function automatic int past_vsw(input int k, input int steps);
         return (head + 1 - k * steps) & (HIST - 1);
     endfunction
 
@@ -183,13 +188,13 @@ module kv_model #(
         il_l = 0.0; il = 0.0; ia = 0.0; vpa = 0.0; vsw = 0.0; vc = 0.0; v_ni = 0.0;
         v_ref = 0.0; isns = 0.0; ramp = 0.0; p_in = 0.0; zc = 1'b1; lost = 1'b0;
         for (int i = 0; i < HIST; i++) begin
-            ia_hist[i] = 0.0;
+            il_hist[i] = 0.0;
             vsw_hist[i] = 0.0;
         end
     end
 
     // ---- TIME STEP ------------------------------------------------------------------------------
-    real dt, a_term, r_inst, v_lr, target, i_supply;
+    real dt, a_term, v_lr, target, i_supply;
 
     always begin
         #(STEP_NS);
@@ -216,20 +221,20 @@ module kv_model #(
         else
             vsw = vpa;
 
-        // linear amplifier: v_ref minus Zout acting on ia, with the edges' feedthrough. Zout is R0
-        // plus a kernel on ia's slope over the past bins; the newest bin holds the present ia, so
-        // vpa = a_term - r_inst * ia is solved with ia = vpa / rload - il.
+        // linear amplifier: v_ref less R0 ia and less a kernel on the slopes over the past bins of
+        // the current the switcher forces through the amplifier (-il), with the edges' feedthrough
+        // from VSW. The kernel acts on il, not on ia, so that it is never closed through the load:
+        // fitted on a small signal, it could diverge there. vpa is solved with ia = vpa/rload - il.
         target = la_gain * env + la_offset;
         v_ref += (target - v_ref) * (1.0 - $exp(-2.0 * 3.141592653589793 * la_f3db * dt));
         if (la_en) begin
-            a_term = v_ref;
+            a_term = v_ref + zout_w[0] * il;
             for (int k = 1; k <= zout_taps; k++)
-                a_term -= zout_w[k] * ia_hist[past(k, zout_steps)];
+                a_term += zout_w[k] * il_hist[past_il(k, zout_steps)];
             a_term += ft_w[0] * vsw;
             for (int k = 1; k <= ft_taps; k++)
-                a_term += ft_w[k] * vsw_hist[past(k, ft_steps)];
-            r_inst = zout_r + zout_w[0];
-            vpa = (a_term + r_inst * il) / (1.0 + r_inst / rload);
+                a_term += ft_w[k] * vsw_hist[past_vsw(k, ft_steps)];
+            vpa = (a_term + zout_r * il) / (1.0 + zout_r / rload);
             ia = vpa / rload - il;
         end else begin
             vpa = il * rload;
@@ -278,7 +283,7 @@ module kv_model #(
         end
 
         head = (head + 1) & (HIST - 1);
-        ia_hist[head] = ia;
+        il_hist[head] = il;
         vsw_hist[head] = vsw;
     end
 

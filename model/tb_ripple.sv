@@ -1,4 +1,4 @@
-// Model testbench: 0.9 V into 20 ohm from power-down, VPA's record for the ripple.
+// Model testbench: a level into a load from power-down, with an optional sine on ENV.
 `timescale 1ns/1ps
 
 module tb_ripple;
@@ -6,7 +6,8 @@ module tb_ripple;
     real env, rload;
     real vpa, vsw, il, ia, p_in;
     logic ready;
-    real level, ten, tstop, tdense, vdd;
+    real level, ten, tstop, tdense, vdd, sparse, dense;
+    real sine_vpp = 0.0, sine_hz = 0.0, sine_t0 = 0.0;
     real preroll = 4000.0;           // ns of CLK with EN low, so that the sequencer's flops leave X
     string out;
     integer fd;
@@ -34,19 +35,32 @@ module tb_ripple;
         if (!$value$plusargs("ten_ns=%f", ten)) $fatal(1, "tb_ripple: no +ten_ns=T");
         if (!$value$plusargs("tstop_ns=%f", tstop)) $fatal(1, "tb_ripple: no +tstop_ns=T");
         if (!$value$plusargs("tdense_ns=%f", tdense)) $fatal(1, "tb_ripple: no +tdense_ns=T");
+        if (!$value$plusargs("sparse_ns=%f", sparse)) sparse = 5.0;
+        if (!$value$plusargs("dense_ns=%f", dense)) dense = 0.04;
+        if ($value$plusargs("sine_vpp=%f", sine_vpp)) begin
+            if (!$value$plusargs("sine_hz=%f", sine_hz) || !$value$plusargs("sine_t0_ns=%f", sine_t0))
+                $fatal(1, "tb_ripple: +sine_vpp needs +sine_hz and +sine_t0_ns");
+        end
         env = level;
         fd = $fopen(out, "w");
         if (fd == 0) $fatal(1, "tb_ripple: cannot write %s", out);
-        $fwrite(fd, "time v(vpa) v(vsw) i(vil) ia p_in v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)\n");
+        $fwrite(fd, "time v(env) v(vpa) v(vsw) i(vil) ia p_in v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(ready)\n");
         #(preroll + ten) en = 1'b1;
     end
 
-    // Sparse record before tdense, every other model step after it
+    // ENV's sine
     always begin
-        #(($realtime < preroll + tdense) ? 5.0 : 0.04);
+        #1.0;
+        if (sine_vpp > 0.0 && $realtime >= preroll + sine_t0)
+            env = level + 0.5 * sine_vpp * $sin(2.0 * 3.141592653589793 * sine_hz * ($realtime - preroll - sine_t0) * 1e-9);
+    end
+
+    // Sparse record before tdense, dense after it
+    always begin
+        #(($realtime < preroll + tdense) ? sparse : dense);
         if ($realtime >= preroll)
-            $fwrite(fd, "%.6e %.9e %.6e %.6e %.6e %.6e %.2f %.2f %.2f %.2f %.2f\n",
-                    ($realtime - preroll) * 1e-9, vpa, vsw, il, ia, p_in, vdd * dut.u_seq.bias_en,
+            $fwrite(fd, "%.6e %.6e %.9e %.6e %.6e %.6e %.6e %.2f %.2f %.2f %.2f %.2f\n",
+                    ($realtime - preroll) * 1e-9, env, vpa, vsw, il, ia, p_in, vdd * dut.u_seq.bias_en,
                     vdd * dut.u_seq.la_en, vdd * dut.u_seq.int_pre, vdd * dut.u_seq.sw_en, vdd * ready);
         if ($realtime >= preroll + tstop) begin
             $fclose(fd);

@@ -129,21 +129,23 @@ proc kvfit::kernel_rows {x h i0 i1 bin taps} {
     return $rows
 }
 
-# zout T VPA IA T0 T1 BIN TAPS -> dict v0 r0 kernel rms: VPA = v0 - r0 IA - sum_k kernel_k *
-# slope_k(IA), least squares over [T0, T1]. kernel_k is in H (V per A/s), r0 in ohm.
-proc kvfit::zout {t vpa ia t0 t1 bin taps} {
+# zout T VPA IA Q T0 T1 BIN TAPS ?STRIDE? -> dict v0 r0 kernel rms: VPA = v0 - r0 IA - sum_k kernel_k
+# slope_k(Q), least squares over every STRIDE-th sample of [T0, T1]. IA is the amplifier's output
+# current and Q the part of it that the switcher's current forces (IA less the load's share). The
+# kernel acts on Q, not on IA, so that the model has no loop through its own output: a kernel fitted
+# on IA and closed through the load can diverge outside the fit's small signal. kernel_k is in H
+# (V per A/s), r0 in ohm.
+proc kvfit::zout {t vpa ia q t0 t1 bin taps {stride 1}} {
     lassign [uniform_window $t $t0 $t1] h i0 i1
-    set krows [kernel_rows $ia $h $i0 $i1 $bin $taps]
+    set krows [kernel_rows $q $h $i0 $i1 $bin $taps]
     set rows {}; set y {}
-    for {set i $i0} {$i <= $i1} {incr i} {
+    for {set i $i0} {$i <= $i1} {incr i $stride} {
         lappend rows [list 1.0 [lindex $ia $i] {*}[lindex $krows [expr {$i - $i0}]]]
         lappend y [lindex $vpa $i]
     }
     set c [lstsq $rows $y]
-    set kernel {}
-    foreach x [lrange $c 2 end] { lappend kernel [expr {-$x}] }
-    return [dict create v0 [lindex $c 0] r0 [expr {-[lindex $c 1]}] kernel $kernel \
-        rms [residual_rms $rows $y $c]]
+    return [dict create v0 [lindex $c 0] r0 [expr {-[lindex $c 1]}] \
+        kernel [lmap x [lrange $c 2 end] {expr {-$x}}] rms [residual_rms $rows $y $c]]
 }
 
 # feedthrough T VPA VSW T0 T1 BIN TAPS -> dict v0 kernel rms: VPA = v0 + sum_k kernel_k *

@@ -88,10 +88,13 @@ proc fit_core {dir log} {
     set vpa [kvmeas::column $tab v(vpa)]
     set inj [kvmeas::column $tab i(vinj)]
     set rl [dict get $s rl]
-    set ia {}
-    foreach v $vpa i $inj { lappend ia [expr {$v / $rl - $i}] }
+    set ia {}; set q {}
+    foreach v $vpa i $inj {
+        lappend ia [expr {$v / $rl - $i}]
+        lappend q [expr {-$i}]
+    }
     set t0 [dict get $s tw0]; set t1 [dict get $s tw1]
-    set z [kvfit::zout $t $vpa $ia $t0 $t1 $::zbin $::ztaps]
+    set z [kvfit::zout $t $vpa $ia $q $t0 $t1 $::zbin $::ztaps]
 
     # sense ratio: ISNS into VC against ia
     lassign [kvmeas::window $t $ia $t0 $t1] wt wia

@@ -28,19 +28,24 @@ test lstsq-3 {a short row is refused} -body {
 # ---- ZOUT AND FEEDTHROUGH KERNELS --------------------------------------------------------------------
 test zout-1 {R0 of 0.3 ohm and kernel 20, 5, 0 nH with their signs} -body {
     set c [case fit_zout.txt]
-    set z [kvfit::zout [col $c time] [col $c v(vpa)] [col $c ia] 100e-9 400e-9 0.5e-9 3]
+    set z [kvfit::zout [col $c time] [col $c v(vpa)] [col $c ia] [col $c q] 100e-9 400e-9 0.5e-9 3]
     lassign [dict get $z kernel] k0 k1 k2
     list [near [dict get $z v0] 0.9 1e-6] [near [dict get $z r0] 0.3 1e-3] \
         [near $k0 20e-9 1e-11] [near $k1 5e-9 1e-11] [near $k2 0 1e-11]
 } -result {1 1 1 1 1}
+test zout-1b {every other sample gives the same fit} -body {
+    set c [case fit_zout.txt]
+    set z [kvfit::zout [col $c time] [col $c v(vpa)] [col $c ia] [col $c q] 100e-9 400e-9 0.5e-9 3 2]
+    list [near [dict get $z r0] 0.3 1e-3] [near [lindex [dict get $z kernel] 0] 20e-9 1e-11]
+} -result {1 1}
 test zout-2 {an uneven record is refused} -body {
     set c [case ripple_window.txt]
     set t [col $c time]
-    kvfit::zout $t [col $c v(vpa)] [col $c v(vpa)] 0.5e-6 1.5e-6 6e-9 2
+    kvfit::zout $t [col $c v(vpa)] [col $c v(vpa)] [col $c v(vpa)] 0.5e-6 1.5e-6 6e-9 2
 } -returnCodes error -match glob -result {*not on a fixed step*}
 test zout-3 {a kernel reaching before the record is refused} -body {
     set c [case fit_zout.txt]
-    kvfit::zout [col $c time] [col $c v(vpa)] [col $c ia] 1e-9 400e-9 0.5e-9 3
+    kvfit::zout [col $c time] [col $c v(vpa)] [col $c ia] [col $c q] 1e-9 400e-9 0.5e-9 3
 } -returnCodes error -match glob -result {*before the record's start*}
 test feed-1 {feedthrough kernel 0, 2, 0, -1, 0 ps} -body {
     set c [case fit_feed.txt]

@@ -20,20 +20,22 @@ proc tri {tn} {
 }
 
 # ---- ZOUT ---------------------------------------------------------------------------------------
-# ia: a 10 MHz triangle of 5 mA amplitude and 1 mA at 37 MHz, on a 0.1 ns grid to 400 ns.
-# VPA = 0.9 - 0.3 ia - 20 nH slope_0(ia) - 5 nH slope_1(ia), slopes over 0.5 ns bins.
-proc ia_of {tn} {
+# q: a 10 MHz triangle of 5 mA amplitude and 1 mA at 37 MHz; ia = q + 0.4 mA at 13 MHz (the load's
+# share); on a 0.1 ns grid to 400 ns. VPA = 0.9 - 0.3 ia - 20 nH slope_0(q) - 5 nH slope_1(q),
+# slopes over 0.5 ns bins.
+proc q_of {tn} {
     global pi
     return [expr {5e-3 * [tri $tn] + 1e-3 * sin(2 * $pi * 37e6 * $tn * 1e-9)}]
 }
 set rows {}
 for {set i 0} {$i <= 4000} {incr i} {
     set tn [expr {$i * 0.1}]
-    set a0 [ia_of $tn]; set a1 [ia_of [expr {$tn - 0.5}]]; set a2 [ia_of [expr {$tn - 1.0}]]
-    set v [expr {0.9 - 0.3 * $a0 - 20e-9 * ($a0 - $a1) / 0.5e-9 - 5e-9 * ($a1 - $a2) / 0.5e-9}]
-    lappend rows [list [expr {$tn * 1e-9}] $v $a0]
+    foreach k {0 1 2} { set q($k) [q_of [expr {$tn - 0.5 * $k}]] }
+    set ia [expr {$q(0) + 0.4e-3 * sin(2 * $pi * 13e6 * $tn * 1e-9)}]
+    set v [expr {0.9 - 0.3 * $ia - 20e-9 * ($q(0) - $q(1)) / 0.5e-9 - 5e-9 * ($q(1) - $q(2)) / 0.5e-9}]
+    lappend rows [list [expr {$tn * 1e-9}] $v $ia $q(0)]
 }
-emit fit_zout.txt "time v(vpa) ia" $rows
+emit fit_zout.txt "time v(vpa) ia q" $rows
 
 # ---- FEEDTHROUGH --------------------------------------------------------------------------------
 # VSW: 0 to 1.8 V at 10 MHz, 50% duty, 1 ns linear edges, on a 0.1 ns grid to 400 ns.
