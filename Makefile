@@ -95,3 +95,22 @@ build/layout/kv_core_ext.spice: build/layout/kv_core.gds layout/kv_core_ext.tcl
 .PHONY: png
 png: build/layout/kv_core.gds
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/kv_core.gds doc/kv_core_layout.png
+
+# Long records on the real-number model, with the parameters that the model bench fits at tt
+# (one run of the bench, about 8 minutes). `make effcurve` adds the transistors' efficiency at
+# 0.3, 0.9 and 1.4 V from benches/eff.sp (three whole-loop runs, two at a time).
+MODEL_TT := build/model/tt/params.txt
+.PHONY: track effcurve
+$(MODEL_TT):
+	@mkdir -p build/model/tt
+	signoff sim signoff/kabvolt.toml model --corner tt --out build/model/sim_tt > build/model/sim_tt.log
+	cp build/model/sim_tt/spec/model/tt/params.txt $@
+track: $(MODEL_TT)
+	tclsh scripts/model_records.tcl track $(MODEL_TT) build/model_track.txt
+	cat build/model_track.txt
+effcurve: $(MODEL_TT)
+	tclsh scripts/model_records.tcl effcurve $(MODEL_TT) build/model_effcurve.txt
+	signoff sim signoff/kabvolt.toml eff --corner tt --at lv=0.3,0.9,1.4 -j 2 --out build/model/eff_tt \
+	  > build/model/eff_tt.log
+	tclsh scripts/model_records.tcl eff_transistors build/model/eff_tt build/model_effcurve.txt
+	cat build/model_effcurve.txt

@@ -3,7 +3,7 @@
 
 module kv_model #(
     parameter real STEP_NS = 0.02,   // fixed step of the analog equations
-    parameter int  HIST = 2048       // samples of ia and vsw kept for the kernels (a power of 2)
+    parameter int  HIST = 2048       // samples of il and vsw kept for the kernels (a power of 2)
 ) (
     input  logic clk,
     input  logic en,

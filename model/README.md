@@ -7,11 +7,13 @@ are fitted by scripts/model_bench.tcl from block simulations at the corner of th
 
 ## Equations
 
-- Linear amplifier. VPA = v_ref − R0·i_a − Σ_k L_k·s_k(i_a) + Σ_k F_k·s_k(VSW), where v_ref is
+- Linear amplifier. VPA = v_ref − R0·i_a + Σ_k L_k·s_k(i_L) + Σ_k F_k·s_k(VSW), where v_ref is
   ENV·gain + offset through a first-order pole at the closed-loop bandwidth and s_k(x) is the
-  slope of x over the k-th 0.5 ns bin back from now. The first sum is the large-signal output
-  impedance (30 bins), the second the edge feedthrough from VSW (40 bins). The newest bin holds
-  the present i_a, so VPA is solved together with i_a = VPA/R_load − i_L.
+  slope of x over the k-th 0.5 ns bin back from now. R0 and the first sum are the large-signal
+  output impedance (30 bins) as the switcher's current i_L sees it, the second sum the edge
+  feedthrough from VSW (40 bins). VPA is solved together with i_a = VPA/R_load − i_L. The kernel
+  acts on i_L rather than i_a, because a kernel fitted on i_a and closed through the load diverged
+  at ss_hot once the model left the fit's small signal (the amplifier's turn-on).
 - Sense and integrator. I_SNS = i_a/N + offset into VC; C_p from VC to ground, R_z in series
   with C_I across it; VC clamped to the levels the integrator reaches at ±10 uA; while int_pre
   is high VC and C_I are held at the precharge level a + b·ENV.
@@ -33,7 +35,7 @@ are fitted by scripts/model_bench.tcl from block simulations at the corner of th
 | parameter | unit | deck | fit |
 |---|---|---|---|
 | la_gain, la_f3db_hz | , Hz | fit_core.sp | .ac from ENV, buffer at its quiescent point |
-| zout_r_ohm, zout_kN_nh | ohm, nH | fit_core.sp | least squares of VPA on i_a and its binned slopes, with a 10 MHz triangle of the switcher's ripple injected at 0.9 V into 20 ohm |
+| zout_r_ohm, zout_kN_nh | ohm, nH | fit_core.sp | least squares of VPA on i_a and on the binned slopes of the injected current, a 10 MHz triangle of the switcher's ripple at 0.9 V into 20 ohm |
 | sense_n, sense_offset_a | , A | fit_core.sp | line of I_SNS against i_a in the same run |
 | drv_ron_hs_ohm, drv_ron_ls_ohm, drv_diode_v | ohm, V | fit_stage.sp | VSW's levels with 45 mA out of VSW |
 | drv_lsoff_ns, drv_hsoff_ns, drv_dead_rise_ns, drv_dead_fall_ns | ns | fit_stage.sp | VSW's crossings after PWM's edges |
