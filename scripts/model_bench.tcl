@@ -38,7 +38,7 @@ proc deck_start {name body_file} {
     close $out
     set here [pwd]
     cd $dir
-    set ::runs($dir) [open "|ngspice -b deck.sp >& run.log" w]
+    set ::runs($dir) [open "|/usr/bin/time -f {kvcpu %U %S} -o cpu.txt ngspice -b deck.sp >& run.log" w]
     cd $here
     return $dir
 }
@@ -59,6 +59,13 @@ proc logged {log name} {
     set hits [regexp -all -line -inline "^$name = (\\S+)\\s*\$" $log]
     if {[llength $hits] != 2} { fail "the log holds [expr {[llength $hits] / 2}] lines '$name = ...', not one" }
     return [kvfit::number [lindex $hits 1] $name]
+}
+
+# cpu_time DIR -> user and system seconds of the run in DIR, as /usr/bin/time wrote them
+proc cpu_time {dir} {
+    set f [open $dir/cpu.txt]; set text [read $f]; close $f
+    if {![regexp {kvcpu (\S+) (\S+)} $text -> u s]} { fail "$dir/cpu.txt holds no CPU time" }
+    return [expr {[kvfit::number $u "user time"] + [kvfit::number $s "system time"]}]
 }
 
 proc schedule_of {log} {
@@ -228,9 +235,12 @@ proc main {} {
     # transistors' ripple alongside the fits, two ngspice runs at a time
     set rdir [deck_start ripple $::root/benches/ripple.sp]
     set fits {}
+    set cpu 0.0
     foreach name {fit_core fit_stage fit_ramp fit_integ} {
         set dir [deck_start $name $::root/benches/model/$name.sp]
-        lappend fits $name [list $dir [deck_wait $dir]]
+        set log [deck_wait $dir]
+        lappend fits $name [list $dir $log]
+        set cpu [expr {$cpu + [cpu_time $dir]}]
     }
 
     set p [dict create vdd_v $vdd tck_ns 100 t_lost_ns 300 ind_l_h 4.7e-6 ind_rs_ohm 0.2 ind_rp_ohm 11.8e3 \
@@ -254,15 +264,22 @@ proc main {} {
     report ripple_err_pct [kvfit::err_pct $model $trans] %.3f
     report ripple_model_mvpp [expr {$model * 1e3}] %.4f
     report ripple_transistor_mvpp [expr {$trans * 1e3}] %.4f
+    report fit_cpu_s $cpu %.1f
     report ready_model_us $model_ready %.4f
     report ready_transistor_us $::checked(ready_us) %.4f
     dict for {k v} $p { report $k $v }
 }
 
-# a failed step ends the runs still going
+# A failed step ends the runs still going: each ngspice under its /usr/bin/time, then the timer.
 proc stop_runs {} {
     foreach dir [array names ::runs] {
-        catch {exec kill {*}[pid $::runs($dir)]}
+        foreach p [pid $::runs($dir)] {
+            catch {
+                set f [open /proc/$p/task/$p/children]; set kids [read $f]; close $f
+                exec kill {*}$kids
+            }
+            catch {exec kill $p}
+        }
     }
 }
 

@@ -59,12 +59,12 @@ destroy all
 
 * ripple current through the buffer, resampled on a 0.1 ns grid for the fit
 tran 0.1n 1.5u 0 0.1n
-rusage traniter tranpoints totcputime
+rusage traniter tranpoints
 linearize v(vpa) i(VSA) i(VSN) i(VINJ)
 set wr_singlescale
 set wr_vecnames
 wrdata fit_core.txt v(vpa) i(VSA) i(VSN) i(VINJ)
 echo "kvsched vdd=$&vdd lv=$&lv rl=$&rl ipp=$&ipp tck=100e-9 tw0=0.7e-6 tw1=1.5e-6"
-rusage totcputime
+rusage time
 .endc
 .end

@@ -70,6 +70,6 @@ tran 1n 100n
 meas tran ipd avg i(VDDA) from=50n to=100n
 let ipd_a = -ipd
 echo "fit_integ_pd_a = $&ipd_a"
-rusage totcputime
+rusage time
 .endc
 .end

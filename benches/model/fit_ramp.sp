@@ -30,6 +30,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata fit_ramp.txt v(ramp) v(pwm) v(clk) v(vc) i(Vdda)
 echo "kvsched vdd=$&vdd tck=100e-9 tclk=50e-9 tpd0=100e-9 tpd1=300e-9 tw0=0.7e-6 tw1=1.0e-6"
-rusage totcputime
+rusage time
 .endc
 .end

@@ -71,7 +71,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vsw) v(vpa) v(pwm) i(VSP) i(VSA)
 tran 0.05n 700n 0 0.05n
-rusage tranpoints totcputime
+rusage tranpoints
 linearize v(vsw) v(vpa) v(pwm) i(VSP) i(VSA)
 wrdata fit_stage.txt v(vsw) v(vpa) v(pwm) i(VSP) i(VSA)
 echo "kvsched vdd=$&vdd isw=$&isw duty=$&duty lv=$&lv tck=100e-9 tw0=0.4e-6 tw1=0.7e-6"
@@ -89,6 +89,6 @@ meas tran ipdp avg i(VSP) from=200n to=300n
 meas tran ipda avg i(VSA) from=200n to=300n
 let ipd_a = -ipdp - ipda
 echo "fit_stage_pd_a = $&ipd_a"
-rusage totcputime
+rusage time
 .endc
 .end
