@@ -134,28 +134,17 @@ module kv_model #(
     realtime last_clk = 0.0;
     always @(posedge clk) last_clk = $realtime;
 
-    // ---- RAMP AND COMPARATOR -----------------------------------------------------------------------
+    // ---- RAMP, COMPARATOR AND DRIVERS -------------------------------------------------------------
+    // The comparator's and the drivers' delays are kept in the time step as times since the last
+    // change of their input. Transport delays on events, with unequal rise and fall delays, let a
+    // late fall overtake an early rise after a short pulse and left PWM low for good (1.1 V run).
+    // pwm rising: low side off after t_lsoff, high side on one dead time later; pwm falling: high
+    // side off after t_hsoff, low side on one dead time later. A pulse shorter than the delay to
+    // the next switch is dropped, as kv_drv's pulse filter does.
     real ramp, vc;
     logic cmp_out = 1'b0, pwm = 1'b0;
-
-    // The comparator's two delays as transport delays on its decision
-    always @(cmp_out)
-        if (cmp_out) pwm <= #(cmp_rise) 1'b1;
-        else         pwm <= #(cmp_fall) 1'b0;
-
-    // ---- DRIVERS -------------------------------------------------------------------------------
-    // pwm rising: low side off, then the high side on after the dead time; pwm falling: high side
-    // off, then the low side on after the dead time
     logic hs_cmd = 1'b0, ls_cmd = 1'b1;
-
-    always @(pwm)
-        if (pwm) begin
-            ls_cmd <= #(drv_lsoff) 1'b0;
-            hs_cmd <= #(drv_lsoff + dead_rise) 1'b1;
-        end else begin
-            hs_cmd <= #(drv_hsoff) 1'b0;
-            ls_cmd <= #(drv_hsoff + dead_fall) 1'b1;
-        end
+    realtime t_cmp = 0.0, t_pwm = 0.0;
 
     // Power-down drain: ls_on holds the low side on until the inductor current reaches zero, when
     // kv_drv's latch opens it; the latch is cleared when ls_on falls
@@ -207,7 +196,21 @@ module kv_model #(
             ramp = ramp_bottom;
         else
             ramp = ramp_bottom + ramp_slope * ($realtime - last_clk - ramp_start);
-        cmp_out = sw_en && (ramp < vc);
+        if (cmp_out != (sw_en && (ramp < vc))) begin
+            cmp_out = !cmp_out;
+            t_cmp = $realtime;
+        end
+        if (pwm != cmp_out && ($realtime - t_cmp) >= (cmp_out ? cmp_rise : cmp_fall)) begin
+            pwm = cmp_out;
+            t_pwm = $realtime;
+        end
+        if (pwm) begin
+            if ($realtime - t_pwm >= drv_lsoff) ls_cmd = 1'b0;
+            if ($realtime - t_pwm >= drv_lsoff + dead_rise) hs_cmd = 1'b1;
+        end else begin
+            if ($realtime - t_pwm >= drv_hsoff) hs_cmd = 1'b0;
+            if ($realtime - t_pwm >= drv_hsoff + dead_fall) ls_cmd = 1'b1;
+        end
 
         // switching node
         if (hs_on)

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Long records on the model: tclsh scripts/model_records.tcl track|effcurve PARAMS OUT
+# Long records on the model: tclsh scripts/model_records.tcl track|effcurve PARAMS OUT ?JOBS?
 set root [file normalize [file dirname [info script]]/..]
 source $root/scripts/model_bench.tcl
 
@@ -10,7 +10,7 @@ proc compile {dir} {
     return $dir/tb.vvp
 }
 
-# Model runs in the background (two at a time); each returns its table.
+# Model runs in the background; each returns its table.
 proc model_start {vvp params out args} {
     return [open "|vvp -n $vvp +params=$params +out=$out $args >& $out.log" w]
 }
@@ -55,7 +55,7 @@ proc track {params out} {
 
 # ---- EFFICIENCY ---------------------------------------------------------------------------------
 # 0.3 to 1.4 V into 20 ohm, load power over supply power from 3.5 to 4.5 us
-proc effcurve {params out} {
+proc effcurve {params out {jobs 2}} {
     set dir [file rootname $out]
     set vvp [compile $dir]
     set levels {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4}
@@ -65,7 +65,7 @@ proc effcurve {params out} {
         set file $dir/eff_$lv.txt
         lappend runs $lv [model_start $vvp $params $file +level=$lv +rload=20 +vdd=1.8 +ten_ns=200 \
             +tstop_ns=4501 +tdense_ns=3400 +dense_ns=0.1]
-        if {[llength $runs] == 4 || $lv eq [lindex $levels end]} {
+        if {[llength $runs] == 2 * $jobs || $lv eq [lindex $levels end]} {
             foreach {l chan} $runs { lappend rows $l [model_finish $chan $dir/eff_$l.txt] }
             set runs {}
         }
@@ -108,12 +108,15 @@ proc eff_transistors {dir out} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign $argv what params out
-    if {$what ni {track effcurve eff_transistors} || $params eq "" || $out eq ""} {
-        puts stderr "usage: model_records.tcl track|effcurve|eff_transistors PARAMS|DIR OUT"
+    lassign $argv what params out jobs
+    if {$jobs eq ""} { set jobs 2 }
+    if {$what ni {track effcurve eff_transistors} || $params eq "" || $out eq ""
+            || ![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "usage: model_records.tcl track|effcurve|eff_transistors PARAMS|DIR OUT ?JOBS?"
         exit 2
     }
-    if {[catch {$what [file normalize $params] [file normalize $out]} msg]} {
+    set extra [expr {$what eq "effcurve" ? [list $jobs] : {}}]
+    if {[catch {$what [file normalize $params] [file normalize $out] {*}$extra} msg]} {
         puts stderr "model_records: $msg"
         exit 1
     }

@@ -8,11 +8,20 @@
 .csparam ipp=ipp
 .csparam vdd=vdd
 
-* SUPPLY AND BIAS
+* SUPPLY, GROUNDS AND BIAS
+* The analog supply and ground as in the macro and the whole-loop benches: the ripple current the
+* buffer carries flows through their leads and the damped decoupling.
 .options klu
 VSA vdda_s 0 {vdd}
 LSA vdda_s vdda_l 1n
 RSA vdda_l vdda 0.1
+LGA vssa vssa_l 1n
+RGA vssa_l 0 0.1
+RSUB vssa vssp 30
+LGP vssp vssp_l 1n
+RGP vssp_l 0 0.1
+XCDA vdda_d vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+XRDA vdda vdda_d sky130_fd_pr__res_generic_po w=12 l=1
 VBR vbr 0 {vdd}
 IBI vbr ibias 10u
 DCL ibias vbr dclamp
@@ -26,7 +35,7 @@ RLE len_s la_en 50
 VENV env_s 0 {lv} ac 1
 RENV env_s env 50
 RL vpa 0 {rl}
-CWV vpa 0 1p
+CWV vpa vssa 1p
 VSN isns 0 0.6
 
 * The inductor's current as a bench source: the load's DC current plus a triangle rising for
@@ -34,8 +43,8 @@ VSN isns 0 0.6
 VINJ inj vpa 0
 ISW 0 inj PULSE({ilo} {ihi} 0 {duty*tck} {(1-duty)*tck} 1p {tck})
 
-XB vdda 0 ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XB vdda vssa ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XC vdda vssa env vpa isns ib_ota ib_buf ib_sns la_en kv_core
 RIB1 ib_int vdda 10k
 RIB2 ib_ramp vdda 10k
 RIB3 ib_cmp vdda 10k
