@@ -64,3 +64,20 @@ parameter file from such a run:
 
 The testbench runs 4 us of CLK with EN low before the record starts, so that the sequencer's
 flops leave X as the transistors' do at power-up.
+
+## Results
+
+The model's ripple against the transistors', 0.9 V into 20 ohm, VPA's peak to peak over
+3.5-4.5 us, from `signoff sim signoff/kabvolt.toml model --corner C` on this branch (kv_core
+extracted, the other blocks schematic). The limit is 25%, the plan 15%.
+
+| corner | model (mV pp) | transistors (mV pp) | error (%) | fit CPU (s) |
+|---|---|---|---|---|
+RESULTS_ROWS
+
+The model's VPA follows the transistors' edge by edge (ripple_tt.png). What it lacks is a slow
+wander of about 1 mV between the edges, which is not periodic at 10 MHz (a component near
+21 MHz in kv_core's own transient with the triangle injected), and a large-signal growth of the
+edge spikes that the linear kernels do not carry. Applied to the transistors' own inductor current
+and VSW at ff_cold, the fitted kernels give 6.3 mV pp against 8.5, so most of the error at
+ff_cold is in the amplifier's kernel, not in the loop.
