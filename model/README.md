@@ -73,11 +73,15 @@ extracted, the other blocks schematic). The limit is 25%, the plan 15%.
 
 | corner | model (mV pp) | transistors (mV pp) | error (%) | fit CPU (s) |
 |---|---|---|---|---|
-RESULTS_ROWS
+| tt | 9.15 | 10.21 | 10.4 | 96 |
+| ss_cold | 8.34 | 8.70 | 4.2 | 118 |
+| ss_hot | 10.44 | 11.90 | 12.2 | 91 |
+| ff_cold | 6.81 | 8.47 | 19.6 | 114 |
 
 The model's VPA follows the transistors' edge by edge (ripple_tt.png). What it lacks is a slow
 wander of about 1 mV between the edges, which is not periodic at 10 MHz (a component near
 21 MHz in kv_core's own transient with the triangle injected), and a large-signal growth of the
 edge spikes that the linear kernels do not carry. Applied to the transistors' own inductor current
-and VSW at ff_cold, the fitted kernels give 6.3 mV pp against 8.5, so most of the error at
-ff_cold is in the amplifier's kernel, not in the loop.
+and VSW at ff_cold, the kernels of an earlier fit (without the analog supply's leads in
+fit_core.sp) gave 6.3 mV pp against 8.5, so most of the error at ff_cold is in the amplifier's
+kernel, not in the loop.
