@@ -4,6 +4,7 @@
 #   make sim BENCH=levels CORNER=tt   one bench at one corner, through `signoff sim`
 #   make test                         tcltest, then `signoff run` on each configuration in signoff/
 #   make blocks                       the design review's block benches (their figures are in the design review)
+#   make flow                         the sequencer through ORFS (sky130hd), then its slack and routing figures
 SHELL := /bin/bash
 export TMPDIR := /tmp
 CELLS := kv_ota kv_buf kv_sense kv_integ kv_ramp kv_cmp kv_drv kv_bias
@@ -51,6 +52,11 @@ signoff: build
 	for p in $$pids; do wait $${p%%:*} || rc=1; done; \
 	for p in $$pids; do echo "== signoff run signoff/$${p##*:}.toml"; cat build/logs/signoff_$${p##*:}.log; done; \
 	exit $$rc
+
+# The sequencer through the stock OpenROAD flow, into build/seq_flow/; prints worst_slack_ns and violations.
+.PHONY: flow
+flow:
+	tclsh flow/seq_flow.tcl
 
 # The design review's block runs (the design review records their figures, failures too):
 # DECK:CORNER pairs, each run by scripts/simblock.tcl into build/blocks/, its log kept there.
