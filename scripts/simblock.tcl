@@ -67,7 +67,13 @@ set body [string map [list {$ROOT} $root] $body]
 regsub -all -line "^\\.include\\s+$root/spice/kv_core.spice\\s*\$" $body {* (kv_core included above)} body
 puts $out [join [lrange [split $body \n] 1 end] \n]
 close $out
+# The kit's compatibility mode, as in signoff's runs: without hsa a device with nf > 1 is modelled
+# as one wide device, not as its fingers (15% more current in a 10-finger mirror).
+set f [open $rundir/.spiceinit w]
+puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+close $f
 cd $rundir
+set ::env(SPICE_USERINIT_DIR) $rundir
 set rc [catch {exec ngspice -b deck.sp > run.log 2>@1} err]
 set f [open run.log]; set log [read $f]; close $f
 puts $log
