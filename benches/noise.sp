@@ -13,7 +13,7 @@ DCL ibias vbr dclamp
 .model dclamp d is=1e-14 n=1
 VEN en_s 0 {vdd}
 REN en_s en 50
-XB vdda 0 ibias en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XB vdda 0 ibias en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 VENV env_s 0 0.9 ac 1
 RENV env_s env 50
 RL vpa vl 1e9

@@ -11,7 +11,7 @@
 .subckt kv_top VDDA VSSA VDDP VSSP ENV CLK IBIAS EN VPA VSW READY
 
 * Bias: IBIAS behind a switch, one 10 uA sink a block.
-XBIAS VDDA VSSA IBIAS bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XBIAS VDDA VSSA IBIAS bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 
 * Linear amplifier with its sense replica; ISNS lands on the integrator's node VC.
 XCORE VDDA VSSA ENV VPA vc ib_ota ib_buf ib_sns la_en kv_core

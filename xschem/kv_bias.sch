@@ -376,6 +376,43 @@ C {devices/lab_pin.sym} 1120 670 0 0 {name=l77 lab=NXZC}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l78 lab=NG}
 C {devices/lab_pin.sym} 1120 730 0 0 {name=l79 lab=VSSA}
 C {devices/lab_pin.sym} 1120 700 0 0 {name=l80 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MOTCLK
+W=24
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 670 0 0 {name=l81 lab=IB_CLK}
+C {devices/lab_pin.sym} 1380 700 0 0 {name=l82 lab=NG}
+C {devices/lab_pin.sym} 1420 730 0 0 {name=l83 lab=NXCLK}
+C {devices/lab_pin.sym} 1420 700 0 0 {name=l84 lab=VSSA}
+T {IB_CLK: 10 uA sink, self-cascode copy of the input pair} 1360 745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=MOBCLK
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 670 0 0 {name=l85 lab=NXCLK}
+C {devices/lab_pin.sym} 1680 700 0 0 {name=l86 lab=NG}
+C {devices/lab_pin.sym} 1720 730 0 0 {name=l87 lab=VSSA}
+C {devices/lab_pin.sym} 1720 700 0 0 {name=l88 lab=VSSA}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=IBIAS}
@@ -387,6 +424,7 @@ C {devices/opin.sym} -200 280 0 0 {name=p8 lab=IB_INT}
 C {devices/opin.sym} -200 320 0 0 {name=p9 lab=IB_RAMP}
 C {devices/opin.sym} -200 360 0 0 {name=p10 lab=IB_CMP}
 C {devices/opin.sym} -200 400 0 0 {name=p11 lab=IB_ZC}
+C {devices/opin.sym} -200 440 0 0 {name=p12 lab=IB_CLK}
 T {kv_bias: IBIAS (10 uA into the pin) through an NMOS switch into a self-cascode NMOS diode;
-seven self-cascode copies sink 10 uA each from IB_*. Output compliance ~0.25 V.
+eight self-cascode copies sink 10 uA each from IB_*. Output compliance ~0.25 V.
 BIAS_EN low: switch open, the common gate NG held at VSSA, every output off.} -600 -220 0 0 0.2 0.2 {}

@@ -44,5 +44,8 @@ T {IB_CMP} 55 -47 0 1 0.2 0.2 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=IB_ZC dir=out}
 L 7 60 -20 80 -20 {}
 T {IB_ZC} 55 -27 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=IB_CLK dir=out}
+L 7 60 0 80 0 {}
+T {IB_CLK} 55 -7 0 1 0.2 0.2 {}
 T {@symname} -55 205 0 0 0.2 0.2 {}
 T {@name} -55 -205 0 0 0.2 0.2 {}

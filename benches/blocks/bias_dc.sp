@@ -13,7 +13,7 @@ DCL ibias vref dclamp
 .model dclamp d is=1e-14
 VEN ens 0 {vdd}
 REN ens en 50
-XB vdda vssa ibias en o1 o2 o3 o4 o5 o6 o7 kv_bias
+XB vdda vssa ibias en o1 o2 o3 o4 o5 o6 o7 o8 kv_bias
 VO vo 0 {vo}
 V1 vo o1 0
 V2 vo o2 0
@@ -22,12 +22,12 @@ V4 vo o4 0
 V5 vo o5 0
 V6 vo o6 0
 V7 vo o7 0
+V8 vo o8 0
 
 .control
 set num_threads=1
 op
-let iout = vector(7)
-echo "bias_out_uA: ota $&i(V1) buf $&i(V2) sns $&i(V3) int $&i(V4) ramp $&i(V5) cmp $&i(V6) zc $&i(V7)"
+echo "bias_out_uA: ota $&i(V1) buf $&i(V2) sns $&i(V3) int $&i(V4) ramp $&i(V5) cmp $&i(V6) zc $&i(V7) clk $&i(V8)"
 let isup = 1e6*(-i(VDDA))
 let vib = v(ibias)
 echo "bias_idd_uA = $&isup"
@@ -52,7 +52,7 @@ echo "bias_err_pct_at_1p2V = $&e12"
 alter VEN dc = 0
 alter VO dc = 1.8
 op
-let lk = 1e9*(i(V1)+i(V2)+i(V3)+i(V4)+i(V5)+i(V6)+i(V7))
+let lk = 1e9*(i(V1)+i(V2)+i(V3)+i(V4)+i(V5)+i(V6)+i(V7)+i(V8))
 let lkd = 1e9*(-i(VDDA))
 let vib = v(ibias)
 echo "bias_pd_out_leak_nA = $&lk"
@@ -61,7 +61,7 @@ echo "bias_pd_vibias = $&vib"
 set temp = 85
 option temp = 85
 op
-let lk = 1e9*(i(V1)+i(V2)+i(V3)+i(V4)+i(V5)+i(V6)+i(V7))
+let lk = 1e9*(i(V1)+i(V2)+i(V3)+i(V4)+i(V5)+i(V6)+i(V7)+i(V8))
 let lkd = 1e9*(-i(VDDA))
 let lki = 1e9*(i(VREF))
 echo "bias_pd_out_leak_85C_nA = $&lk"

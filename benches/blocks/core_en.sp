@@ -14,7 +14,7 @@ DCL ibias vbr dclamp
 .model dclamp d is=1e-14 n=1
 VBE be_s 0 PWL(0 0 0.1u 0 0.101u {vdd})
 RBE be_s bias_en 50
-XB vdda 0 ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XB vdda 0 ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 VEN en_s 0 PWL(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u 0)
 REN en_s la_en 50
 VENV env_s 0 0.9

@@ -14,7 +14,7 @@ IBI vbr ibias 10u
 DCL ibias vbr dclamp
 .model dclamp d is=1e-14 n=1
 VEN en 0 0
-XB vddb 0 ibias en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XB vddb 0 ibias en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20

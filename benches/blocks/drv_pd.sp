@@ -2,7 +2,8 @@
 * The five cells are joined as in kv_top, every enable low, CLK running at 10 MHz, VSW and VPA at
 * 0 V (the inductor into a 0 V VPA), IBIAS from a bench-only rail. The supply is vpd = 1.89 V
 * whatever the corner's own, because the budget is stated at 1.89 V: run at x_ff_hot_rh (ff, 85 C).
-* kv_bias's outputs to kv_core (IB_OTA, IB_BUF, IB_SNS) are held at VDDA, the worst drain bias.
+* kv_bias's outputs to kv_core (IB_OTA, IB_BUF, IB_SNS) and to kv_clkdet (IB_CLK) are held at VDDA,
+* the worst drain bias.
 * Each cell has its own VDDA meter. Figures: each cell's current and the total, averaged over the
 * last two CLK periods of a transient (state set by the enables), then the same total and the
 * largest leakers device by device (drain current) from an operating point with CLK low.
@@ -34,9 +35,10 @@ DCL ibias vbr dclamp
 Vm_ota vdda ib_ota 0
 Vm_buf vdda ib_buf 0
 Vm_sns vdda ib_sns 0
+Vm_clk vdda ib_clk 0
 
 * CELLS
-XBIAS vd_bias 0 ibias en_lo ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XBIAS vd_bias 0 ibias en_lo ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 XINT vd_int 0 vc env en_lo ib_int en_lo kv_integ
 XRAMP vd_ramp 0 clk en_lo ramp ib_ramp kv_ramp
 XCMP vd_cmp 0 vc ramp pwm en_lo ib_cmp kv_cmp
@@ -48,7 +50,7 @@ RXP vsw lx_m 11.8k
 RXS lx_m vpa 0.2
 VVPA vpa 0 0
 
-.save i(Vm_bias) i(Vm_int) i(Vm_ramp) i(Vm_cmp) i(Vm_drv) i(VSP) i(Vm_ota) i(Vm_buf) i(Vm_sns)
+.save i(Vm_bias) i(Vm_int) i(Vm_ramp) i(Vm_cmp) i(Vm_drv) i(VSP) i(Vm_ota) i(Vm_buf) i(Vm_sns) i(Vm_clk)
 .tran 0.5n 1u
 .control
 set num_threads=1
@@ -62,14 +64,15 @@ meas tran p_drv avg i(VSP) from=800n to=1u
 meas tran a_ota avg i(Vm_ota) from=800n to=1u
 meas tran a_buf avg i(Vm_buf) from=800n to=1u
 meas tran a_sns avg i(Vm_sns) from=800n to=1u
+meas tran a_clk avg i(Vm_clk) from=800n to=1u
 let na_bias = a_bias*1e9
 let na_int = a_int*1e9
 let na_ramp = a_ramp*1e9
 let na_cmp = a_cmp*1e9
 let na_drv_vdda = a_drv*1e9
 let na_drv_vddp = -p_drv*1e9
-let na_bias_out = (a_ota + a_buf + a_sns)*1e9
-let total_ua = (a_bias + a_int + a_ramp + a_cmp + a_drv - p_drv + a_ota + a_buf + a_sns)*1e6
+let na_bias_out = (a_ota + a_buf + a_sns + a_clk)*1e9
+let total_ua = (a_bias + a_int + a_ramp + a_cmp + a_drv - p_drv + a_ota + a_buf + a_sns + a_clk)*1e6
 echo "pd_bias_na = $&na_bias"
 echo "pd_bias_outputs_na = $&na_bias_out"
 echo "pd_integ_na = $&na_int"
@@ -81,7 +84,7 @@ echo "pd_total_ua = $&total_ua"
 
 * device by device, CLK held low
 op
-let opt = (i(Vm_bias) + i(Vm_int) + i(Vm_ramp) + i(Vm_cmp) + i(Vm_drv) - i(VSP) + i(Vm_ota) + i(Vm_buf) + i(Vm_sns))*1e6
+let opt = (i(Vm_bias) + i(Vm_int) + i(Vm_ramp) + i(Vm_cmp) + i(Vm_drv) - i(VSP) + i(Vm_ota) + i(Vm_buf) + i(Vm_sns) + i(Vm_clk))*1e6
 echo "pd_total_op_ua = $&opt"
 let lk0 = abs(@m.xdrv.xmhs_switch.msky130_fd_pr__pfet_01v8_hvt[id])*1e9
 echo "leak_na xdrv.xmhs_switch $&lk0"
