@@ -6,7 +6,7 @@
 #   make blocks                       the design review's block benches (their figures are in the design review)
 SHELL := /bin/bash
 export TMPDIR := /tmp
-CELLS := kv_ota kv_buf kv_sense kv_integ kv_ramp kv_cmp kv_drv kv_bias
+CELLS := kv_ota kv_buf kv_sense kv_integ kv_ramp kv_cmp kv_drv kv_bias kv_clkdet
 XSCHEM_NETS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 # xschem wants a writable ~/.xschem; CI runs with an empty HOME.
 XHOME := $(CURDIR)/build/xhome
