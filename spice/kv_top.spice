@@ -11,7 +11,7 @@
 .subckt kv_top VDDA VSSA VDDP VSSP ENV CLK IBIAS EN VPA VSW READY
 
 * Bias: IBIAS behind a switch, one 10 uA sink a block.
-XBIAS VDDA VSSA IBIAS bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XBIAS VDDA VSSA IBIAS bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 
 * Linear amplifier with its sense replica; ISNS lands on the integrator's node VC.
 XCORE VDDA VSSA ENV VPA vc ib_ota ib_buf ib_sns la_en kv_core
@@ -23,7 +23,11 @@ XCMP  VDDA VSSA vc ramp pwm sw_en ib_cmp kv_cmp
 XDRV  VDDP VSSP VDDA VSSA pwm sw_en ls_on VSW zc ib_zc kv_drv
 
 * Wake-up and power-down sequencer (kit standard cells on VDDA).
-XSEQ  VDDA VSSA CLK EN zc VSSA bias_en la_en int_pre sw_en ls_on READY kv_seq
+XSEQ  VDDA VSSA CLK EN zc lost bias_en la_en int_pre sw_en ls_on READY kv_seq
+
+* Clock-loss timer: lost after about 300 ns with no CLK edge (the sequencer then holds VPA
+* with the linear amplifier and stops the switcher).
+XCLK  VDDA VSSA CLK bias_en ib_clk lost kv_clkdet
 
 * On-core decoupling. VDDA: 100 pF of MIM (56 units of 30 um x 30 um, about 1.8 pF each) behind
 * a 4 ohm poly resistor: with the supply's and the ground's leads (2 nH in all) an undamped 100 pF
