@@ -425,3 +425,22 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     temperatures; buf_dc.sp at ss_cold open-loop Zout 0.142 ohm, follower margin 399 mV; kv_core
     4.56 mA at tt; and the ripple at 1.4 V, ss_hot, 19.2 mV pp in the levels deck (lead's runs).
     DA 50 uA left 33 mV; DA 62.5 uA with kA 2 or 2.5 took the class-AB loop to 47 and 32 deg.
+80. **Block runs without the kit's compatibility mode.** What: kv_clkdet's trip time was 264 ns at
+    tt in scripts/simblock.tcl and 307 ns in `signoff sim clkdet` on the same netlist. Cause:
+    simblock ran ngspice without `set ngbehavior=hsa`, which signoff's runs set, so a device with
+    nf > 1 was modelled as one wide device (its ten-finger mirror gave 15% more current). Every
+    block figure in the design review up to here was run that way; the signoff rows were not. Fix:
+    simblock writes the same .spiceinit into its run folder; with it the two agree to the last
+    digit (250.43 ns at ff, 85 C, 1.71 V both ways).
+81. **clkdet.sp, measures on an unsaved vector.** What: every measure of the first deck failed.
+    Cause: the half-supply level came from v(vdda), which the deck did not save. Fix: saved.
+82. **clkdet.sp, false-edge count always 0.** What: the count of LOST edges while CLK ran read 0
+    however the window was set. Cause: `<` and `>` inside `let` are file redirections in ngspice's
+    control language, so the window vector was never built (a stray file named 1010n showed it).
+    Fix: `lt`, `gt` and `ge`; widening the window over the holds then counted 2.
+83. **clkdet.sp, LOST's high level read 0 V at ss_cold.** What: the row missed with 12 x 12 um
+    timing capacitors. Cause: the window opened at 3.4 us, before the 422 ns trip at ss_cold had
+    happened. Fix: the window opens 600 ns (the trip limit) after the hold begins.
+84. **kv_clkdet sized on the wrong basis.** What: 12 x 12 um capacitors gave 311 ns at tt in
+    simblock but 362 ns in signoff's run. Cause: note 80. Fix: 11 x 11 um, sized on signoff's
+    figures (307 ns at tt, 250-359 ns over the corners and the ff, 85 C, 1.71 V crossing).
