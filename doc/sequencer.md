@@ -73,4 +73,6 @@ timer's bias with it) falls at the end of the drain.
 
 There is no reset pin. With EN low, CLK running and zc high, every flop is known within a few
 periods from any power-up state, and no output is ever unknown after that. The reset test in
-Icarus (tests/seq) starts every flop at X and fails on any X at an output.
+Icarus (benches/logic/tb_reset.sv) starts every flop at X and fails on any X at an output, then
+sets the 13 flops and the clock gate's latch to each of their 16384 states in turn and requires
+every output low 24 periods later.
