@@ -5,6 +5,7 @@
 #   make test                         tcltest, then `signoff run` on each configuration in signoff/
 #   make blocks                       the design review's block benches (their figures are in the design review)
 #   make flow                         the sequencer through ORFS (sky130hd), then its slack and routing figures
+#   make clockloss                    design-review R8: CLK held high, then low, for 2 us while the loop runs
 SHELL := /bin/bash
 export TMPDIR := /tmp
 CELLS := kv_ota kv_buf kv_sense kv_integ kv_ramp kv_cmp kv_drv kv_bias kv_clkdet
@@ -101,3 +102,25 @@ build/layout/kv_core_ext.spice: build/layout/kv_core.gds layout/kv_core_ext.tcl
 .PHONY: png
 png: build/layout/kv_core.gds
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/kv_core.gds doc/kv_core_layout.png
+
+# Design-review R8, the whole loop through a clock loss (about 15 minutes a run, so not in CI):
+# HOLD_CORNER runs, CLK held hi or lo, each through `signoff sim` (kv_core extracted, as in the
+# other whole-loop runs) into build/clockloss/HOLD_CORNER/, two at a time. The target fails
+# unless every run printed clockloss_ok = 1.
+CLOCKLOSS_RUNS ?= hi_tt lo_tt
+.PHONY: clockloss FORCE
+clockloss: build
+	@mkdir -p build/clockloss; rc=0; \
+	$(MAKE) --no-print-directory -k -j2 $(CLOCKLOSS_RUNS:%=clockloss-%) || rc=1; \
+	for n in $(CLOCKLOSS_RUNS); do echo "== clockloss, CLK held $${n%%_*}, corner $${n#*_}"; \
+	  grep -E '^[a-z_0-9]+ = ' build/clockloss/$$n.log | sed 's/^/   /'; \
+	  grep -h 'Transient analysis time' build/clockloss/$$n/spec/clockloss/*/run.log | sed 's/^/   /'; \
+	  grep -q '^clockloss_ok = 1$$' build/clockloss/$$n.log || { echo "   FAILED (see build/clockloss/$$n.log)"; rc=1; }; \
+	done; exit $$rc
+clockloss-%: FORCE
+	@hold=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	case $$hold in hi) at= ;; lo) at='--at ckhi=0' ;; *) echo "clockloss: hold '$$hold' is neither hi nor lo" >&2; exit 2 ;; esac; \
+	rm -rf build/clockloss/$*; \
+	signoff sim signoff/kabvolt.toml clockloss --corner $$corner $$at --out build/clockloss/$* \
+	  > build/clockloss/$*.log 2>&1
+FORCE:

@@ -33,7 +33,10 @@ RSUB VSSA VSSP 30
 .param tck=100n
 .csparam tck=tck
 .csparam vdd=vdd
-VCK ck_s 0 PULSE(0 {vdd} 25n 1n 1n {tck/2-1n} {tck})
+VCK ck_p 0 PULSE(0 {vdd} 25n 1n 1n {tck/2-1n} {tck})
+* CLK held at ckhold from ckstop to ckback for the clock-loss bench (by default never).
+.param ckhold=0 ckstop=1 ckback=1
+BCK ck_s 0 V = (time >= {ckstop} && time < {ckback}) ? {ckhold} : v(ck_p)
 RCK ck_s CLK 50
 
 * Step control. VSTEP drives nothing: its corners are breakpoints every 0.25 ns over the first

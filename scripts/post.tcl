@@ -110,6 +110,66 @@ proc fall_time {t v t0 half} {
     return [expr {[llength $d] ? [lindex $d 0] : -1}]
 }
 
+# Clock loss while the loop runs (design-review R8), CLK held from ckstop to ckback. The limits:
+# READY and sw_en fall together 150-700 ns into the hold, READY stays low until CLK returns, and
+# VPA stays within 20 mV of its level until 1 us after that. clockloss_ok is 1 when all hold.
+proc clockloss {tab s} {
+    set t [kvmeas::column $tab time]
+    set vpa [kvmeas::column $tab v(vpa)]
+    set half [expr {[dict get $s vdd] / 2.0}]
+    set tck [dict get $s tck]; set lv [dict get $s lv]; set rl [dict get $s rl]
+    set t0 [dict get $s ckstop]; set t1 [dict get $s ckback]; set tend [lindex $t end]
+
+    # BEFORE THE HOLD
+    sequence_ok $tab $s $t0
+    loop_ran $tab $s [expr {$t0 - 1e-6}] $t0 $rl
+    at_level $t $vpa $s [expr {$t0 - 1e-6}] $t0
+
+    # THE HOLD
+    set clk [kvmeas::column $tab v(clk)]
+    set n [llength [concat [kvmeas::crossings $t $clk $half up $t0 $t1] \
+                           [kvmeas::crossings $t $clk $half down $t0 $t1]]]
+    if {$n} { fail "CLK crossed mid-supply $n times while held: the bench did not hold it" }
+    foreach {name vec dir} {lost v(xdut.lost) up READY v(ready) down sw_en v(xdut.sw_en) down} {
+        set off($name) [lindex [kvmeas::crossings $t [kvmeas::column $tab $vec] $half $dir $t0 $t1] 0]
+        if {$off($name) eq {}} { fail "$name did not go $dir while CLK was held" }
+    }
+    figure t_lost_ns [expr {($off(lost) - $t0) * 1e9}]
+    figure t_ready_off_ns [expr {($off(READY) - $t0) * 1e9}]
+    figure t_sw_en_off_ns [expr {($off(sw_en) - $t0) * 1e9}]
+    figure sw_en_lag_ns [expr {($off(sw_en) - $off(READY)) * 1e9}]
+    set rises [llength [kvmeas::crossings $t [kvmeas::column $tab v(ready)] $half up $off(READY) $t1]]
+    figure ready_rises_in_loss $rises %d
+    lassign [kvmeas::extremes $t $vpa $t0 [expr {$t1 + 1e-6}]] lo hi
+    set dev [expr {1e3 * max($lv - $lo, $hi - $lv)}]
+    figure vpa_dev_mv $dev
+    # VSW from READY's fall on, so that the dead times of the last switching periods are left out
+    lassign [kvmeas::extremes $t [kvmeas::column $tab v(vsw)] $off(READY) $t1] lo hi
+    figure vsw_min_v $lo
+    figure vsw_max_v $hi
+    figure il_end_ma [expr {1e3 * [kvmeas::mean $t [kvmeas::column $tab i(vil)] [expr {$t1 - $tck}] $t1]}]
+
+    # RECOVERY
+    foreach {name vec} {sw_en v(xdut.sw_en) READY v(ready)} {
+        set u [kvmeas::crossings $t [kvmeas::column $tab $vec] $half up $t1 $tend]
+        if {[llength $u] != 1} { fail "$name rose [llength $u] times after CLK returned, not once" }
+        set back($name) [lindex $u 0]
+    }
+    set gap [expr {($back(READY) - $back(sw_en)) / $tck}]
+    if {abs($gap - 8) > 0.25} {
+        fail [format "READY rose %.2f clock periods after sw_en on recovery, not 8: the sequence mis-stepped" $gap]
+    }
+    figure t_sw_en_back_ns [expr {($back(sw_en) - $t1) * 1e9}]
+    figure t_ready_back_us [expr {($back(READY) - $t1) * 1e6}]
+    loop_ran $tab $s [expr {$tend - 1e-6}] $tend $rl
+    figure vpa_end_v [at_level $t $vpa $s [expr {$tend - 1e-6}] $tend]
+
+    set toff [expr {($off(READY) - $t0) * 1e9}]
+    set ok [expr {$toff >= 150 && $toff <= 700 && abs($off(sw_en) - $off(READY)) <= 10e-9
+                  && $rises == 0 && $dev <= 20}]
+    figure clockloss_ok $ok %d
+}
+
 proc main {bench} {
     if {![info exists ::env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
     set dir $::env(SIGNOFF_DIR)
@@ -214,6 +274,7 @@ proc main {bench} {
             figure ipd_vddp_ua [expr {$ip * 1e6}]
             figure ipd_ua [expr {($ia + $ip) * 1e6}]
         }
+        clockloss { clockloss $tab $s }
         default { fail "no post-processing for bench '$bench'" }
     }
 }

@@ -1,5 +1,5 @@
 # tcltest cases for the whole-loop checks of scripts/post.tcl, on the runs in tests/cases/loop_*.txt
-# (written by tests/cases/make_cases.tcl, where each case's timing is given).
+# and clockloss_*.txt (written by tests/cases/make_cases.tcl, where each case's timing is given).
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file normalize [file dirname [info script]]/..]
@@ -43,5 +43,33 @@ test loop-10 {the window's switching is counted in both directions of a miss} -b
 test loop-11 {a ring across mid-supply in each high phase is one swing, not two edges} -body {
     loop_ran [case loop_ringing.txt] $sched 2.5e-6 3.0e-6 20
 } -result {}
+
+# CLOCK LOSS
+set clsched [dict merge $sched {lv 0.9 rl 20 ckhi 1 ckstop 3.55e-6 ckback 5.55e-6}]
+test clockloss-1 {the recovering run gives each time, level and current at its own edge} -body {
+    clockloss [case clockloss_good.txt] $clsched
+} -output [join {
+    {ready_us = 2.123} {t_lost_ns = 297.5} {t_ready_off_ns = 302.5} {t_sw_en_off_ns = 307.5}
+    {sw_en_lag_ns = 5} {ready_rises_in_loss = 0} {vpa_dev_mv = 0} {vsw_min_v = -0.05}
+    {vsw_max_v = 1.95} {il_end_ma = 2} {t_sw_en_back_ns = 272.5} {t_ready_back_us = 1.072}
+    {vpa_end_v = 0.9} {clockloss_ok = 1} {}} \n]
+test clockloss-2 {a READY that never falls is refused} -body {
+    clockloss [case clockloss_no_fall.txt] $clsched
+} -returnCodes error -output "ready_us = 2.123\n" -result {READY did not go down while CLK was held}
+test clockloss-3 {a 30 mV dip of VPA through the loss is measured and fails the run} -body {
+    clockloss [case clockloss_dip.txt] $clsched
+} -match regexp -output {vpa_dev_mv = 30\n.*clockloss_ok = 0\n$}
+test clockloss-4 {sw_en falling at the next clock edge, not with READY, fails the run} -body {
+    clockloss [case clockloss_late_sw.txt] $clsched
+} -match regexp -output {t_sw_en_off_ns = 407.5\nsw_en_lag_ns = 105\n.*clockloss_ok = 0\n$}
+test clockloss-5 {a clock the bench did not hold is refused} -body {
+    clockloss [case clockloss_not_held.txt] $clsched
+} -returnCodes error -match glob -output * -result {CLK crossed mid-supply 40 times while held*}
+test clockloss-6 {a READY that never returns is refused} -body {
+    clockloss [case clockloss_no_back.txt] $clsched
+} -returnCodes error -match glob -output * -result {READY rose 0 times after CLK returned*}
+test clockloss-7 {a return taken one period earlier moves both recovery times by one period} -body {
+    clockloss [case clockloss_good.txt] [dict replace $clsched ckback 5.45e-6]
+} -match regexp -output {t_sw_en_back_ns = 372.5\nt_ready_back_us = 1.17[23]\n}
 
 cleanupTests

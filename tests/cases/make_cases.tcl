@@ -110,3 +110,53 @@ loop_case loop_half_share.txt {il 0.0225}
 loop_case loop_misstep.txt {pre2 2025}
 # A run that must pass: VSW dips to 0.7 V once in each high phase.
 loop_case loop_ringing.txt {ring 1}
+
+# Clock-loss runs for the clockloss case of scripts/post.tcl, on the good run's wake-up above,
+# to 8 us. CLK is high from 25 to 75 ns in each period and is held high from 3550 to 5550 ns.
+# lost rises at 3850 ns, READY and sw_en fall at 3855 and 3860 ns (crossings at 3852.5 and
+# 3857.5 ns: 302.5 ns after the hold, 5 ns apart). While the switcher runs, VSW is at -0.7 V for
+# one sample at the start of each low phase (a dead time). It stops at 0.9 V after a drain at -50 mV
+# (3860-4060 ns), with one 1.95 V sample at 4100 ns, and the inductor current ramps from 44 mA to
+# 2 mA over the drain. After CLK returns, lost falls at 5580 ns, sw_en rises at 5825 ns and READY
+# at 6625 ns (crossings 272.5 ns and 1.0725 us after the return), and the switcher runs again.
+proc clockloss_case {name {change {}}} {
+    set e {ready 2325 ready_off 3855 sw_off 3860 ready_back 6625 sw_back 5825 clk_hold 1 dip 0}
+    foreach {k v} $change { dict set e $k $v }
+    set rows {}
+    for {set tn 0} {$tn <= 8000} {incr tn 5} {
+        set b [expr {$tn >= 425 ? 1.8 : 0}]
+        set l [expr {$tn >= 725 ? 1.8 : 0}]
+        set p [expr {($tn >= 1325 && $tn < 1525) || ($tn >= 3855 && $tn < [dict get $e sw_back]) ? 1.8 : 0}]
+        set on [expr {($tn >= 1525 && $tn < [dict get $e sw_off]) || $tn >= [dict get $e sw_back]}]
+        set w [expr {$on ? 1.8 : 0}]
+        set r [expr {($tn >= [dict get $e ready] && $tn < [dict get $e ready_off])
+                     || $tn >= [dict get $e ready_back] ? 1.8 : 0}]
+        set ck [expr {($tn - 25) % 100 < 50 ? 1.8 : 0}]
+        if {[dict get $e clk_hold] && $tn >= 3550 && $tn < 5550} { set ck 1.8 }
+        set lost [expr {$tn >= 3850 && $tn < 5580 ? 1.8 : 0}]
+        set ls [expr {$tn >= 3860 && $tn < 4060 ? 1.8 : 0}]
+        set ph [expr {($tn - 30) % 100}]
+        if {$on} {
+            set vsw [expr {$ph >= 0 && $ph < 60 ? 1.8 : ($ph == 60 ? -0.7 : 0)}]
+            set il 0.044
+        } elseif {$tn < 1525} {
+            set vsw 0; set il 0
+        } elseif {$tn < 4060} {
+            set vsw -0.05; set il [expr {0.044 - 0.042 * ($tn - 3860) / 200.0}]
+        } else {
+            set vsw [expr {$tn == 4100 ? 1.95 : 0.9}]; set il 0.002
+        }
+        set vpa [expr {[dict get $e dip] && $tn >= 3900 && $tn < 3950 ? 0.87 : 0.9}]
+        lappend rows [list [expr {$tn * 1e-9}] $vpa $vsw $il $ck $lost $b $l $p $w $ls $r]
+    }
+    emit $name "time v(vpa) v(vsw) i(vil) v(clk) v(xdut.lost) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(xdut.ls_on) v(ready)" $rows
+}
+clockloss_case clockloss_good.txt
+# Cases the checks must refuse or flag: READY that never falls, VPA dipping 30 mV for 50 ns,
+# sw_en falling at the next clock edge and not with READY, a clock the bench never held, and a
+# READY that never comes back.
+clockloss_case clockloss_no_fall.txt {ready_off 99999}
+clockloss_case clockloss_dip.txt {dip 1}
+clockloss_case clockloss_late_sw.txt {sw_off 3960}
+clockloss_case clockloss_not_held.txt {clk_hold 0}
+clockloss_case clockloss_no_back.txt {ready_back 99999}
