@@ -103,7 +103,7 @@ build/layout/kv_core_ext.spice: build/layout/kv_core.gds layout/kv_core_ext.tcl
 png: build/layout/kv_core.gds
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/kv_core.gds doc/kv_core_layout.png
 
-# Design-review R8, the whole loop through a clock loss (about 15 minutes a run, so not in CI):
+# Design-review R8, the whole loop through a clock loss (about 11 minutes a run, so not in CI):
 # HOLD_CORNER runs, CLK held hi or lo, each through `signoff sim` (kv_core extracted, as in the
 # other whole-loop runs) into build/clockloss/HOLD_CORNER/, two at a time. The target fails
 # unless every run printed clockloss_ok = 1.
@@ -112,10 +112,11 @@ CLOCKLOSS_RUNS ?= hi_tt lo_tt
 clockloss: build
 	@mkdir -p build/clockloss; rc=0; \
 	$(MAKE) --no-print-directory -k -j2 $(CLOCKLOSS_RUNS:%=clockloss-%) || rc=1; \
-	for n in $(CLOCKLOSS_RUNS); do echo "== clockloss, CLK held $${n%%_*}, corner $${n#*_}"; \
-	  grep -E '^[a-z_0-9]+ = ' build/clockloss/$$n.log | sed 's/^/   /'; \
-	  grep -h 'Transient analysis time' build/clockloss/$$n/spec/clockloss/*/run.log | sed 's/^/   /'; \
-	  grep -q '^clockloss_ok = 1$$' build/clockloss/$$n.log || { echo "   FAILED (see build/clockloss/$$n.log)"; rc=1; }; \
+	for n in $(CLOCKLOSS_RUNS); do d=$$(echo build/clockloss/$$n/spec/clockloss/*); \
+	  echo "== clockloss, CLK held $${n%%_*}, corner $${n#*_}"; \
+	  grep -hE '^[a-z_0-9]+ = ' $$d/post.log | sed 's/^/   /'; \
+	  grep -h 'Transient analysis time' $$d/run.log | sed 's/^/   /'; \
+	  grep -q '^clockloss_ok = 1$$' $$d/post.log || { echo "   FAILED (see build/clockloss/$$n.log)"; rc=1; }; \
 	done; exit $$rc
 clockloss-%: FORCE
 	@hold=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \

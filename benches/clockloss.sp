@@ -20,11 +20,11 @@ RL VPA 0 {rl}
 .tran 0.25n 8u 0 1n
 .control
 set num_threads=1
-save v(vpa) v(vsw) i(vil) v(clk) v(xdut.lost) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(xdut.ls_on) v(ready)
+save v(vpa) v(vsw) i(vil) v(clk) v(xdut.lost) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(xdut.ls_on) v(ready) v(xdut.xdrv.damp)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata clockloss.txt v(vpa) v(vsw) i(vil) v(clk) v(xdut.lost) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(xdut.ls_on) v(ready)
+wrdata clockloss.txt v(vpa) v(vsw) i(vil) v(clk) v(xdut.lost) v(xdut.bias_en) v(xdut.la_en) v(xdut.int_pre) v(xdut.sw_en) v(xdut.ls_on) v(ready) v(xdut.xdrv.damp)
 echo "kvsched vdd=$&vdd tck=$&tck ten=$&ten lv=$&lv rl=$&rl ckhi=$&ckhi ckstop=$&ckstop ckback=$&ckback"
 rusage tranpoints traniter trancuts trantime
 .endc
