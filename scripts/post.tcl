@@ -111,8 +111,9 @@ proc fall_time {t v t0 half} {
 }
 
 # Clock loss while the loop runs (design-review R8), CLK held from ckstop to ckback. The limits:
-# READY and sw_en fall together 150-700 ns into the hold, READY stays low until CLK returns, and
-# VPA stays within 20 mV of its level until 1 us after that. clockloss_ok is 1 when all hold.
+# READY falls 150-700 ns into the hold with sw_en within 10 ns of it, READY stays low until CLK
+# returns, and VPA stays within 20 mV of its level until 1 us after that. clockloss_ok is 1 when
+# all of them hold.
 proc clockloss {tab s} {
     set t [kvmeas::column $tab time]
     set vpa [kvmeas::column $tab v(vpa)]
