@@ -444,3 +444,27 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
 84. **kv_clkdet sized on the wrong basis.** What: 12 x 12 um capacitors gave 311 ns at tt in
     simblock but 362 ns in signoff's run. Cause: note 80. Fix: 11 x 11 um, sized on signoff's
     figures (307 ns at tt, 250-359 ns over the corners and the ff, 85 C, 1.71 V crossing).
+85. **A held clock in the bench environment moved other decks' figures.** What: with the bench
+    source BCK that holds CLK (benches/env.inc), wake's vpa_over_mv at tt went from 1.747 to
+    2.081 mV on an otherwise equal netlist; every other figure of that run was unchanged. Cause:
+    the extra node and branch change the matrix's round-off, which the switching loop amplifies
+    (the time points agree to 0.1 ps up to 330 ns, then part). A `.if` around the two clock forms
+    was tried and fails: any `.if` in a deck with the kit's models, even `.if (1)`, gives 45
+    "Undefined parameter" errors. Fix: none; BCK stays, and the figures since carry it.
+86. **make clockloss read the wrong output.** What: runs that passed were reported as failed.
+    Cause: `signoff sim` prints its figures on one summary line, not as `name = number` lines.
+    Fix: the target reads each run's post.log.
+87. **Clock-loss VSW window opened too early.** What: vsw_min_v read -0.70 V at tt. Cause: the
+    window opened at the hold and caught the last switching periods' dead-time diode swing. Fix:
+    it opens at READY's fall; a test case tells the two windows apart.
+88. **VSW at 2.18 V in a clock loss (open).** What: with CLK held low at ss_cold, VSW reached
+    2.18 V for about 15 ns when the drain began (1.69 V at ss_hot; under 0.9 V at tt and
+    ff_cold); the power-down rows allow 2.01 V. Cause: kv_ramp resets only on a CLK rise, so with
+    CLK stopped the ramp sits at its top, PWM stays low and the low side stays on for the 330 ns
+    before LOST, taking the inductor current from 51 to -15 mA; the drain then opens the low side
+    at once into kv_drv's damper (about 140 ohm). Fix (not made): a ramp that also resets at a
+    ceiling, so that PWM keeps switching until LOST; then pd and clockloss at every corner.
+89. **kv_drv's damper carries the inductor through a clock loss (open).** What: -7.0 mA through the
+    damper for the whole 2 us loss at tt (6.3 mW from VPA; VPA itself within 8.8 mV). Cause: DAMP
+    stays on while sw_en is low, both switches are off and ls_on stays high through the loss.
+    Fix (not made): a damper one-shot of about 200 ns (5 L/R is about 170 ns), then pd again.
