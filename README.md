@@ -39,7 +39,7 @@ free of body effect so that both conduct across the middle of the range at 1.71 
 | kv_ramp | xschem/kv_ramp.sch | 0.6-0.8 V pp ramp from a 0.2-0.28 V bottom, reset each CLK rise |
 | kv_cmp | xschem/kv_cmp.sch | PWM comparator, native NMOS input pair |
 | kv_drv | xschem/kv_drv.sch | pulse filter, non-overlap, drivers, 8 mm hvt PMOS and 3 mm NMOS switches, zero-current latch |
-| kv_bias | xschem/kv_bias.sch | IBIAS behind a switch, seven 10 uA sinks |
+| kv_bias | xschem/kv_bias.sch | IBIAS behind a switch, eight 10 uA sinks |
 | kv_seq | rtl/kv_seq.sv | wake-up and power-down sequencer, synthesized to sky130_fd_sc_hd |
 | kv_top | spice/kv_top.spice | the macro: the blocks, decoupling (1.3 nF on VDDP), estimated wire loads |
 

@@ -425,3 +425,46 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     temperatures; buf_dc.sp at ss_cold open-loop Zout 0.142 ohm, follower margin 399 mV; kv_core
     4.56 mA at tt; and the ripple at 1.4 V, ss_hot, 19.2 mV pp in the levels deck (lead's runs).
     DA 50 uA left 33 mV; DA 62.5 uA with kA 2 or 2.5 took the class-AB loop to 47 and 32 deg.
+80. **Block runs without the kit's compatibility mode.** What: kv_clkdet's trip time was 264 ns at
+    tt in scripts/simblock.tcl and 307 ns in `signoff sim clkdet` on the same netlist. Cause:
+    simblock ran ngspice without `set ngbehavior=hsa`, which signoff's runs set, so a device with
+    nf > 1 was modelled as one wide device (its ten-finger mirror gave 15% more current). Every
+    block figure in the design review up to here was run that way; the signoff rows were not. Fix:
+    simblock writes the same .spiceinit into its run folder; with it the two agree to the last
+    digit (250.43 ns at ff, 85 C, 1.71 V both ways).
+81. **clkdet.sp, measures on an unsaved vector.** What: every measure of the first deck failed.
+    Cause: the half-supply level came from v(vdda), which the deck did not save. Fix: saved.
+82. **clkdet.sp, false-edge count always 0.** What: the count of LOST edges while CLK ran read 0
+    however the window was set. Cause: `<` and `>` inside `let` are file redirections in ngspice's
+    control language, so the window vector was never built (a stray file named 1010n showed it).
+    Fix: `lt`, `gt` and `ge`; widening the window over the holds then counted 2.
+83. **clkdet.sp, LOST's high level read 0 V at ss_cold.** What: the row missed with 12 x 12 um
+    timing capacitors. Cause: the window opened at 3.4 us, before the 422 ns trip at ss_cold had
+    happened. Fix: the window opens 600 ns (the trip limit) after the hold begins.
+84. **kv_clkdet sized on the wrong basis.** What: 12 x 12 um capacitors gave 311 ns at tt in
+    simblock but 362 ns in signoff's run. Cause: note 80. Fix: 11 x 11 um, sized on signoff's
+    figures (307 ns at tt, 250-359 ns over the corners and the ff, 85 C, 1.71 V crossing).
+85. **A held clock in the bench environment moved other decks' figures.** What: with the bench
+    source BCK that holds CLK (benches/env.inc), wake's vpa_over_mv at tt went from 1.747 to
+    2.081 mV on an otherwise equal netlist; every other figure of that run was unchanged. Cause:
+    the extra node and branch change the matrix's round-off, which the switching loop amplifies
+    (the time points agree to 0.1 ps up to 330 ns, then part). A `.if` around the two clock forms
+    was tried and fails: any `.if` in a deck with the kit's models, even `.if (1)`, gives 45
+    "Undefined parameter" errors. Fix: none; BCK stays, and the figures since carry it.
+86. **make clockloss read the wrong output.** What: runs that passed were reported as failed.
+    Cause: `signoff sim` prints its figures on one summary line, not as `name = number` lines.
+    Fix: the target reads each run's post.log.
+87. **Clock-loss VSW window opened too early.** What: vsw_min_v read -0.70 V at tt. Cause: the
+    window opened at the hold and caught the last switching periods' dead-time diode swing. Fix:
+    it opens at READY's fall; a test case tells the two windows apart.
+88. **VSW at 2.18 V in a clock loss (open).** What: with CLK held low at ss_cold, VSW reached
+    2.18 V for about 15 ns when the drain began (1.69 V at ss_hot; under 0.9 V at tt and
+    ff_cold); the power-down rows allow 2.01 V. Cause: kv_ramp resets only on a CLK rise, so with
+    CLK stopped the ramp sits at its top, PWM stays low and the low side stays on for the 330 ns
+    before LOST, taking the inductor current from 51 to -15 mA; the drain then opens the low side
+    at once into kv_drv's damper (about 140 ohm). Fix (not made): a ramp that also resets at a
+    ceiling, so that PWM keeps switching until LOST; then pd and clockloss at every corner.
+89. **kv_drv's damper carries the inductor through a clock loss (open).** What: -7.0 mA through the
+    damper for the whole 2 us loss at tt (6.3 mW from VPA; VPA itself within 8.8 mV). Cause: DAMP
+    stays on while sw_en is low, both switches are off and ls_on stays high through the loss.
+    Fix (not made): a damper one-shot of about 200 ns (5 L/R is about 170 ns), then pd again.
