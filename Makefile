@@ -121,7 +121,7 @@ track: $(MODEL_TT)
 	cat build/model_track.txt
 effcurve: $(MODEL_TT)
 	tclsh scripts/model_records.tcl effcurve $(MODEL_TT) build/model_effcurve.txt
-	signoff sim signoff/kabvolt.toml eff --corner tt --at lv=0.3,0.9,1.4 -j 2 --out build/model/eff_tt \
+	signoff sim signoff/kabvolt.toml eff --corner tt --at lv=0.3,0.9,1.4 --samples 0 -j 2 --out build/model/eff_tt \
 	  > build/model/eff_tt.log
 	tclsh scripts/model_records.tcl eff_transistors build/model/eff_tt build/model_effcurve.txt
 	cat build/model_effcurve.txt

@@ -44,10 +44,11 @@ Vswen swens 0 {vdd}
 Rswen swens sw_en 50
 Vlson lsons 0 0
 Rlson lsons ls_on 50
-XB vdda vssa ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc kv_bias
+XB vdda vssa ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 RIB1 ib_int vdda 10k
 RIB2 ib_ramp vdda 10k
 RIB3 ib_cmp vdda 10k
+RIB4 ib_clk vdda 10k
 
 * LINEAR AMPLIFIER AT 0.9 V INTO 20 OHM
 VENV env_s 0 {lv}

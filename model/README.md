@@ -68,8 +68,9 @@ flops leave X as the transistors' do at power-up.
 ## Results
 
 The model's ripple against the transistors', 0.9 V into 20 ohm, VPA's peak to peak over
-3.5-4.5 us, from `signoff sim signoff/kabvolt.toml model --corner C` on this branch (kv_core
-extracted, the other blocks schematic). The limit is 25%, the plan 15%.
+3.5-4.5 us, from `signoff sim signoff/kabvolt.toml model --corner C` on commit 83a13bc (kv_core
+extracted, the other blocks schematic), before kv_clkdet joined kv_top; the bench has not been
+run since. The limit is 25%, the plan 15%.
 
 | corner | model (mV pp) | transistors (mV pp) | error (%) | fit CPU (s) |
 |---|---|---|---|---|
@@ -85,3 +86,26 @@ edge spikes that the linear kernels do not carry. Applied to the transistors' ow
 and VSW at ff_cold, the kernels of an earlier fit (without the analog supply's leads in
 fit_core.sp) gave 6.3 mV pp against 8.5, so most of the error at ff_cold is in the amplifier's
 kernel, not in the loop.
+
+## Long records
+
+`make track` and `make effcurve` run the model with the parameters that the bench fits at tt
+(the tables go to build/). The figures below are from the parameters of the tt run above; the
+transistors' points are benches/eff.sp at tt with its level changed (`signoff sim ... eff --at
+lv=... --samples 0`), kv_core extracted.
+
+| record | figure |
+|---|---|
+| 500 kHz, 0.6 V pp around 0.85 V into 20 ohm: gain | 0.011 dB |
+| phase (VPA against ENV) | 0.000 deg |
+| residual rms after the fitted sine, 5-11 us | 0.78 mV |
+
+| level (V) | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 | 1.3 | 1.4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| model efficiency (%) | 28.0 | 39.9 | 50.0 | 58.1 | 64.6 | 69.8 | 73.9 | 77.3 | 80.0 | 82.3 | 84.1 | 85.2 |
+| transistors' efficiency (%) | 27.3 | | | | | | 74.7 | | | | | 85.8 |
+
+The phase comes out at zero because two small terms cancel: the closed-loop pole at 147 MHz
+lags by 0.2 deg, and the fitted R0 (−0.07 ohm at tt, a static term fitted on a ±5 mA ripple)
+leads by about as much with the 10 mA the buffer carries at 500 kHz. The residual holds the
+switching ripple.
