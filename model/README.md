@@ -69,8 +69,9 @@ flops leave X as the transistors' do at power-up.
 
 The model's ripple against the transistors', 0.9 V into 20 ohm, VPA's peak to peak over
 3.5-4.5 us, from `signoff sim signoff/kabvolt.toml model --corner C` on commit 83a13bc (kv_core
-extracted, the other blocks schematic), before kv_clkdet joined kv_top; the bench has not been
-run since. The limit is 25%, the plan 15%.
+extracted, the other blocks schematic), before kv_clkdet joined kv_top. After that merge it was
+run at tt only (commit c87c0f0): 9.15 against 10.20 mV pp, 10.2%, fit CPU 122 s. The limit is
+25%, the plan 15%.
 
 | corner | model (mV pp) | transistors (mV pp) | error (%) | fit CPU (s) |
 |---|---|---|---|---|
