@@ -232,8 +232,8 @@ proc main {} {
     foreach n {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} { need_env $n }
     set vdd [kvfit::number $::env(SIGNOFF_VDD) SIGNOFF_VDD]
 
-    # transistors' ripple alongside the fits, two ngspice runs at a time
-    set rdir [deck_start ripple $::root/benches/ripple.sp]
+    # block fits, then the transistors' ripple: one ngspice run at a time, as signoff counts a
+    # bench's cores
     set fits {}
     set cpu 0.0
     foreach name {fit_core fit_stage fit_ramp fit_integ} {
@@ -253,6 +253,7 @@ proc main {} {
     write_params $::env(SIGNOFF_DIR)/params.txt $p
 
     # the transistors' schedule sets the model's run
+    set rdir [deck_start ripple $::root/benches/ripple.sp]
     set rlog [deck_wait $rdir]
     set s [schedule_of $rlog]
     set ttab [kvmeas::read_table $rdir/ripple.txt]
