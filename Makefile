@@ -148,3 +148,15 @@ clockloss-%: FORCE
 	signoff sim signoff/kabvolt.toml clockloss --corner $$corner $$at --out build/clockloss/$* \
 	  > build/clockloss/$*.log 2>&1
 FORCE:
+
+# The datasheet's plots (doc/plot_*.png): the transistors' ripple and wake-up at tt, and the model's
+# long records. gnuplot (Debian's gnuplot-nox) is installed when missing.
+.PHONY: records plots
+records: build/records/ripple_tt.txt build/records/wake_tt.txt
+build/records/%_tt.txt: | build
+	@mkdir -p build/records
+	signoff sim signoff/kabvolt.toml $* --corner tt --out build/records/$*_tt > build/records/$*_tt.log
+	cp build/records/$*_tt/spec/$*/tt/$*.txt $@
+plots: records track effcurve
+	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	gnuplot -e "rec='build'" doc/plots.gp

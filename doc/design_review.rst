@@ -107,8 +107,17 @@ Where the figures come from:
    * - R8
      - The clock stops while the switcher runs.
      - high
-     - A bias-fed clock-loss timer. Not built.
-     - None; listed in signoff/pending (clock_loss).
+     - kv_clkdet: two 249 fF MIM timers, each reset in one CLK phase and charged by a 1.1 uA copy
+       of IB in the other, sensed by Schmitt stages; its LOST makes the sequencer drop READY and
+       sw_en, drain the inductor through the low side, precharge VC and keep the amplifier on, and
+       return to the precharge when CLK comes back.
+     - clkdet.sp rows (signoff, schematic): trip 282-359 ns over the corners, 250 ns at ff, 85 C,
+       1.71 V, 288-341 ns over ten samples at tt; release 1.6-3.8 ns; no false trip. The logic
+       bench around the model stops CLK high and low for 2 us (row logic_bench). `make clockloss`,
+       the whole loop with kv_core extracted (doc/records.md): READY off 257-334 ns into the loss,
+       VPA within 9.9 mV of 0.9 V, READY back 1.08-1.13 us after CLK returns at the four corners.
+       Open: VSW reaches 2.18 V at ss_cold with CLK held low, and the damper carries -7 mA through
+       the loss (signoff/pending, clockloss_vsw).
    * - R9
      - Gates floating in power-down; the bias source's current misread.
      - high
@@ -128,8 +137,14 @@ Where the figures come from:
    * - R11
      - The model's 25% nearly used up by what it lacks.
      - medium
-     - Damped decaps, a large-signal Zout fit. The model is not built.
-     - None; listed in signoff/pending (model).
+     - Damped decaps; the output impedance fitted large-signal as a kernel on the switcher's
+       current (30 bins of 0.5 ns) from kv_core with a 10 MHz triangle injected on the macro's
+       analog leads, and an edge-feedthrough kernel on VSW fitted with kv_drv switching beside
+       kv_core on the macro's supplies and substrate.
+     - Row model_ripple (model bench, kv_core extracted): MODEL_CI. Runs of the model bench on
+       commit 83a13bc: 10.4 (tt), 4.2 (ss_cold), 12.2 (ss_hot), 19.6% (ff_cold); the planned 15%
+       is missed at ff_cold, where a slow wander of about 1 mV between the edges and the edge
+       spikes' growth beyond the linear kernels are what the model lacks (model/README.md).
    * - R12
      - The sign-off run can't fit CI's 30 minutes as planned.
      - low

@@ -26,6 +26,7 @@ free of body effect so that both conduct across the middle of the range at 1.71 
  CLK ─► kv_ramp ─ RAMP ─► kv_cmp ◄── VC ◄─ kv_integ ◄────────┘        4.7 uH off-core    │
                                PWM ─► kv_drv (non-overlap, drivers, switches) ─ VSW ─────┘
  EN, CLK ─► kv_seq ─► bias_en, la_en, int_pre, sw_en, ls_on, READY
+ CLK ─► kv_clkdet ─► lost ─► kv_seq
  IBIAS ─► kv_bias ─► a 10 uA bias to each block
 ```
 
@@ -40,7 +41,8 @@ free of body effect so that both conduct across the middle of the range at 1.71 
 | kv_cmp | xschem/kv_cmp.sch | PWM comparator, native NMOS input pair |
 | kv_drv | xschem/kv_drv.sch | pulse filter, non-overlap, drivers, 8 mm hvt PMOS and 3 mm NMOS switches, zero-current latch |
 | kv_bias | xschem/kv_bias.sch | IBIAS behind a switch, eight 10 uA sinks |
-| kv_seq | rtl/kv_seq.sv | wake-up and power-down sequencer, synthesized to sky130_fd_sc_hd |
+| kv_clkdet | xschem/kv_clkdet.sch | clock-loss timer: LOST after about 300 ns with no CLK edge |
+| kv_seq | rtl/kv_seq.sv | wake-up, power-down and clock-loss sequencer, synthesized to sky130_fd_sc_hd |
 | kv_top | spice/kv_top.spice | the macro: the blocks, decoupling (1.3 nF on VDDP), estimated wire loads |
 
 The core's layout (about 248 x 526 um) is drawn by one Magic Tcl script; the rest of the macro is
@@ -109,8 +111,9 @@ planted layout fault caught by LVS):
 ## Using it
 
 Tools this project needs: ngspice, xschem, Magic, Netgen and KLayout, Yosys (read_slang built in),
-Icarus Verilog, Tcl 8.6 with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT` (`$PDK` =
-sky130A), and `signoff`, the machine's sign-off command, which judges every row of the
+Icarus Verilog, Tcl 8.6 with tcltest, GNU make and GNU time, OpenROAD-flow-scripts at
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A), gnuplot for the datasheet's
+plots, and `signoff`, the machine's sign-off command, which judges every row of the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is listed in signoff/pending.
 
@@ -126,7 +129,9 @@ The tests (tcltest, then `signoff run` on each configuration in signoff/):
 netlists, the sequencer, kv_core's layout and its extraction) and runs `make test`.
 `make blocks` reruns the design review's block benches, and `make crossings` runs each block's
 shortest bench at the crossed corners (fast devices hot on 1.71 V, slow devices with low resistors
-and capacitors, fast devices with high ones).
+and capacitors, fast devices with high ones). The long records (doc/records.md) are
+`make track` and `make effcurve` on the model, and `make clockloss` on the whole loop; `make flow`
+takes the sequencer through the stock OpenROAD flow, and `make plots` draws the datasheet's plots.
 
 ## Where things are
 
@@ -142,4 +147,11 @@ and capacitors, fast devices with high ones).
 - signoff/kabvolt.toml: the sign-off configuration of the macro; signoff/kv_core.toml: the drawn
   core alone; signoff/kabvolt.limits.toml: the locked rows; signoff/pending: every row not yet met
   and every part not built yet.
-- doc/design_review.rst: the review's findings with their runs; doc/failures.md: design failures.
+- model/kv_model.sv: the real-number model (its equations and fits in model/README.md);
+  benches/model/: the block decks that its parameters come from; scripts/model_bench.tcl: the
+  model bench, which fits, runs the model and the transistors, and compares their ripple.
+- benches/logic/: the sequencer's reset test and its self-checking bench around the model, run by
+  scripts/seq_tb.tcl; flow/: the sequencer's OpenROAD flow (config.mk, SDC, flow/seq_flow.tcl).
+- doc/datasheet.md: the datasheet; doc/sequencer.md: the sequencer's behaviour; doc/records.md:
+  the long records; doc/design_review.rst: the review's findings with their runs;
+  doc/failures.md: design failures.
