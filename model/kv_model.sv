@@ -130,9 +130,10 @@ module kv_model #(
         .sw_en(sw_en), .ls_on(ls_on), .ready(ready)
     );
 
-    // Clock-loss timer: retriggered by every CLK rise, it runs out t_lost later
-    realtime last_clk = 0.0;
+    // Clock-loss timer: retriggered by either CLK edge, it runs out t_lost later; off without bias
+    realtime last_clk = 0.0, last_edge = 0.0;
     always @(posedge clk) last_clk = $realtime;
+    always @(clk) last_edge = $realtime;
 
     // ---- RAMP, COMPARATOR AND DRIVERS -------------------------------------------------------------
     // The comparator's and the drivers' delays are kept in the time step as times since the last
@@ -189,7 +190,7 @@ module kv_model #(
         #(STEP_NS);
         dt = STEP_NS * 1e-9;
 
-        lost = ($realtime - last_clk) > t_lost;
+        lost = bias_en && (($realtime - last_edge) > t_lost);
 
         // ramp: reset on each CLK rise, held at its bottom while sw_en is low
         if (!sw_en || ($realtime - last_clk) < ramp_start)

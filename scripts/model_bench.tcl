@@ -243,13 +243,21 @@ proc main {} {
         set cpu [expr {$cpu + [cpu_time $dir]}]
     }
 
-    set p [dict create vdd_v $vdd tck_ns 100 t_lost_ns 300 ind_l_h 4.7e-6 ind_rs_ohm 0.2 ind_rp_ohm 11.8e3 \
+    # the clock-loss timer's own bench: its trip time and currents
+    set cdir [deck_start fit_clkdet $::root/benches/blocks/clkdet.sp]
+    set clog [deck_wait $cdir]
+    set cpu [expr {$cpu + [cpu_time $cdir]}]
+    set t_lost [expr {0.5 * ([logged $clog clkdet_trip_hi_ns] + [logged $clog clkdet_trip_lo_ns])}]
+
+    set p [dict create vdd_v $vdd tck_ns 100 t_lost_ns $t_lost ind_l_h 4.7e-6 ind_rs_ohm 0.2 ind_rp_ohm 11.8e3 \
         zout_dt_ns [expr {$::zbin * 1e9}] zout_taps $::ztaps ft_dt_ns [expr {$::fbin * 1e9}] ft_taps $::ftaps]
     dict for {name run} $fits {
         set p [dict merge $p [$name {*}$run]]
     }
-    dict set p iq_run_a [expr {[dict get $p iq_stage_a] + [dict get $p iq_ramp_a] + [dict get $p iq_integ_a]}]
-    dict set p i_pd_a [expr {[dict get $p i_pd_stage_a] + [dict get $p i_pd_ramp_a] + [dict get $p i_pd_integ_a]}]
+    dict set p iq_run_a [expr {[dict get $p iq_stage_a] + [dict get $p iq_ramp_a] + [dict get $p iq_integ_a]
+                              + 1e-6 * [logged $clog clkdet_irun_ua]}]
+    dict set p i_pd_a [expr {[dict get $p i_pd_stage_a] + [dict get $p i_pd_ramp_a] + [dict get $p i_pd_integ_a]
+                            + 1e-6 * [logged $clog clkdet_ipd_ua]}]
     write_params $::env(SIGNOFF_DIR)/params.txt $p
 
     # the transistors' schedule sets the model's run

@@ -1,7 +1,7 @@
 * fit_ramp: kv_ramp into kv_cmp with VC held, kv_cmp into kv_drv's PWM input
 * Bias off and EN low for the first 300 ns (power-down with CLK running), bias on at 301 ns, EN
 * (sw_en) rises at 350 ns; the periods from 0.7 us on are measured.
-.param vcl=0.6
+.param vcl=0.45
 .csparam vcl=vcl
 .csparam vdd=vdd
 Vdda vdda 0 {vdd}

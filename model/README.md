@@ -28,7 +28,7 @@ are fitted by scripts/model_bench.tcl from block simulations at the corner of th
 - Inductor. 4.7 uH with 11.8 kohm across it, then 0.2 ohm to VPA.
 - Supply power. VDD·(I_q + max(i_a, 0) + i_L while the high side conducts) + E_drv·f_sw while
   switching; VDD·I_pd in power-down.
-- Clock loss. A timer retriggered by each CLK rise drives the sequencer's `lost` after t_lost.
+- Clock loss. A timer retriggered by each CLK edge drives the sequencer's `lost` after t_lost.
 
 ## Fits
 
@@ -46,8 +46,9 @@ are fitted by scripts/model_bench.tcl from block simulations at the corner of th
 | integ_rz_ohm, integ_ci_f, integ_cp_f | ohm, F | fit_integ.sp | .ac impedance at VC |
 | integ_clamp_lo_v, integ_clamp_hi_v, integ_pre_v0_v, integ_pre_gain | V, V, V, | fit_integ.sp | DC sweep and operating points |
 | iq_run_a, i_pd_a | A | every deck | sum of the blocks' supply currents, running and in power-down |
+| t_lost_ns | ns | benches/blocks/clkdet.sp | mean of kv_clkdet's trip times with CLK held high and held low; its supply currents join iq_run_a and i_pd_a |
 
-The inductor's values, the clock period and t_lost (300 ns) are given, not fitted.
+The inductor's values and the clock period are given, not fitted.
 
 ## Running
 
