@@ -108,6 +108,25 @@ planted layout fault caught by LVS):
 |---|---|---|---|---|---|---|---|
 | kv_core closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, the load current from the switcher | at most 1.2 | 0.18601 | ohm | ss_hot | 0.073998 | 0.18601 | met |
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug.
+`signoff run` applies it to a copy of the project, rebuilds what it touches, reruns the row named
+below at every corner of that row, and requires the row to fail.
+
+| fault | what the patch does | caught by |
+|---|---|---|
+| ramp_cap | kv_ramp's C_R entered as 26 x 52 um instead of 26 x 26 um | kabvolt, row ramp_amplitude |
+| clkdet_copy | kv_clkdet's charging copy placed at the diode's size | kabvolt, row clkdet_trip_hi |
+| seq_swap | the sequencer's bias_en and la_en steps swapped | kabvolt, row logic_bench |
+| replica_drain | one PMOS sense replica's drain drawn on VPA in kv_core's layout | kv_core, LVS |
+
+ramp_cap also moves a figure of the model: the model bench run at tt on the patched copy fitted a
+ramp of 0.340 V pp instead of 0.659 V pp, and the model still agreed with the transistors' ripple
+within 8.1% (`signoff sim signoff/kabvolt.toml model --corner tt` on the design of commit 3a81075
+with the comparator fitted at VC = 0.45 V as in commit 7d122af, once with the patch and once
+without, which gave 10.2%).
+
 ## Using it
 
 Tools this project needs: ngspice, xschem, Magic, Netgen and KLayout, Yosys (read_slang built in),
