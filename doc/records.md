@@ -3,6 +3,22 @@
 These runs are too long for CI. Each is a make target, and its results are recorded here with the
 run that made them, failures included.
 
+## 500 kHz tracking on the model (make track)
+
+The model runs with the parameters that the model bench fitted at tt (model/params_tt.txt of commit
+429f695). ENV is 0.85 V plus a 500 kHz sine of 0.6 V pp, from 3 us, into 20 ohm; three cycles
+from 5 us are measured against ENV by a Fourier sum at 500 kHz.
+
+| gain (dB) | phase (deg) | residual (mV rms) | VPA mean (V) |
+|---|---|---|---|
+| 0.0114 | 0.001 | 0.785 | 0.8465 |
+
+The residual is what is left of VPA after the fitted 500 kHz sine: the switching ripple and the
+envelope's harmonics. The 147 MHz closed-loop bandwidth alone would lag by 0.2 deg at 500 kHz;
+the measured phase is smaller, and what offsets it (the output impedance's kernels act on the
+switcher's current, which follows the envelope) was not separated further. The transistors were not run at 500 kHz (a record of three cycles after
+wake-up is about 8 us of the whole loop).
+
 ## Clock loss in the whole loop (make clockloss)
 
 The whole loop runs at 0.9 V into 20 ohm (benches/clockloss.sp, kv_core extracted, the other blocks
