@@ -468,3 +468,33 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     damper for the whole 2 us loss at tt (6.3 mW from VPA; VPA itself within 8.8 mV). Cause: DAMP
     stays on while sw_en is low, both switches are off and ls_on stays high through the loss.
     Fix (not made): a damper one-shot of about 200 ns (5 L/R is about 170 ns), then pd again.
+90. **Model: the sequencer stuck at X.** What: la_en never rose in the model's first runs. Cause:
+    the RTL's flops start at X in Icarus and EN rose after only two clock cycles. Fix: the
+    model's testbench runs 4 us of CLK with EN low before its record starts.
+91. **Model bench: ngspice's exit status lost.** What: the bench never finished. Cause: in
+    `sh -c "exec ngspice ...; echo $?"` the exec replaced the shell, so the status was never
+    written. Fix: a Tcl pipe, whose close returns ngspice's status.
+92. **Model bench: a pipe refused.** What: Tcl's `open "|... >& file" r` failed with "standard
+    output was redirected". Fix: the pipe is opened for writing.
+93. **Model diverged at ss_hot.** What: VPA grew to about 1e11 V as la_en rose. Cause: an output-
+    impedance kernel fitted on the amplifier's current and closed through the 20 ohm load ran away
+    outside the fit's small signal. Fix: the kernel acts on the inductor current, and only R0 on
+    the amplifier's current.
+94. **Model: PWM stuck low at 1.1 V.** What: the switcher stopped for good. Cause: transport delays
+    on events with unequal rise and fall delays let a late fall overtake an early rise after a
+    short pulse. Fix: the comparator's and drivers' delays are kept inside the time step.
+95. **Model fit: ramp start at -4.7 ns.** Cause: the line fit took samples of the reset drop. Fix:
+    only samples after the bottom are used.
+96. **Model fit: the wrong C_p in a test.** Cause: the spread that the fit minimises has more than
+    one dip, and a golden search alone found the wrong one. Fix: a grid search first, then a
+    golden search on a relative spread.
+97. **Model bench: CPU time not reported.** Cause: `rusage totcputime` is no ngspice keyword and is
+    silently ignored. Fix: each run's CPU time is taken with /usr/bin/time.
+98. **Model bench: the planted ramp fault stopped the fit.** What: with kv_ramp's capacitor doubled
+    (tests/faults/ramp_cap.patch) the model bench failed at tt ("RAMP never crosses VC"). Cause:
+    the comparator's fit held VC at 0.6 V, above the top of a ramp of half its amplitude. Fix: VC
+    at 0.45 V, inside both; the fitted ramp then moved from 0.659 to 0.340 V pp under the fault,
+    and the model still agreed with the transistors within 8.1%.
+99. **Model: the clock-loss timer unlike kv_clkdet's.** What: the model's timer ran from CLK's
+    rise only, with a fixed 300 ns, and ran without bias. Fix: retriggered by either edge, off
+    while bias_en is low, t_lost fitted from kv_clkdet's own bench at the corner (307 ns at tt).
