@@ -141,7 +141,8 @@ Where the figures come from:
        current (30 bins of 0.5 ns) from kv_core with a 10 MHz triangle injected on the macro's
        analog leads, and an edge-feedthrough kernel on VSW fitted with kv_drv switching beside
        kv_core on the macro's supplies and substrate.
-     - Row model_ripple (model bench, kv_core extracted): MODEL_CI. Runs of the model bench on
+     - Row model_ripple (model bench, kv_core extracted) in CI's run of commit CI_COMMIT: 9.6
+       (tt), 4.5 (ss_cold), 3.0 (ss_hot), 20.2% (ff_cold). Runs of the model bench on
        commit 83a13bc: 10.4 (tt), 4.2 (ss_cold), 12.2 (ss_hot), 19.6% (ff_cold); the planned 15%
        is missed at ff_cold, where a slow wander of about 1 mV between the edges and the edge
        spikes' growth beyond the linear kernels are what the model lacks (model/README.md).

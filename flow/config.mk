@@ -10,7 +10,7 @@ export SDC_FILE      = $(FLOW_DIR)/kv_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # SLOW AND FAST CORNERS
-# Both lie beyond the specification's ends: ss at 100 C and 1.60 V (against 85 C and 1.71 V), ff at
+# Both lie beyond the macro's operating range: ss at 100 C and 1.60 V (against 85 C and 1.71 V), ff at
 # -40 C and 1.95 V (against 1.89 V). The flow repairs at both, as seq_flow.tcl judges them.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

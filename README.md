@@ -52,54 +52,67 @@ schematic with estimated wire loads.
 
 ## Results
 
-The tables are the spec/table.md files that `signoff run` wrote in CI's run of this landing on a
-clean clone (`.ci/run` on commit 022c8e5, the design; later commits change only README, doc/ and
-the reasons in signoff/pending). In the macro's table kv_core is its drawn layout, extracted with
-capacitance only, and every other block is schematic with estimated wire loads; the stability row
-opens the core's loops (global, local and class-AB) on the schematic, and the noise figure is an
-estimate from .noise. The corners are tt (27 C), ss_cold (-40 C), ss_hot (85 C) and ff_cold
-(-40 C); the power-down rows run at 85 C and the stability row at -40 and 85 C at each. A
-whole-loop figure is refused, and the row reads "not measured", unless READY and sw_en were high
-and VSW switched over its window, the inductor carried at least 90% of a 20 ohm load, and the
-sequencer stepped as its RTL does. The status column's "on the schematic" is signoff's word for a
-run in which some blocks are schematic; kv_core is its extraction in every whole-loop row. Every
-transistor row is met; the rows still open are those of the model and the sequencer's own bench
-and flow, which are not built yet (signoff/pending). CI's run took 43.4 minutes on 8 cores.
+CI's run of commit CI_COMMIT on a clean clone (`.ci/run`) ended SIGNOFF PASS for both
+configurations, in CI_MIN minutes on 8 cores. The table is the datasheet's (doc/datasheet.md,
+printed by scripts/datasheet.tcl from that run's spec/table.md and spec/values.csv). In the
+whole-loop rows kv_core is its drawn layout, extracted with capacitance only, and every other
+block is schematic with estimated wire loads; the noise figure is an estimate from .noise. A
+whole-loop figure is refused unless READY and sw_en were high and VSW switched over its window,
+the inductor carried at least 90% of a 20 ohm load, and the sequencer stepped as its RTL does.
+The corners are tt (27 C), ss_cold (-40 C), ss_hot (85 C) and ff_cold (-40 C); the power-down rows
+run at 85 C and the stability row at -40 and 85 C at each.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 11.11 | mV pp | ss_hot | 8.48 | 11.11 | met on the schematic |
-| Ripple at VPA, stretch | at most 10 | 11.11 | mV pp | ss_hot | 8.48 | 11.11 | missed on the schematic (stretch) |
-| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3539 | dB | ss_hot | -0.3539 | -0.1698 | met on the schematic |
-| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 107.69 | uV rms | ss_hot | 77.83 | 107.69 | met on the schematic |
-| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.96 | % | ff_cold | 83.96 | 85.36 | met on the schematic |
-| Efficiency under mismatch | at least 65 | 84.99 | % | tt sample 7 | 84.99 | 86.12 | met on the schematic |
-| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6388 | us | ss_cold | 0.6155 | 0.6388 | met on the schematic |
-| Power-down supply current at 85 C | at most 20 | 0.3842 | uA | ff_cold temp=85 | 0.08935 | 0.3842 | met on the schematic |
-| Idle supply power, 0.9 V, no load | at most 12 | 11.73 | mW | tt | 11.73 | 11.73 | met on the schematic |
-| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.968 | mV | tt | 6.968 | 6.968 | met on the schematic |
-| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.117 | mV | ff_cold | 5.994 | 8.117 | met on the schematic |
-| Switcher share of the DC load current | at least 90 | 95.15 | % | ss_hot | 95.15 | 97.41 | met on the schematic |
-| Phase margin, worst loop of the linear amplifier | at least 45 | 49.112 | deg | tt temp=85 | 49.112 | 58.802 | met on the schematic |
-| Model ripple against transistors | at most 25 |  | % |  |  |  | not measured |
-| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 |  | tt temp=85 | 1 | 1 | met on the schematic |
-| VSW through the power-down drain, lowest | at least -0.3 | -0.04145 | V | ss_cold temp=85 | -0.04145 | -0.02631 | met on the schematic |
-| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9479 | V | ff_cold temp=85 | 0.8958 | 0.9479 | met on the schematic |
-| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.831 | mV | ss_hot | 0.1203 | 3.831 | met on the schematic |
-| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 4.482 | mV | ff_cold temp=85 | 3.498 | 4.482 | met on the schematic |
-| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.472 | mV pp | ss_hot | 6.407 | 8.472 | met on the schematic |
-| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.05 | mV pp | ss_hot | 10.84 | 19.05 | met on the schematic |
-| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 6.0993 | mV | tt sample 4 | 1.594 | 6.0993 | met |
-| Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 |  | tt | 1 | 1 | met |
-| kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | V | ff_cold temp=85 vdd=1.71 | 0.042685 | 0.042685 | met on the schematic |
-| kv_integ clamp leak at 0.95 V inside the window, ff at 85 C and 1.71 V | at most 1000 | 143.64 | nA | ff_cold temp=85 vdd=1.71 | 143.64 | 143.64 | met on the schematic |
+| Row | Limit | Worst | Where | Typical (tt) | Unit | Runs | View | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.14 | ss_hot | 10.13 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Ripple at VPA, stretch (stretch) | at most 10 | 10.14 | ss_hot | 10.13 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3538 | ss_hot | -0.2424 | dB | 4 | schematic, kv_core extracted | tone |
+| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 107.67 | ss_hot | 95.3244 | uV rms | 4 | schematic, linear path | noise |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.97 | ff_cold | 85.46 | % | 4 | schematic, kv_core extracted | eff |
+| Efficiency under mismatch | at least 65 | 83.59 | tt sample 10 |  | % | 10 | schematic, kv_core extracted | eff |
+| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6389 | ss_cold | 0.6221 | us | 4 | schematic, kv_core extracted | wake |
+| Power-down supply current at 85 C | at most 20 | 0.379 | ff_cold temp=85 | 0.1347 | uA | 4 | schematic, kv_core extracted | pd |
+| Idle supply power, 0.9 V, no load | at most 12 | 11.77 | tt | 11.77 | mW | 1 | schematic, kv_core extracted | idle |
+| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.969 | tt | 6.969 | mV | 1 | schematic, kv_core extracted | levels |
+| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.118 | ff_cold | 6.969 | mV | 4 | schematic, kv_core extracted | levels |
+| Switcher share of the DC load current | at least 90 | 95.06 | ss_hot | 97.0 | % | 4 | schematic, kv_core extracted | levels |
+| Phase margin, worst loop of the linear amplifier | at least 45 | 49.113 | tt temp=85 | 49.113 to 53.3405 | deg | 8 | schematic, linear path | stab |
+| Model ripple against transistors | at most 25 | 20.174 | ff_cold | 9.608 | % | 4 | model against transistors (kv_core extracted) | model |
+| Sequencer bench failures | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
+| Sequencer unknown outputs after reset | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
+| Sequencer worst slack, slow and fast corners | at least 0 | 0.1402 | tt | 0.1402 | ns | 1 | routed gates (OpenROAD) | seq_flow |
+| Sequencer routing and DRC violations | at most 0 | 0 | tt | 0.0 |  | 1 | routed gates (OpenROAD) | seq_flow |
+| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 | tt temp=85 | 1.0 |  | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, lowest | at least -0.3 | -0.0435 | ss_cold temp=85 | -0.0267 | V | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9482 | ff_cold temp=85 | 0.8961 | V | 4 | schematic, kv_core extracted | pd |
+| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.25 | ss_hot | 1.907 | mV | 4 | schematic, kv_core extracted | wake |
+| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 3.708 | tt temp=85 | 3.708 | mV | 4 | schematic, kv_core extracted | pd |
+| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.444 | ss_hot | 7.097 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.04 | ss_hot | 13.97 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 6.0993 | tt sample 4 |  | mV | 10 | kv_core extracted | core_offset |
+| Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 | tt | 1.0 |  | 4 | schematic, block | seq_step |
+| kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | ff_cold temp=85 vdd=1.71 |  | V | 1 | schematic, block | integ |
+| kv_integ clamp leak at 0.95 V inside the window, ff at 85 C and 1.71 V | at most 1000 | 143.64 | ff_cold temp=85 vdd=1.71 |  | nA | 1 | schematic, block | integ |
+| kv_ramp amplitude | at least 0.49, at most 0.91 | 0.79279 | ff_cold | 0.697863 | V | 4 | schematic, block | ramp |
+| Clock-loss trip time, CLK held high | at least 150, at most 600 | 282.39 | ff_cold | 306.93 | ns | 4 | schematic, block | clkdet |
+| Clock-loss trip time, CLK held low | at least 150, at most 600 | 282.5 | ff_cold | 307.127 | ns | 4 | schematic, block | clkdet |
+| LOST low after CLK's first edge, the later of the two returns | at most 50 | 3.759 | ss_hot | 2.201 | ns | 4 | schematic, block | clkdet |
+| LOST rising edges while CLK runs at 10 MHz, 40-60% duty | at most 0 | 0 | tt | 0.0 |  | 4 | schematic, block | clkdet |
+| LOST rising edges over the two holds (one each) | at least 2, at most 2 | 2 | tt | 2.0 |  | 4 | schematic, block | clkdet |
+| LOST while EN is low, timers started tripped, highest | at most 0.1 | 0.006107 | tt | 0.006107 | V | 4 | schematic, block | clkdet |
+| LOST low after EN falls with a timer tripped | at most 10 | 0.394 | ss_cold | 0.233 | ns | 4 | schematic, block | clkdet |
+| LOST high level while CLK is held | at least 1.6 | 1.71 | ss_cold | 1.79998 | V | 4 | schematic, block | clkdet |
+| kv_clkdet supply current with EN low, CLK running, at 85 C | at most 0.2 | 0.0016422 | ff_cold temp=85 | 0.000947249 | uA | 4 | schematic, block | clkdet |
+| kv_clkdet supply current with EN high, CLK running | at most 20 | 12.233 | ff_cold | 12.1985 | uA | 4 | schematic, block | clkdet |
+| Clock-loss trip time, CLK held high, ff at 85 C and 1.71 V | at least 150, at most 600 | 250.43 | ff_cold temp=85 vdd=1.71 |  | ns | 1 | schematic, block | clkdet |
+| Clock-loss trip time, CLK held low, ff at 85 C and 1.71 V | at least 150, at most 600 | 250.61 | ff_cold temp=85 vdd=1.71 |  | ns | 1 | schematic, block | clkdet |
+| Clock-loss trip time under mismatch, CLK held high | at least 150, at most 600 | 287.94 | tt sample 8 |  | ns | 10 | schematic, block | clkdet |
+| Clock-loss trip time under mismatch, CLK held low | at least 150, at most 600 | 288.13 | tt sample 1 |  | ns | 10 | schematic, block | clkdet |
+| LOST rising edges while CLK runs, under mismatch | at most 0 | 0 | tt sample 1 |  |  | 10 | schematic, block | clkdet |
+| Sequencer power-up states whose outputs are not all low after 24 periods with EN low | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 
-The untrimmed DC tracking error under mismatch (row offset_mismatch, kv_core alone, ten seeds at
-tt, extracted) is 1.6-6.1 mV.
+The stretch ripple (10 mV pp) is missed at tt and ss_hot. The project's own open items, none of
+them a row, are in signoff/pending.
 
 kv_core alone (`signoff run signoff/kv_core.toml`, SIGNOFF PASS: DRC, LVS, extraction, and a
 planted layout fault caught by LVS):

@@ -63,7 +63,9 @@ the precharge when CLK returns. doc/sequencer.md gives the sequence period by pe
 ## Figures
 
 The table holds every row of the specification and the project's own rows, from CI's sign-off run
-named below. "Worst" is the worst value over the corners (and samples) run, "Where" its corner,
+of commit CI_COMMIT on a clean clone (`.ci/run`, `signoff run signoff/kabvolt.toml`, SIGNOFF PASS),
+printed by `tclsh scripts/datasheet.tcl build/signoff/kabvolt/spec signoff/kabvolt.limits.toml
+signoff/kabvolt.toml`. "Worst" is the worst value over the corners (and samples) run, "Where" its corner,
 "Typical" the value at tt, and "Runs" the number of runs behind the row. The views are:
 
 - schematic, kv_core extracted: the whole macro in ngspice, with kv_core drawn and extracted
@@ -77,7 +79,62 @@ named below. "Worst" is the worst value over the corners (and samples) run, "Whe
 The noise figure is an estimate from .noise on the linear path, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-FIGURES
+| Row | Limit | Worst | Where | Typical (tt) | Unit | Runs | View | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.14 | ss_hot | 10.13 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Ripple at VPA, stretch (stretch) | at most 10 | 10.14 | ss_hot | 10.13 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3538 | ss_hot | -0.2424 | dB | 4 | schematic, kv_core extracted | tone |
+| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 107.67 | ss_hot | 95.3244 | uV rms | 4 | schematic, linear path | noise |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.97 | ff_cold | 85.46 | % | 4 | schematic, kv_core extracted | eff |
+| Efficiency under mismatch | at least 65 | 83.59 | tt sample 10 |  | % | 10 | schematic, kv_core extracted | eff |
+| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6389 | ss_cold | 0.6221 | us | 4 | schematic, kv_core extracted | wake |
+| Power-down supply current at 85 C | at most 20 | 0.379 | ff_cold temp=85 | 0.1347 | uA | 4 | schematic, kv_core extracted | pd |
+| Idle supply power, 0.9 V, no load | at most 12 | 11.77 | tt | 11.77 | mW | 1 | schematic, kv_core extracted | idle |
+| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.969 | tt | 6.969 | mV | 1 | schematic, kv_core extracted | levels |
+| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.118 | ff_cold | 6.969 | mV | 4 | schematic, kv_core extracted | levels |
+| Switcher share of the DC load current | at least 90 | 95.06 | ss_hot | 97.0 | % | 4 | schematic, kv_core extracted | levels |
+| Phase margin, worst loop of the linear amplifier | at least 45 | 49.113 | tt temp=85 | 49.113 to 53.3405 | deg | 8 | schematic, linear path | stab |
+| Model ripple against transistors | at most 25 | 20.174 | ff_cold | 9.608 | % | 4 | model against transistors (kv_core extracted) | model |
+| Sequencer bench failures | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
+| Sequencer unknown outputs after reset | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
+| Sequencer worst slack, slow and fast corners | at least 0 | 0.1402 | tt | 0.1402 | ns | 1 | routed gates (OpenROAD) | seq_flow |
+| Sequencer routing and DRC violations | at most 0 | 0 | tt | 0.0 |  | 1 | routed gates (OpenROAD) | seq_flow |
+| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 | tt temp=85 | 1.0 |  | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, lowest | at least -0.3 | -0.0435 | ss_cold temp=85 | -0.0267 | V | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9482 | ff_cold temp=85 | 0.8961 | V | 4 | schematic, kv_core extracted | pd |
+| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.25 | ss_hot | 1.907 | mV | 4 | schematic, kv_core extracted | wake |
+| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 3.708 | tt temp=85 | 3.708 | mV | 4 | schematic, kv_core extracted | pd |
+| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.444 | ss_hot | 7.097 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.04 | ss_hot | 13.97 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 6.0993 | tt sample 4 |  | mV | 10 | kv_core extracted | core_offset |
+| Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 | tt | 1.0 |  | 4 | schematic, block | seq_step |
+| kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | ff_cold temp=85 vdd=1.71 |  | V | 1 | schematic, block | integ |
+| kv_integ clamp leak at 0.95 V inside the window, ff at 85 C and 1.71 V | at most 1000 | 143.64 | ff_cold temp=85 vdd=1.71 |  | nA | 1 | schematic, block | integ |
+| kv_ramp amplitude | at least 0.49, at most 0.91 | 0.79279 | ff_cold | 0.697863 | V | 4 | schematic, block | ramp |
+| Clock-loss trip time, CLK held high | at least 150, at most 600 | 282.39 | ff_cold | 306.93 | ns | 4 | schematic, block | clkdet |
+| Clock-loss trip time, CLK held low | at least 150, at most 600 | 282.5 | ff_cold | 307.127 | ns | 4 | schematic, block | clkdet |
+| LOST low after CLK's first edge, the later of the two returns | at most 50 | 3.759 | ss_hot | 2.201 | ns | 4 | schematic, block | clkdet |
+| LOST rising edges while CLK runs at 10 MHz, 40-60% duty | at most 0 | 0 | tt | 0.0 |  | 4 | schematic, block | clkdet |
+| LOST rising edges over the two holds (one each) | at least 2, at most 2 | 2 | tt | 2.0 |  | 4 | schematic, block | clkdet |
+| LOST while EN is low, timers started tripped, highest | at most 0.1 | 0.006107 | tt | 0.006107 | V | 4 | schematic, block | clkdet |
+| LOST low after EN falls with a timer tripped | at most 10 | 0.394 | ss_cold | 0.233 | ns | 4 | schematic, block | clkdet |
+| LOST high level while CLK is held | at least 1.6 | 1.71 | ss_cold | 1.79998 | V | 4 | schematic, block | clkdet |
+| kv_clkdet supply current with EN low, CLK running, at 85 C | at most 0.2 | 0.0016422 | ff_cold temp=85 | 0.000947249 | uA | 4 | schematic, block | clkdet |
+| kv_clkdet supply current with EN high, CLK running | at most 20 | 12.233 | ff_cold | 12.1985 | uA | 4 | schematic, block | clkdet |
+| Clock-loss trip time, CLK held high, ff at 85 C and 1.71 V | at least 150, at most 600 | 250.43 | ff_cold temp=85 vdd=1.71 |  | ns | 1 | schematic, block | clkdet |
+| Clock-loss trip time, CLK held low, ff at 85 C and 1.71 V | at least 150, at most 600 | 250.61 | ff_cold temp=85 vdd=1.71 |  | ns | 1 | schematic, block | clkdet |
+| Clock-loss trip time under mismatch, CLK held high | at least 150, at most 600 | 287.94 | tt sample 8 |  | ns | 10 | schematic, block | clkdet |
+| Clock-loss trip time under mismatch, CLK held low | at least 150, at most 600 | 288.13 | tt sample 1 |  | ns | 10 | schematic, block | clkdet |
+| LOST rising edges while CLK runs, under mismatch | at most 0 | 0 | tt sample 1 |  |  | 10 | schematic, block | clkdet |
+| Sequencer power-up states whose outputs are not all low after 24 periods with EN low | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
+
+kv_core alone (`signoff run signoff/kv_core.toml` in the same CI run, kv_core extracted, SIGNOFF
+PASS): closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, 0.074-0.186 ohm over the four corners (limit 1.2), with DRC, LVS and
+the planted layout fault caught.
+
+The model agrees with the transistors' ripple within 3.0-20.2% over the four corners, 9.6% at tt (row model_ripple). The stretch
+ripple (10 mV pp) is missed at tt and ss_hot, and the planned 15% model error is missed at ff_cold.
+signoff/pending lists the project's own open items.
 
 ## Long records
 
@@ -86,4 +143,16 @@ are in doc/records.md.
 
 ## Plots
 
-PLOTS
+The plots are drawn by doc/plots.gp (`make plots`) from the runs it names: the transistors' ripple
+and wake-up at tt (`signoff sim`, kv_core extracted, commit PLOT_COMMIT) and the model's long
+records with the parameters fitted at tt (doc/records.md).
+
+![Ripple at 0.9 V](plot_ripple.png)
+
+![Wake-up](plot_wake.png)
+
+![500 kHz tracking](plot_track.png)
+
+![Efficiency against level](plot_effcurve.png)
+
+![kv_core layout](kv_core_layout.png)
