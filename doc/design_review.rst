@@ -141,8 +141,8 @@ Where the figures come from:
        current (30 bins of 0.5 ns) from kv_core with a 10 MHz triangle injected on the macro's
        analog leads, and an edge-feedthrough kernel on VSW fitted with kv_drv switching beside
        kv_core on the macro's supplies and substrate.
-     - Row model_ripple (model bench, kv_core extracted) in CI's run of commit CI_COMMIT: 9.6
-       (tt), 4.5 (ss_cold), 3.0 (ss_hot), 20.2% (ff_cold). Runs of the model bench on
+     - Row model_ripple (model bench, kv_core extracted) in CI's run of commit 79203db: 10.3
+       (tt), 3.1 (ss_cold), 2.6 (ss_hot), 20.0% (ff_cold). Runs of the model bench on
        commit 83a13bc: 10.4 (tt), 4.2 (ss_cold), 12.2 (ss_hot), 19.6% (ff_cold); the planned 15%
        is missed at ff_cold, where a slow wander of about 1 mV between the edges and the edge
        spikes' growth beyond the linear kernels are what the model lacks (model/README.md).
@@ -225,7 +225,14 @@ Where the figures come from:
        428 s, idle 464 s, pd 465 s, levels 799 s (aim 300 s: missed by five; at 0.25 ns they were
        420-1021 s). .ci/run on a clean clone: 43.4 minutes on 8 cores (2603 s; limit 45 met, aim 30
        missed); signoff starts the four levels runs about 23 minutes in, and they end the run
-       (ff_cold took 16 minutes).
+       (ff_cold took 16 minutes). CI's run of commit 79203db, with the model bench (four more
+       whole-loop ripple runs and 127-135 s of block fits a corner), kv_clkdet in every whole-loop
+       run and the sequencer's clock-loss logic: wake 280 s, ripple 400 s, eff 430 s, idle 394 s,
+       pd 455 s, tone 420 s, levels 740 s at tt and 1126 s at ff_cold; .ci/run 50.1 minutes
+       (3006 s; limit 45 missed, signoff/pending, ci_time), the levels runs starting about 30
+       minutes in. Extracted netlists of one layout differ between builds in the order of their
+       capacitors, and that alone moved whole-loop figures by up to 1% between two CI runs (ripple
+       at tt 10.13 and 10.21 mV pp, failure note 100).
    * - C6
      - Block figures stated at corners they were not run at.
      - medium

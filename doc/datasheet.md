@@ -63,7 +63,7 @@ the precharge when CLK returns. doc/sequencer.md gives the sequence period by pe
 ## Figures
 
 The table holds every row of the specification and the project's own rows, from CI's sign-off run
-of commit CI_COMMIT on a clean clone (`.ci/run`, `signoff run signoff/kabvolt.toml`, SIGNOFF PASS),
+of commit 79203db on a clean clone (`.ci/run`, `signoff run signoff/kabvolt.toml`, SIGNOFF PASS),
 printed by `tclsh scripts/datasheet.tcl build/signoff/kabvolt/spec signoff/kabvolt.limits.toml
 signoff/kabvolt.toml`. "Worst" is the worst value over the corners (and samples) run, "Where" its corner,
 "Typical" the value at tt, and "Runs" the number of runs behind the row. The views are:
@@ -81,31 +81,31 @@ noise analysis and its devices are silent in transient.
 
 | Row | Limit | Worst | Where | Typical (tt) | Unit | Runs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.14 | ss_hot | 10.13 | mV pp | 4 | schematic, kv_core extracted | ripple |
-| Ripple at VPA, stretch (stretch) | at most 10 | 10.14 | ss_hot | 10.13 | mV pp | 4 | schematic, kv_core extracted | ripple |
-| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3538 | ss_hot | -0.2424 | dB | 4 | schematic, kv_core extracted | tone |
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.24 | ss_hot | 10.21 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Ripple at VPA, stretch (stretch) | at most 10 | 10.24 | ss_hot | 10.21 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3536 | ss_hot | -0.2425 | dB | 4 | schematic, kv_core extracted | tone |
 | Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 107.67 | ss_hot | 95.3244 | uV rms | 4 | schematic, linear path | noise |
-| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.97 | ff_cold | 85.46 | % | 4 | schematic, kv_core extracted | eff |
-| Efficiency under mismatch | at least 65 | 83.59 | tt sample 10 |  | % | 10 | schematic, kv_core extracted | eff |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.98 | ff_cold | 85.55 | % | 4 | schematic, kv_core extracted | eff |
+| Efficiency under mismatch | at least 65 | 83.4 | tt sample 10 |  | % | 10 | schematic, kv_core extracted | eff |
 | Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6389 | ss_cold | 0.6221 | us | 4 | schematic, kv_core extracted | wake |
-| Power-down supply current at 85 C | at most 20 | 0.379 | ff_cold temp=85 | 0.1347 | uA | 4 | schematic, kv_core extracted | pd |
+| Power-down supply current at 85 C | at most 20 | 0.3789 | ff_cold temp=85 | 0.1348 | uA | 4 | schematic, kv_core extracted | pd |
 | Idle supply power, 0.9 V, no load | at most 12 | 11.77 | tt | 11.77 | mW | 1 | schematic, kv_core extracted | idle |
 | Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.969 | tt | 6.969 | mV | 1 | schematic, kv_core extracted | levels |
-| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.118 | ff_cold | 6.969 | mV | 4 | schematic, kv_core extracted | levels |
-| Switcher share of the DC load current | at least 90 | 95.06 | ss_hot | 97.0 | % | 4 | schematic, kv_core extracted | levels |
+| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.117 | ff_cold | 6.969 | mV | 4 | schematic, kv_core extracted | levels |
+| Switcher share of the DC load current | at least 90 | 95.17 | ss_hot | 96.84 | % | 4 | schematic, kv_core extracted | levels |
 | Phase margin, worst loop of the linear amplifier | at least 45 | 49.113 | tt temp=85 | 49.113 to 53.3405 | deg | 8 | schematic, linear path | stab |
-| Model ripple against transistors | at most 25 | 20.174 | ff_cold | 9.608 | % | 4 | model against transistors (kv_core extracted) | model |
+| Model ripple against transistors | at most 25 | 19.965 | ff_cold | 10.292 | % | 4 | model against transistors (kv_core extracted) | model |
 | Sequencer bench failures | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 | Sequencer unknown outputs after reset | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 | Sequencer worst slack, slow and fast corners | at least 0 | 0.1402 | tt | 0.1402 | ns | 1 | routed gates (OpenROAD) | seq_flow |
 | Sequencer routing and DRC violations | at most 0 | 0 | tt | 0.0 |  | 1 | routed gates (OpenROAD) | seq_flow |
 | Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 | tt temp=85 | 1.0 |  | 4 | schematic, kv_core extracted | pd |
-| VSW through the power-down drain, lowest | at least -0.3 | -0.0435 | ss_cold temp=85 | -0.0267 | V | 4 | schematic, kv_core extracted | pd |
-| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9482 | ff_cold temp=85 | 0.8961 | V | 4 | schematic, kv_core extracted | pd |
-| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.25 | ss_hot | 1.907 | mV | 4 | schematic, kv_core extracted | wake |
-| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 3.708 | tt temp=85 | 3.708 | mV | 4 | schematic, kv_core extracted | pd |
-| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.444 | ss_hot | 7.097 | mV pp | 4 | schematic, kv_core extracted | levels |
-| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.04 | ss_hot | 13.97 | mV pp | 4 | schematic, kv_core extracted | levels |
+| VSW through the power-down drain, lowest | at least -0.3 | -0.04229 | ss_cold temp=85 | -0.02667 | V | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9459 | ff_cold temp=85 | 0.8962 | V | 4 | schematic, kv_core extracted | pd |
+| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.495 | ss_hot | 2.032 | mV | 4 | schematic, kv_core extracted | wake |
+| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 3.411 | tt temp=85 | 3.411 | mV | 4 | schematic, kv_core extracted | pd |
+| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.468 | ss_hot | 7.038 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.13 | ss_hot | 13.82 | mV pp | 4 | schematic, kv_core extracted | levels |
 | Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 6.0993 | tt sample 4 |  | mV | 10 | kv_core extracted | core_offset |
 | Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 | tt | 1.0 |  | 4 | schematic, block | seq_step |
 | kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | ff_cold temp=85 vdd=1.71 |  | V | 1 | schematic, block | integ |
@@ -132,7 +132,7 @@ kv_core alone (`signoff run signoff/kv_core.toml` in the same CI run, kv_core ex
 PASS): closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, 0.074-0.186 ohm over the four corners (limit 1.2), with DRC, LVS and
 the planted layout fault caught.
 
-The model agrees with the transistors' ripple within 3.0-20.2% over the four corners, 9.6% at tt (row model_ripple). The stretch
+The model agrees with the transistors' ripple within 2.6-20.0% over the four corners, 10.3% at tt (row model_ripple). The stretch
 ripple (10 mV pp) is missed at tt and ss_hot, and the planned 15% model error is missed at ff_cold.
 signoff/pending lists the project's own open items.
 

@@ -498,3 +498,10 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
 99. **Model: the clock-loss timer unlike kv_clkdet's.** What: the model's timer ran from CLK's
     rise only, with a fixed 300 ns, and ran without bias. Fix: retriggered by either edge, off
     while bias_en is low, t_lost fitted from kv_clkdet's own bench at the corner (307 ns at tt).
+100. **Whole-loop figures move between equal builds.** What: two CI runs of the same circuits
+    (commits 3a81075 and 79203db, which differ only in the model bench) gave ripple at tt 10.13
+    and 10.21 mV pp, ripple at 1.4 V at ss_hot 19.04 and 19.13 mV pp, efficiency at tt 85.46 and
+    85.55%. Cause: Magic writes kv_core's extracted capacitors in a different order on each build
+    (the same 1352 capacitors and values, sorted), so the matrix's round-off differs, and the
+    switching loop amplifies it. Fix: none yet; a row's margin must cover about 1% of run-to-run
+    spread, which ripple at 1.4 V (19.13 of 20 mV pp) barely does.
