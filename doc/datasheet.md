@@ -144,7 +144,7 @@ are in doc/records.md.
 ## Plots
 
 The plots are drawn by doc/plots.gp (`make plots`) from the runs it names: the transistors' ripple
-and wake-up at tt (`signoff sim`, kv_core extracted, commit PLOT_COMMIT) and the model's long
+and wake-up at tt (`signoff sim`, kv_core extracted, commit 79203db) and the model's long
 records with the parameters fitted at tt (doc/records.md).
 
 ![Ripple at 0.9 V](plot_ripple.png)
