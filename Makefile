@@ -119,10 +119,14 @@ model/params_tt.txt: $(MODEL_TT)
 track: $(MODEL_TT)
 	tclsh scripts/model_records.tcl track $(MODEL_TT) build/model_track.txt
 	cat build/model_track.txt
+# The efficiency row's limit is for 1.4 V, so `signoff sim` exits non-zero for the lower levels;
+# the three runs are then required by name in its log instead.
 effcurve: $(MODEL_TT)
 	tclsh scripts/model_records.tcl effcurve $(MODEL_TT) build/model_effcurve.txt
 	signoff sim signoff/kabvolt.toml eff --corner tt --at lv=0.3,0.9,1.4 --samples 0 -j 2 --out build/model/eff_tt \
-	  > build/model/eff_tt.log
+	  > build/model/eff_tt.log || true
+	for l in 0.3 0.9 1.4; do grep -q "^eff tt lv=$$l: .*efficiency_pct=" build/model/eff_tt.log \
+	  || { echo "effcurve: no transistor run at $$l V (build/model/eff_tt.log)" >&2; exit 1; }; done
 	tclsh scripts/model_records.tcl eff_transistors build/model/eff_tt build/model_effcurve.txt
 	cat build/model_effcurve.txt
 

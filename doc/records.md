@@ -24,13 +24,15 @@ wake-up is about 8 us of the whole loop).
 The model runs at each DC level into 20 ohm with the tt parameters above, and efficiency is load
 power over supply power from 3.5 to 4.5 us. Beside it, the transistors' points come from
 benches/eff.sp at tt with its level changed (`signoff sim ... eff --at lv=0.3,0.9,1.4`, kv_core
-extracted, commit 79203db), read over 4 to 5 us.
+extracted, on the design of commit 79203db), read over 4 to 5 us.
 
 | VPA (V) | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 | 1.3 | 1.4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | model (%) | 27.97 | 39.87 | 49.95 | 58.06 | 64.57 | 69.73 | 73.88 | 77.23 | 79.97 | 82.28 | 84.08 | 85.24 |
-| transistors (%) | EFF03 | | | | | | EFF09 | | | | | EFF14 |
+| transistors (%) | 27.23 | | | | | | 74.32 | | | | | 85.65 |
 
+The model is within 0.8 points of the transistors at all three levels. The transistors' 85.65% at
+1.4 V is CI's 85.55% of the same deck, moved by the extraction's capacitor order (failure note 100).
 At low levels the fixed power dominates (about 9.9 mW at tt in the model's fit: 5.1 mA of
 quiescent current and 66 pJ of gate drive a period), so the efficiency falls to about 28% at
 0.3 V; the specification's row is at 1.4 V only.
