@@ -505,3 +505,19 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     (the same 1352 capacitors and values, sorted), so the matrix's round-off differs, and the
     switching loop amplifies it. Fix: none yet; a row's margin must cover about 1% of run-to-run
     spread, which ripple at 1.4 V (19.13 of 20 mV pp) barely does.
+101. **Logic bench: VSW checks failed on the model.** What: the first bench around the model
+    counted five failures, VSW at -0.62 and 2.42 V through each drain and clock loss. Cause: the
+    model has no switching-node capacitance, so a dead time swings VSW a whole body diode past the
+    rail, which the transistors do not (pd rows: -0.04 to 0.95 V). Fix: the logic bench judges the
+    sequence and VPA only; VSW stays with the transistors' rows.
+102. **Logic bench: six minutes a run.** What: 52 us of model time at the ripple bench's 20 ps
+    step took 356 s in Icarus. Fix: the logic bench steps the model at 0.1 ns (79 s, the same 0
+    failures); the ripple comparison keeps 20 ps.
+103. **Planted ramp fault: a size the kit ignores.** What: the first patch set C_R's MF to 2 and
+    ramp.sp at tt read 0.698 V pp, as without it. Cause: the kit's cap_mim_m3_1 subcircuit takes
+    mult, not MF, so MF changes nothing in ngspice. Fix: the fault enters C_R as 26 x 52 um (0.353 V
+    pp at tt).
+104. **A kv_integ fault not caught.** What: the high clamp's sensor at four times its reference
+    (W 40 um) raised the clamp's leak at 0.95 V only to 536 nA at ff, 85 C, 1.71 V (limit 1000 nA,
+    143.6 nA without it). Fix: not used as a planted fault; the second circuit fault is in
+    kv_clkdet, where its row catches it at every corner.
