@@ -29,6 +29,16 @@ proc kvmeas::read_table {file} {
             error "kvmeas: $file: the first line is numbers, not vector names (wr_vecnames unset?)"
         }
     }
+
+    # a repeated name would interleave two vectors in one column
+    set seen {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {[dict exists $seen $key]} {
+            error "kvmeas: $file: the header names '$name' twice"
+        }
+        dict set seen $key 1
+    }
     foreach name $names { set col($name) {} }
     set lineno 1
     foreach line [lrange $lines 1 end] {
@@ -38,10 +48,7 @@ proc kvmeas::read_table {file} {
             error "kvmeas: $file data row $lineno: [llength $vals] fields, header has $n"
         }
         foreach name $names v $vals {
-            if {![string is double -strict $v] || [string match -nocase *nan* $v]
-                    || [string match -nocase *inf* $v]} {
-                error "kvmeas: $file data row $lineno: '$v' is not a number"
-            }
+            if {![number $v]} { error "kvmeas: $file data row $lineno: '$v' is not a number" }
             lappend col($name) $v
         }
     }
@@ -54,6 +61,12 @@ proc kvmeas::read_table {file} {
     set cols {}
     foreach name $names { dict set cols $name $col($name) }
     return [dict create names $names cols $cols]
+}
+
+# Decimal numbers only, as wrdata writes them: Tcl's own reading would also take nan, inf, hex
+# (0x10) and binary (0b1), none of which ngspice prints for a sample.
+proc kvmeas::number {v} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]
 }
 
 # column TABLE NAME -> the values of one vector (case-insensitive name, as ngspice lowers them)
@@ -123,9 +136,19 @@ proc kvmeas::extremes {t v t0 t1} {
 }
 
 # crossings T V LEVEL DIR ?T0 T1? -> times at which V crosses LEVEL going DIR (up or down),
-# interpolated between samples, inside [T0, T1] when given
-proc kvmeas::crossings {t v level dir {t0 -Inf} {t1 Inf}} {
+# interpolated between samples, inside [T0, T1] when given (T0 inside the record)
+proc kvmeas::crossings {t v level dir {t0 {}} {t1 {}}} {
     if {$dir ni {up down}} { error "kvmeas: crossing direction '$dir' is neither up nor down" }
+    set first [lindex $t 0]; set last [lindex $t end]
+    if {$t0 eq {}} { set t0 $first }
+    if {$t1 eq {}} { set t1 $last }
+    if {$t1 <= $t0} { error "kvmeas: empty window $t0..$t1" }
+
+    # The end may run past the record, as a search for the edge that follows another does: only
+    # the record is searched. A start outside the record is refused.
+    if {$t0 < $first || $t0 > $last} {
+        error "kvmeas: window $t0..$t1 starts outside the record $first..$last"
+    }
     set out {}
     set tp {}; set vp {}
     foreach ti $t vi $v {
@@ -146,6 +169,11 @@ proc kvmeas::crossings {t v level dir {t0 -Inf} {t1 Inf}} {
 # an edge that rings across one level between the two counts once
 proc kvmeas::swings {t v lo hi t0 t1} {
     if {$lo >= $hi} { error "kvmeas: swing levels $lo and $hi are not in order" }
+    if {$t1 <= $t0} { error "kvmeas: empty window $t0..$t1" }
+    set first [lindex $t 0]; set last [lindex $t end]
+    if {$t0 < $first || $t1 > $last} {
+        error "kvmeas: window $t0..$t1 lies outside the record $first..$last"
+    }
     set n 0; set low 0
     foreach ti $t vi $v {
         if {$ti < $t0 || $ti > $t1} continue
@@ -180,22 +208,39 @@ proc kvmeas::fourier {t v f t0 cycles} {
 }
 
 # gain_db T VIN VOUT F T0 CYCLES -> 20 log10 |VOUT(F)| / |VIN(F)|
+# The input must hold a tone at F: its component there at least a millionth of the input's
+# largest magnitude (below that it is rounding) and a quarter of its peak to peak (else the
+# input is mostly something other than the tone).
 proc kvmeas::gain_db {t vin vout f t0 cycles} {
     set ai [lindex [fourier $t $vin $f $t0 $cycles] 0]
     set ao [lindex [fourier $t $vout $f $t0 $cycles] 0]
-    if {$ai <= 0.0} { error "kvmeas: no input component at $f Hz" }
+    lassign [extremes $t $vin $t0 [expr {$t0 + $cycles / double($f)}]] lo hi
+    set floor [expr {max(1e-6 * max(abs($lo), abs($hi)), 0.25 * ($hi - $lo))}]
+    if {$ai <= 0.0 || $ai < $floor} {
+        error [format "kvmeas: no input tone at %g Hz: %.3g V there, under the floor of %.3g V" \
+            $f $ai $floor]
+    }
+    if {$ao <= 0.0} { error "kvmeas: no output component at $f Hz: the gain is not a number" }
     return [expr {20.0 * log10($ao / $ai)}]
 }
 
 # settle_time T V TARGET TOL TSTART -> time from TSTART after which |V - TARGET| <= TOL to the
-# record's end. Refuses a record that ends outside the band or settles in its last 5%.
+# record's end. Refuses a record that ends outside the band or settles in its last 5%, and one
+# that never left the band after TSTART (a zero would read as an instant settling).
 proc kvmeas::settle_time {t v target tol tstart} {
     set tend [lindex $t end]
+    if {$tol <= 0} { error "kvmeas: settling band +- $tol is not positive" }
     if {$tstart >= $tend} { error "kvmeas: start $tstart is past the record's end $tend" }
-    set lastout $tstart
+    if {$tstart < [lindex $t 0]} {
+        error "kvmeas: start $tstart is before the record's start [lindex $t 0]"
+    }
+    set lastout {}
     foreach ti $t vi $v {
         if {$ti < $tstart} continue
         if {abs($vi - $target) > $tol} { set lastout $ti }
+    }
+    if {$lastout eq {}} {
+        error "kvmeas: the signal never left $target +- $tol after $tstart: no settling to time"
     }
     if {$lastout >= $tend} { error "kvmeas: the signal ends outside $target +- $tol" }
     if {$lastout > $tend - 0.05 * ($tend - $tstart)} {

@@ -16,15 +16,21 @@ proc schedule {dir} {
     if {[llength $lines] != 1} { fail "run.log holds [llength $lines] kvsched lines, not one" }
     set s {}
     foreach kv [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end] {
-        if {![regexp {^(\w+)=(\S+)$} $kv -> k v] || ![string is double -strict $v]} {
+        if {![regexp {^(\w+)=(\S+)$} $kv -> k v] || ![kvmeas::number $v]} {
             fail "unparsed schedule item '$kv'"
         }
+        if {[dict exists $s $k]} { fail "the schedule gives $k twice" }
         dict set s $k $v
     }
     return $s
 }
 
-proc figure {name value {fmt %.4g}} { puts "$name = [format $fmt $value]" }
+proc figure {name value {fmt %.4g}} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        fail "$name is '$value', not a finite number"
+    }
+    puts "$name = [format $fmt $value]"
+}
 
 # A figure defined at a level (1.4 V for efficiency, 0.9 V for ripple, idle, tone) is refused when
 # VPA is not at that level over the window: the loop did not do its job, so the figure would not be
@@ -56,6 +62,9 @@ proc loop_ran {tab s t0 t1 {rl {}}} {
     set vdd [dict get $s vdd]
     set edges [kvmeas::swings $t [kvmeas::column $tab v(vsw)] [expr {0.25 * $vdd}] [expr {0.75 * $vdd}] $t0 $t1]
     set periods [expr {round(($t1 - $t0) / [dict get $s tck])}]
+    if {$periods < 2} {
+        fail "the window holds $periods switching periods, too few to show the switcher running"
+    }
     if {abs($edges - $periods) > 1} {
         fail "VSW rose $edges times in $periods switching periods: the switcher did not run, no figure"
     }
@@ -184,7 +193,7 @@ proc main {bench} {
             # and VPA's peak to peak there (the switching ripple at 0.3 and 1.4 V).
             sequence_ok $tab $s [dict get $s tl3]
             set il [kvmeas::column $tab i(vil)]
-            set err 0.0; set share 100.0
+            set err 0.0; set share Inf
             foreach k {1 2 3} {
                 set t1 [dict get $s tl$k]; set t0 [expr {$t1 - [dict get $s tw]}]
                 loop_ran $tab $s $t0 $t1
@@ -227,7 +236,7 @@ proc main {bench} {
             loop_ran $tab $s $t0 $t1 [dict get $s rl]
             at_level $t $vpa $s $t0 $t1
             figure gain_db [kvmeas::gain_db $t [kvmeas::column $tab v(env_s)] $vpa \
-                [dict get $s f] $t0 [expr {int([dict get $s cycles])}]]
+                [dict get $s f] $t0 [dict get $s cycles]]
         }
         eff - idle {
             set t0 [dict get $s tw0]; set t1 [dict get $s tw1]

@@ -77,4 +77,67 @@ test crossings-1 {rising and falling crossings interpolated, in both orders of t
     list [kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.25 up] [kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.75 down]
 } -result {{0.25 2.25} 1.25}
 
+# GARBLED INPUTS
+test table-5 {a vector written twice is refused, not interleaved} -body {
+    case dup_column.txt
+} -returnCodes error -match glob -result {*names 'v(vpa)' twice}
+test table-6 {names that differ only in case are the same vector} -body {
+    case dup_column_case.txt
+} -returnCodes error -match glob -result {*names 'V(VPA)' twice}
+test table-7 {a row with a field too many is refused} -body {
+    case extra_field.txt
+} -returnCodes error -match glob -result {*row 4: 3 fields, header has 2}
+test table-8 {a cell Tcl would read as hexadecimal is not a number} -body {
+    case hex_cell.txt
+} -returnCodes error -match glob -result {*'0x10' is not a number}
+test window-1 {an empty window is refused} -body {
+    set c [case ripple_window.txt]
+    kvmeas::mean [kvmeas::column $c time] [kvmeas::column $c v(vpa)] 1e-6 1e-6
+} -returnCodes error -match glob -result {*empty window*}
+test swings-3 {a window past the record's end is refused, not counted as no swing} -body {
+    kvmeas::swings {0 1 2 3} {0 1.8 0 1.8} 0.45 1.35 5 9
+} -returnCodes error -match glob -result {*outside the record*}
+test swings-4 {an empty window is refused} -body {
+    kvmeas::swings {0 1 2 3} {0 1.8 0 1.8} 0.45 1.35 2 2
+} -returnCodes error -match glob -result {*empty window*}
+test crossings-2 {a window that starts past the record's end is refused, not an empty list} -body {
+    kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.5 up 5 9
+} -returnCodes error -match glob -result {*starts outside the record*}
+test crossings-3 {a window that starts before the record is refused} -body {
+    kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.5 up -1 2
+} -returnCodes error -match glob -result {*starts outside the record*}
+test crossings-4 {a reversed window is refused} -body {
+    kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.5 up 2 1
+} -returnCodes error -match glob -result {*empty window*}
+test crossings-5 {a window whose end runs past the record searches the record} -body {
+    kvmeas::crossings {0 1 2 3} {0 1 0 1} 0.5 up 1 9
+} -result 2.5
+test settle-3 {a signal that never left the band is refused, not settled in 0 s} -body {
+    set c [case settle_step.txt]
+    kvmeas::settle_time [kvmeas::column $c time] [kvmeas::column $c v(vpa)] 0.9 0.02 3e-6
+} -returnCodes error -match glob -result {*never left 0.9 +- 0.02*}
+test settle-4 {a start before the record is refused} -body {
+    kvmeas::settle_time {0 1 2 3} {0 1 1 1} 1 0.1 -1
+} -returnCodes error -match glob -result {*before the record's start*}
+test fourier-4 {a constant input has no tone: refused, not 0 dB} -body {
+    set c [case fourier_gain.txt]
+    set t [kvmeas::column $c time]
+    kvmeas::gain_db $t [lmap x $t {expr {0.9}}] [lmap x $t {expr {0.9}}] 5e6 0.2e-6 4
+} -returnCodes error -match glob -result {*no input tone at 5e+06 Hz*}
+test fourier-5 {an input of 1 mV pp pseudo-random steps has no tone: under a quarter of its swing} -body {
+    set c [case fourier_gain.txt]
+    set t [kvmeas::column $c time]
+    set x 12345
+    set vin [lmap ti $t {
+        set x [expr {(1103515245 * $x + 12345) % 2147483648}]
+        expr {0.9 + 1e-3 * ($x / 2147483648.0 - 0.5)}
+    }]
+    kvmeas::gain_db $t $vin [kvmeas::column $c v(vpa)] 5e6 0.2e-6 4
+} -returnCodes error -match glob -result {*no input tone at 5e+06 Hz*}
+test fourier-6 {an output with no component at all is refused, not -Inf dB} -body {
+    set c [case fourier_gain.txt]
+    set t [kvmeas::column $c time]
+    kvmeas::gain_db $t [kvmeas::column $c v(env)] [lmap x $t {expr {0.0}}] 5e6 0.2e-6 4
+} -returnCodes error -match glob -result {*no output component*}
+
 cleanupTests
