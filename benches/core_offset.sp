@@ -18,7 +18,7 @@ VSN isns 0 0.6
 VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 .control
 set num_threads=1
 let worst = 0

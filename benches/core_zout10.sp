@@ -19,7 +19,7 @@ RL vpa 0 20
 * the switcher's DC share of the load comes from this source, as in the loop, so the buffer sits
 * at its quiescent point and carries only the ripple
 IZ 0 vpa dc 45m ac 1
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 .control
 set num_threads=1
 op

@@ -19,7 +19,7 @@ RENV env_s env 50
 RL vpa vl 1e9
 VIL vl 0 0
 VSN isns 0 0.6
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao otao vpa mi mi kv_core
 .control
 set num_threads=1
 let nmax = 0

@@ -1,5 +1,6 @@
 * stab: loop gain of the linear amplifier's global loop and of its local loops over VPA 0.3-1.4 V (Tian probe)
-* The linear path: kv_bias and kv_core_open (kv_core with its loop taps as pins, spice/kv_core.spice),
+* The linear path: kv_bias and kv_core, whose loop taps are its ports (OTAO and BUFI, FL and VPA, MI
+* and MIK), so that the probes break the loops between pins of the drawn core's extracted netlist.
 * IBIAS 10 uA from a bench-only rail with a clamp, BIAS_EN and LA_EN high through 50 ohm, ENV swept
 * from 0.3 to 1.4 V in 50 mV steps through 50 ohm (23 levels: both follower hand-over regions, about
 * 0.75 V and 1.05 V, are crossed point by point), VPA open or into 20 ohm, ISNS held at 0.6 V (the
@@ -7,26 +8,30 @@
 * Each loop is broken by a 0 V source (voltage injection, + on the loop's input side) and a current
 * source into its driven side (current injection); two ac runs give Middlebrook's Tv and Ti, and
 * T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian's result). Breaks: global (glob) between kv_ota's output and
-* kv_buf's input; local (loc) at the followers' source taps FNA FNB FPA FPB together: the four local
-* loops (each follower half through PG or NG) as one return ratio, which is what sets the buffer's
-* stability (a follower's loops measured alone are shadowed by the other's where both conduct). The
-* local loop is measured with the global loop opened for ac only (bench-only 1 H in series, 1 uF to
-* ground at kv_buf's input; both shrunk to nothing for the global measurement). The class-AB loop
-* (ab) is broken between kv_buf's minimum node MI and the injection devices' gates MIK, with every
-* other loop closed.
-* Prints, per point, LOOP_MMM_LOAD_fc_mhz and LOOP_MMM_LOAD_pm_deg (LOOP glob, loc or ab, MMM the ENV
-* level in mV, LOAD open or r20); a loop with no unity crossing is inactive there (its follower cut
-* off) and prints fc 0 and no margin; the crossover is the last falling unity crossing. Then:
+* kv_buf's input; local (loc) at the followers' source tap FL: the four local loops (each follower
+* half through PG or NG) as one return ratio, which is what sets the buffer's stability (a
+* follower's loops measured alone are shadowed by the other's where both conduct). The local loop is
+* measured with the global loop opened for ac only (bench-only 1 H in series, 1 uF to ground at
+* kv_buf's input; both shrunk to nothing for the global measurement). The class-AB loop (ab) is
+* broken between kv_buf's minimum node MI and the injection devices' gates MIK, with every other
+* loop closed.
+* Gain margin: -20 log10 |T| where T's phase passes an odd multiple of 180 deg with |T| below 1
+* (the larger |T| of the two points around the passage). Where the phase never gets there below
+* 2 GHz, the figure is -20 log10 |T(2 GHz)|, a lower bound, and LOOP_MMM_LOAD_gm_bound = 1 says so.
+* Prints, per point, LOOP_MMM_LOAD_fc_mhz, LOOP_MMM_LOAD_pm_deg and LOOP_MMM_LOAD_gm_db (LOOP glob,
+* loc or ab, MMM the ENV level in mV, LOAD open or r20); a loop with no unity crossing is inactive
+* there (its follower cut off) and prints fc 0 and no margin; the crossover is the last falling unity
+* crossing. Then:
 *   glob_fc_min_mhz, local_fc_min_mhz, ab_fc_min_mhz   the least crossovers of each kind
-*   pm_global_deg, pm_local_deg, pm_ab_deg             the worst margin of each kind
-*   pm_deg                               the row's figure: the worst margin of any active loop
-*   pm_worst_vpa_v                       the ENV level (= VPA) where pm_deg occurs
-*   pm_worst_r20                         1 when that point is the 20 ohm load, 0 when open
+*   pm_global_deg, pm_local_deg, pm_ab_deg             the worst phase margin of each kind
+*   gm_global_db, gm_local_db, gm_ab_db                the worst gain margin of each kind
+*   pm_worst_vpa_v, pm_worst_r20                       where the worst phase margin occurs
 *   pm_points                            the count of active loops measured (138 when all are active)
-.include $ROOT/spice/kv_core.spice
-.include $ROOT/build/xschem/kv_ota.spice
-.include $ROOT/build/xschem/kv_buf.spice
-.include $ROOT/build/xschem/kv_sense.spice
+*   glob_points, loc_points, ab_points   the count of points where each kind crossed (46 each)
+*   gm_bounds                            the count of gain margins that are lower bounds
+*   pm_deg, gm_db                        the worst margins of any active loop, printed only when
+*                                        the global loop crossed at all 46 points: a dead or
+*                                        half-dead amplifier prints neither, and its rows fail
 VDD vdda 0 {vdd}
 * bias: IBIAS from a bench-only rail, clamped to it
 VBR vbr 0 {vdd}
@@ -40,7 +45,7 @@ VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
 VSN isns 0 0.6
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl fl fl fl mi mik kv_core_open
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl mi mik kv_core
 * probes: V* in series (+ at the loop's input), I* into the driven side
 VPG g1 otao dc 0 ac 0
 IPG 0 otao dc 0 ac 0
@@ -55,12 +60,20 @@ set num_threads=1
 let pmw = 180
 let pmg = 180
 let pml = 180
+let pma = 180
+let gmw = 1000
+let gmg = 1000
+let gml = 1000
+let gma = 1000
 let vw = 0
 let rw = 0
 let npts = 0
+let nglob = 0
+let nloc = 0
+let nab = 0
+let nbound = 0
 let fcg = 1e12
 let fcl = 1e12
-let pma = 180
 let fca = 1e12
 let il = 0
 while il < 23
@@ -99,9 +112,26 @@ while il < 23
       let pm = 180 + phc
       let pm = pm - 360*floor((pm + 180)/360)
       let fcm = fc/1e6
+      let nf = length(tm)
+      let pw = ph - 360*floor((ph + 180)/360)
+      let tlo = tm[0,nf-2]
+      let thi = tm[1,nf-1]
+      let tpair = (tlo + thi + abs(tlo - thi))/2
+      let cand = (abs(pw[1,nf-1] - pw[0,nf-2]) gt 180) * (tpair lt 1)
+      let gmv = -db(tpair)*cand + 1000*(1 - cand)
+      let gm = vecmin(gmv)
+      let gbound = 0
+      if gm > 999
+        let gm = -db(tm[nf-1])
+        let gbound = 1
+        let nbound = nbound + 1
+      end
       echo "glob_{$&lmv}_{$ld}_fc_mhz = $&fcm"
       echo "glob_{$&lmv}_{$ld}_pm_deg = $&pm"
+      echo "glob_{$&lmv}_{$ld}_gm_db = $&gm"
+      echo "glob_{$&lmv}_{$ld}_gm_bound = $&gbound"
       let npts = npts + 1
+      let nglob = nglob + 1
       if pm < pmw
         let pmw = pm
         let vw = lev
@@ -110,6 +140,12 @@ while il < 23
       if pm < pmg
         let pmg = pm
       end
+      if gm < gmw
+        let gmw = gm
+      end
+      if gm < gmg
+        let gmg = gm
+      end
       if fc < fcg
         let fcg = fc
       end
@@ -117,7 +153,7 @@ while il < 23
       echo "glob_{$&lmv}_{$ld}_fc_mhz = 0"
     end
     destroy all
-    * ---- local loops: followers' source taps to VPA, global loop opened for ac
+    * ---- local loops: followers' source tap to VPA, global loop opened for ac
     alter LOP = 1
     alter COP = 1u
     alter vls acmag=1
@@ -140,9 +176,26 @@ while il < 23
       let pm = 180 + phc
       let pm = pm - 360*floor((pm + 180)/360)
       let fcm = fc/1e6
+      let nf = length(tm)
+      let pw = ph - 360*floor((ph + 180)/360)
+      let tlo = tm[0,nf-2]
+      let thi = tm[1,nf-1]
+      let tpair = (tlo + thi + abs(tlo - thi))/2
+      let cand = (abs(pw[1,nf-1] - pw[0,nf-2]) gt 180) * (tpair lt 1)
+      let gmv = -db(tpair)*cand + 1000*(1 - cand)
+      let gm = vecmin(gmv)
+      let gbound = 0
+      if gm > 999
+        let gm = -db(tm[nf-1])
+        let gbound = 1
+        let nbound = nbound + 1
+      end
       echo "loc_{$&lmv}_{$ld}_fc_mhz = $&fcm"
       echo "loc_{$&lmv}_{$ld}_pm_deg = $&pm"
+      echo "loc_{$&lmv}_{$ld}_gm_db = $&gm"
+      echo "loc_{$&lmv}_{$ld}_gm_bound = $&gbound"
       let npts = npts + 1
+      let nloc = nloc + 1
       if pm < pmw
         let pmw = pm
         let vw = lev
@@ -150,6 +203,12 @@ while il < 23
       end
       if pm < pml
         let pml = pm
+      end
+      if gm < gmw
+        let gmw = gm
+      end
+      if gm < gml
+        let gml = gm
       end
       if fc < fcl
         let fcl = fc
@@ -181,9 +240,26 @@ while il < 23
       let pm = 180 + phc
       let pm = pm - 360*floor((pm + 180)/360)
       let fcm = fc/1e6
+      let nf = length(tm)
+      let pw = ph - 360*floor((ph + 180)/360)
+      let tlo = tm[0,nf-2]
+      let thi = tm[1,nf-1]
+      let tpair = (tlo + thi + abs(tlo - thi))/2
+      let cand = (abs(pw[1,nf-1] - pw[0,nf-2]) gt 180) * (tpair lt 1)
+      let gmv = -db(tpair)*cand + 1000*(1 - cand)
+      let gm = vecmin(gmv)
+      let gbound = 0
+      if gm > 999
+        let gm = -db(tm[nf-1])
+        let gbound = 1
+        let nbound = nbound + 1
+      end
       echo "ab_{$&lmv}_{$ld}_fc_mhz = $&fcm"
       echo "ab_{$&lmv}_{$ld}_pm_deg = $&pm"
+      echo "ab_{$&lmv}_{$ld}_gm_db = $&gm"
+      echo "ab_{$&lmv}_{$ld}_gm_bound = $&gbound"
       let npts = npts + 1
+      let nab = nab + 1
       if pm < pmw
         let pmw = pm
         let vw = lev
@@ -191,6 +267,12 @@ while il < 23
       end
       if pm < pma
         let pma = pm
+      end
+      if gm < gmw
+        let gmw = gm
+      end
+      if gm < gma
+        let gma = gm
       end
       if fc < fca
         let fca = fc
@@ -203,18 +285,38 @@ while il < 23
   end
   let il = il + 1
 end
-let fcgm = fcg/1e6
-let fclm = fcl/1e6
-let fcam = fca/1e6
-echo "glob_fc_min_mhz = $&fcgm"
-echo "local_fc_min_mhz = $&fclm"
-echo "ab_fc_min_mhz = $&fcam"
-echo "pm_global_deg = $&pmg"
-echo "pm_local_deg = $&pml"
-echo "pm_ab_deg = $&pma"
-echo "pm_worst_vpa_v = $&vw"
-echo "pm_worst_r20 = $&rw"
 echo "pm_points = $&npts"
-echo "pm_deg = $&pmw"
+echo "glob_points = $&nglob"
+echo "loc_points = $&nloc"
+echo "ab_points = $&nab"
+echo "gm_bounds = $&nbound"
+* each kind's worst only where that loop crossed somewhere, and the row's figures only where the
+* global loop crossed at every point
+if nglob > 0
+  let fcgm = fcg/1e6
+  echo "glob_fc_min_mhz = $&fcgm"
+  echo "pm_global_deg = $&pmg"
+  echo "gm_global_db = $&gmg"
+end
+if nloc > 0
+  let fclm = fcl/1e6
+  echo "local_fc_min_mhz = $&fclm"
+  echo "pm_local_deg = $&pml"
+  echo "gm_local_db = $&gml"
+end
+if nab > 0
+  let fcam = fca/1e6
+  echo "ab_fc_min_mhz = $&fcam"
+  echo "pm_ab_deg = $&pma"
+  echo "gm_ab_db = $&gma"
+end
+if nglob = 46
+  echo "pm_worst_vpa_v = $&vw"
+  echo "pm_worst_r20 = $&rw"
+  echo "pm_deg = $&pmw"
+  echo "gm_db = $&gmw"
+else
+  echo "stab: the global loop crossed unity at $&nglob of 46 points; no pm_deg or gm_db"
+end
 .endc
 .end

@@ -72,8 +72,8 @@ set devices {
     buf.MDP3   pfet_01v8          16  0.5    4  1  MI DN VDDA VDDA
     buf.ME2    nfet_01v8           8  0.5    2  1  MI MM VSSA VSSA
     buf.MK     nfet_01v8           4  0.5    1  1  MI MI VSSA VSSA
-    buf.MK2    nfet_01v8           3  0.5    1  1  XB MI VSSA VSSA
-    buf.MK3    nfet_01v8           6.5  0.5    1  1  QQ MI VSSA VSSA
+    buf.MK2    nfet_01v8           3  0.5    1  1  XB MIK VSSA VSSA
+    buf.MK3    nfet_01v8           6.5  0.5    1  1  QQ MIK VSSA VSSA
     buf.MQ     pfet_01v8          12  0.5    3  1  QQ QQ VDDA VDDA
     buf.MQ2    pfet_01v8          12  0.5    3  1  YA QQ VDDA VDDA
     buf.MPCS   pfet_01v8_hvt       3 0.15    1 1000  VPA PG VDDA VDDA
@@ -198,10 +198,10 @@ set devices {
 set pins {
     core {VDDA VDDA VSSA VSSA ENV ENV VPA VPA INP INP INN INN}
     ota {VDDA VDDA VSSA VSSA INP INP INN INN OUT OTAO IB IB_OTA EN LA_EN}
-    buf {VDDA VDDA VSSA VSSA IN OTAO VPA VPA PG PG NG NG IB IB_BUF EN LA_EN FNA VPA FNB VPA FPA VPA FPB VPA}
+    buf {VDDA VDDA VSSA VSSA IN BUFI VPA VPA PG PG NG NG IB IB_BUF EN LA_EN FNA FL FNB FL FPA FL FPB FL MI MI MIK MIK}
     sns {VDDA VDDA VSSA VSSA PG PG NG NG VPA VPA ISNS ISNS IB IB_SNS EN LA_EN}
 }
-set ports {VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN}
+set ports {VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FL MI MIK}
 
 foreach line [split [string trim $devices] \n] {
     set entry [regexp -inline -all {\S+} $line]
@@ -316,11 +316,11 @@ row n VSSA {buf.MINVN buf.MB2 buf.MB3 buf.MB6 buf.MBP buf.MSHB buf.MN3A buf.MN1A
 
 # followers and level shifters with their bodies at their sources, in isolated p-wells
 begin_row
-begin_segment iso OTAO
+begin_segment iso BUFI
 dev buf.MND
 end_segment
 gap 7.0
-begin_segment iso VPA
+begin_segment iso FL
 dev buf.MNSFA
 dev buf.MNSFB
 end_segment
@@ -341,11 +341,11 @@ row p VDDA {buf.MP1B buf.MP2B buf.MPRB buf.MP3B buf.MSP buf.MDP buf.MDP2 buf.MDP
 # p-channel followers and level shifters, and the sense amplifiers' input pairs, each group in
 # its own n-well tied to its sources
 begin_row
-begin_segment p OTAO
+begin_segment p BUFI
 dev buf.MPD
 end_segment
 gap 1.6
-begin_segment p VPA
+begin_segment p FL
 dev buf.MPSFA
 dev buf.MPSFB
 end_segment

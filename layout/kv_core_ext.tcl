@@ -24,7 +24,7 @@ ext2spice -o kv_core_ext.spice
 
 # the subcircuit line with kv_core's ports, in the schematic's order
 set f [open kv_core_ext.spice]; set text [read $f]; close $f
-regsub -line {^\.subckt kv_core_flat.*$} $text {.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN} text
+regsub -line {^\.subckt kv_core_flat.*$} $text {.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FL MI MIK} text
 
 # A merged transistor draws its mismatch once, from the kit's sigma over sqrt(l*w*mult): mult is
 # set to the finger count, so that the draw has the spread of the fingers' sum, as the schematic's

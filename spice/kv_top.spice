@@ -13,8 +13,9 @@
 * Bias: IBIAS behind a switch, one 10 uA sink a block.
 XBIAS VDDA VSSA IBIAS bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
 
-* Linear amplifier with its sense replica; ISNS lands on the integrator's node VC.
-XCORE VDDA VSSA ENV VPA vc ib_ota ib_buf ib_sns la_en kv_core
+* Linear amplifier with its sense replica; ISNS lands on the integrator's node VC. Its loop taps
+* are joined here, at the core's edge: OTAO to BUFI, FL to VPA, MI to MIK.
+XCORE VDDA VSSA ENV VPA vc ib_ota ib_buf ib_sns la_en otao otao VPA mi mi kv_core
 
 * Current loop: integrator, ramp, PWM comparator, drivers and power switches.
 XINT  VDDA VSSA vc ENV int_pre ib_int la_en kv_integ

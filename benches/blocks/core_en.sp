@@ -22,7 +22,7 @@ RENV env_s env 50
 RL vpa 0 20
 RD vpa 0 140
 VSN isns 0 0.6
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 .save v(vpa) v(la_en)
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
 VSN isns 0 0.6
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao otao vpa mi mi kv_core
 .save i(VDD) i(VDB) v(vpa)
 .control
 set num_threads=1

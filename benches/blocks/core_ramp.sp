@@ -32,7 +32,7 @@ VSN isns 0 0.6
 VENV env_s 0 PWL(0 0.3 2u 0.3 22u 1.4 42u 0.3 43u 0.3)
 RENV env_s env 50
 RL vpa 0 20
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 * probes: unity copies into 1 MHz high-passes
 EHV hv 0 vpa env 1
 CHV hv hvo 1p

@@ -23,7 +23,7 @@ VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
 ISW 0 vpa PULSE(0 1m 0 50n 50n 1p 100n)
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 .save v(vpa) v(env_s)
 .control
 set num_threads=1

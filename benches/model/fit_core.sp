@@ -44,7 +44,7 @@ VINJ inj vpa 0
 ISW 0 inj PULSE({ilo} {ihi} 0 {duty*tck} {(1-duty)*tck} 1p {tck})
 
 XB vdda vssa ibias bias_en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bias
-XC vdda vssa env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda vssa env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 RIB1 ib_int vdda 10k
 RIB2 ib_ramp vdda 10k
 RIB3 ib_cmp vdda 10k

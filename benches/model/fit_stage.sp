@@ -57,7 +57,7 @@ RL vpa 0 {rl}
 CWV vpa vssa 1p
 ILD 0 vpa {isw}
 VSN isns 0 0.6
-XC vdda vssa env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda vssa env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 
 * SWITCHER AT THE DUTY OF 0.9 V
 Vpwm pwms 0 PULSE(0 {vdd} 20n 1n 1n {duty*tck-1n} {tck})
