@@ -16,7 +16,8 @@
 * broken between kv_buf's minimum node MI and the injection devices' gates MIK, with every other
 * loop closed.
 * Gain margin: -20 log10 |T| where T's phase passes an odd multiple of 180 deg with |T| below 1
-* (the larger |T| of the two points around the passage). Where the phase never gets there below
+* (|T| in dB interpolated linearly in phase between the two points around the passage; the sweep
+* has 20 points a decade). Where the phase never gets there below
 * 2 GHz, the figure is -20 log10 |T(2 GHz)|, a lower bound, and LOOP_MMM_LOAD_gm_bound = 1 says so.
 * Prints, per point, LOOP_MMM_LOAD_fc_mhz, LOOP_MMM_LOAD_pm_deg and LOOP_MMM_LOAD_gm_db (LOOP glob,
 * loc or ab, MMM the ENV level in mV, LOAD open or r20); a loop with no unity crossing is inactive
@@ -113,12 +114,18 @@ while il < 23
       let pm = pm - 360*floor((pm + 180)/360)
       let fcm = fc/1e6
       let nf = length(tm)
-      let pw = ph - 360*floor((ph + 180)/360)
-      let tlo = tm[0,nf-2]
-      let thi = tm[1,nf-1]
-      let tpair = (tlo + thi + abs(tlo - thi))/2
-      let cand = (abs(pw[1,nf-1] - pw[0,nf-2]) gt 180) * (tpair lt 1)
-      let gmv = -db(tpair)*cand + 1000*(1 - cand)
+      let wrap = floor((ph + 180)/360)
+      let wlo = wrap[0,nf-2]
+      let whi = wrap[1,nf-1]
+      let pass = wlo ne whi
+      let target = 180*(wlo + whi + abs(wlo - whi)) - 180
+      let plo = ph[0,nf-2]
+      let span = (ph[1,nf-1] - plo)*pass + (1 - pass)
+      let tdb = db(tm)
+      let dlo = tdb[0,nf-2]
+      let dcross = dlo + (target - plo)/span*(tdb[1,nf-1] - dlo)
+      let cand = pass*(dcross lt 0)
+      let gmv = -dcross*cand + 1000*(1 - cand)
       let gm = vecmin(gmv)
       let gbound = 0
       if gm > 999
@@ -177,12 +184,18 @@ while il < 23
       let pm = pm - 360*floor((pm + 180)/360)
       let fcm = fc/1e6
       let nf = length(tm)
-      let pw = ph - 360*floor((ph + 180)/360)
-      let tlo = tm[0,nf-2]
-      let thi = tm[1,nf-1]
-      let tpair = (tlo + thi + abs(tlo - thi))/2
-      let cand = (abs(pw[1,nf-1] - pw[0,nf-2]) gt 180) * (tpair lt 1)
-      let gmv = -db(tpair)*cand + 1000*(1 - cand)
+      let wrap = floor((ph + 180)/360)
+      let wlo = wrap[0,nf-2]
+      let whi = wrap[1,nf-1]
+      let pass = wlo ne whi
+      let target = 180*(wlo + whi + abs(wlo - whi)) - 180
+      let plo = ph[0,nf-2]
+      let span = (ph[1,nf-1] - plo)*pass + (1 - pass)
+      let tdb = db(tm)
+      let dlo = tdb[0,nf-2]
+      let dcross = dlo + (target - plo)/span*(tdb[1,nf-1] - dlo)
+      let cand = pass*(dcross lt 0)
+      let gmv = -dcross*cand + 1000*(1 - cand)
       let gm = vecmin(gmv)
       let gbound = 0
       if gm > 999
@@ -241,12 +254,18 @@ while il < 23
       let pm = pm - 360*floor((pm + 180)/360)
       let fcm = fc/1e6
       let nf = length(tm)
-      let pw = ph - 360*floor((ph + 180)/360)
-      let tlo = tm[0,nf-2]
-      let thi = tm[1,nf-1]
-      let tpair = (tlo + thi + abs(tlo - thi))/2
-      let cand = (abs(pw[1,nf-1] - pw[0,nf-2]) gt 180) * (tpair lt 1)
-      let gmv = -db(tpair)*cand + 1000*(1 - cand)
+      let wrap = floor((ph + 180)/360)
+      let wlo = wrap[0,nf-2]
+      let whi = wrap[1,nf-1]
+      let pass = wlo ne whi
+      let target = 180*(wlo + whi + abs(wlo - whi)) - 180
+      let plo = ph[0,nf-2]
+      let span = (ph[1,nf-1] - plo)*pass + (1 - pass)
+      let tdb = db(tm)
+      let dlo = tdb[0,nf-2]
+      let dcross = dlo + (target - plo)/span*(tdb[1,nf-1] - dlo)
+      let cand = pass*(dcross lt 0)
+      let gmv = -dcross*cand + 1000*(1 - cand)
       let gm = vecmin(gmv)
       let gbound = 0
       if gm > 999

@@ -5,12 +5,12 @@ source [file join [file dirname [info script]] kv_procs.tcl]
 # As in build/xschem/*.spice: name, model, W, L, nf, m, then the terminals (d g s b, or the
 # two ends of a resistor or capacitor). Resistors and capacitors take W and L in um.
 set devices {
-    core.RT1   res_high_po         4   66    -  1  ENV INP VSSA
-    core.RB1   res_high_po         4   66    -  1  INP VSSA VSSA
-    core.RT2   res_high_po         4   66    -  1  VPA INN VSSA
-    core.RB2   res_high_po         4   66    -  1  INN VSSA VSSA
-    core.CT1   cap_mim_m3_1       32   32    -  1  ENV INP
-    core.CT2   cap_mim_m3_1       32   32    -  1  VPA INN
+    core.RT1   res_high_po         4   76    -  1  ENV INP VSSA
+    core.RB1   res_high_po         4   76    -  1  INP VSSA VSSA
+    core.RT2   res_high_po         4   76    -  1  VPA INN VSSA
+    core.RB2   res_high_po         4   76    -  1  INN VSSA VSSA
+    core.CT1   cap_mim_m3_1       30   30    -  1  ENV INP
+    core.CT2   cap_mim_m3_1       30   30    -  1  VPA INN
     ota.MINVP  pfet_01v8           1 0.15    1  1  ENB EN VDDA VDDA
     ota.MINVN  nfet_01v8         0.5 0.15    1  1  ENB EN VSSA VSSA
     ota.MB     pfet_01v8           8  0.5    2  1  IB IB VDDA VDDA
@@ -281,9 +281,9 @@ set ::y 0.0
 # dividers interdigitated between dummies, then the other resistors
 begin_row
 begin_segment n VSSA
-res 4 66 VSSA VSSA
+res 4 76 VSSA VSSA
 foreach name [interdigit {core.RT1 core.RB1} {core.RT2 core.RB2}] {resistor $name}
-res 4 66 VSSA VSSA
+res 4 76 VSSA VSSA
 gap 2.0
 foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP} {resistor $name}
 end_segment
