@@ -279,6 +279,7 @@ set ::x0 0.0
 set ::y 0.0
 
 # dividers interdigitated between dummies, then the other resistors
+name_row dividers
 begin_row
 begin_segment n VSSA
 res 4 66 VSSA VSSA
@@ -289,6 +290,7 @@ foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP} {resistor $name}
 end_segment
 end_row
 
+name_row caps
 begin_row
 begin_segment n VSSA
 foreach name {core.CT1 core.CT2 ota.CC buf.CCP buf.CCN buf.CMI sns.CCP sns.CCN} {capacitor $name}
@@ -296,6 +298,7 @@ end_segment
 end_row
 
 # OTA: input pair and mirror in common centroid
+name_row ota_n
 begin_row
 begin_segment n VSSA
 pair ota.M3 ota.M4 2 VSSA
@@ -303,6 +306,7 @@ foreach name {ota.M6 ota.MINVN ota.MSN1 ota.MSN2 ota.MSO} {dev $name}
 end_segment
 end_row
 
+name_row ota_p
 begin_row
 begin_segment p VDDA
 pair ota.M1 ota.M2 4 VDDA
@@ -311,10 +315,12 @@ end_segment
 end_row
 
 # buffer
+name_row buf_n1
 row n VSSA {buf.MINVN buf.MB2 buf.MB3 buf.MB6 buf.MBP buf.MSHB buf.MN3A buf.MN1A buf.MN2A buf.MNRA
     buf.MN3B buf.MN1B buf.MN2B buf.MNRB}
 
 # followers and level shifters with their bodies at their sources, in isolated p-wells
+name_row buf_iso
 begin_row
 begin_segment iso BUFI
 dev buf.MND
@@ -330,16 +336,20 @@ dev buf.MLN
 end_segment
 end_row
 
+name_row buf_n2
 row n VSSA {buf.MDN buf.MSN buf.MDN2 buf.ME buf.ME2 buf.MK buf.MK2 buf.MK3 buf.MCNG buf.MCBN
     buf.MCBNC buf.MCVN buf.MCVP buf.MCXA buf.MCXB buf.MCMM buf.MCMI buf.MCDP}
 
+name_row buf_p1
 row p VDDA {buf.MINVP buf.MB0 buf.MB1 buf.MB4 buf.MB5 buf.MBPD buf.MCBP buf.MSHT buf.MP1A buf.MP2A
     buf.MPRA buf.MP3A}
+name_row buf_p2
 row p VDDA {buf.MP1B buf.MP2B buf.MPRB buf.MP3B buf.MSP buf.MDP buf.MDP2 buf.MDP3 buf.MQ buf.MQ2
     buf.MCPG buf.MCB buf.MCBPC buf.MCYA buf.MCYB buf.MCDN buf.MCQ}
 
 # p-channel followers and level shifters, and the sense amplifiers' input pairs, each group in
 # its own n-well tied to its sources
+name_row followers_p
 begin_row
 begin_segment p BUFI
 dev buf.MPD
@@ -366,12 +376,16 @@ end_segment
 end_row
 
 # sense
+name_row sns_n1
 row n VSSA {sns.MENN sns.MTGN sns.MNB0 sns.MNBD sns.MCPS sns.MCN sns.MCND sns.MVCSD sns.MVCP
     sns.MVCD sns.MSP sns.MSPC sns.MTP sns.MTPC sns.MGPD sns.MDPD sns.MN1P sns.MN2P}
+name_row sns_n2
 row n VSSA {sns.MNTP sns.MK1P sns.MK2P sns.MBB1P sns.MBB2P sns.MMDP sns.MIBN sns.MIBNC sns.MDND
     sns.MFN1 sns.MFN2 sns.MFN3 sns.MFN4 sns.MXND sns.MN1N sns.MN2N sns.MNTN sns.MK1N sns.MK2N sns.MBB1N sns.MBB2N sns.MMDN}
+name_row sns_p1
 row p VDDA {sns.MENP sns.MB0 sns.MTGP sns.MPBU sns.MBN sns.MCP sns.MCPU sns.MCNS sns.MVCS
     sns.MVCPD sns.MVPU sns.MIBP sns.MIBPC sns.MFP1 sns.MFP2 sns.MFP3 sns.MFP4 sns.MXPU sns.MPTP}
+name_row sns_p2
 row p VDDA {sns.MT1P sns.MT2P sns.MC1P sns.MC2P sns.MSN sns.MSNC sns.MTN sns.MTNC sns.MGNU
     sns.MPTN sns.MT1N sns.MT2N sns.MC1N sns.MC2N}
 
@@ -394,13 +408,16 @@ proc output {name well} {
     end_row
 }
 set ::plates {}
+name_row out_n
 output buf.MNCS n
+name_row out_p
 output buf.MPCS p
 
 # ---- TOP LEVEL ----------------------------------------------------------------------------------
 spines $ports
 plate_links
 ports $ports
+em_write kv_core_em.tcl
 
 save kv_core
 gds write kv_core.gds

@@ -25,6 +25,64 @@ proc track_index {nets net} {
     return [lsearch -exact [lsort -unique $nets] $net]
 }
 
+# ---- CURRENTS ----------------------------------------------------------------------------------
+source [file join [file dirname [info script]] currents.tcl]
+
+# Electromigration limits of the kit's tech LEF (sky130_fd_sc_hd__nom.tlef), average current at
+# Tj 90 C: mA a cut for the vias, mA per um of width for the metals.
+set ::em_limit {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49
+                metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 metal5 10.17}
+set ::em_margin 1.5
+
+# cut, space and border of each via as Magic writes its cuts
+set ::cut_rule {via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06} via4 {0.8 0.8 0.19}}
+
+proc current {joint} {
+    foreach {name mA run} $::currents {
+        if {$name eq $joint} {return $mA}
+    }
+    error "no current for joint $joint in layout/currents.tcl"
+}
+
+proc cuts_for {layer mA} {
+    expr {max(1, int(ceil($::em_margin * $mA / [dict get $::em_limit $layer] - 1e-9)))}
+}
+
+proc width_for {layer mA} {
+    expr {$::em_margin * $mA / [dict get $::em_limit $layer]}
+}
+
+# Length of a via rectangle holding n cuts in a line, and the most cuts in a length.
+proc via_span {layer n} {
+    lassign [dict get $::cut_rule $layer] c s b
+    expr {$n * ($c + $s) - $s + 2 * $b}
+}
+
+proc via_fit {layer length} {
+    lassign [dict get $::cut_rule $layer] c s b
+    expr {int(floor(($length - 2 * $b + $s) / ($c + $s) + 1e-9))}
+}
+
+# The record of joints for the test: cuts in a box, or a wire's width, each with the table's
+# joint and the share of its current that passes there. Shares tagged with one set add up to
+# the whole joint.
+set ::em {}
+proc em_cut {group joint share layer x1 y1 x2 y2 {set -}} {
+    lappend ::em [list cut $group $joint $share $layer [g $x1] [g $y1] [g $x2] [g $y2] $set]
+}
+
+proc em_wire {group joint share layer width {set -}} {
+    lappend ::em [list wire $group $joint $share $layer [g $width] $set]
+}
+
+proc em_write {file} {
+    set f [open $file w]
+    puts $f "set joints \{"
+    foreach e $::em {puts $f "    [list $e]"}
+    puts $f "\}"
+    close $f
+}
+
 # ---- PAINT --------------------------------------------------------------------------------------
 
 proc rect {layer x1 y1 x2 y2} {
@@ -132,6 +190,7 @@ set ::sstrap_y 1.6
 set ::diff_y 2.2
 set ::pitch 0.8
 set ::rails {VDDA VSSA VPA}
+set ::em_groups 0
 
 # A body tap strip of 0.41 um from x1 to x2 with its base at y.
 proc tap_strip {well x1 x2 y} {
@@ -144,15 +203,39 @@ proc tap_strip {well x1 x2 y} {
     rect metal1 [expr {$x1 + 0.06}] [expr {$y + 0.09}] [expr {$x2 - 0.06}] [expr {$y + 0.32}]
 }
 
+# The next row's name, under which the current table lists its rail joints.
+proc name_row {name} {
+    if {$name in $::row_names} {error "row $name named twice"}
+    lappend ::row_names $name
+    set ::row_name $name
+}
+set ::row_names {}
+
 proc begin_row {} {
+    if {![info exists ::row_name]} {error "row not named"}
     set ::x $::x0
     set ::row_top [expr {$::y + $::diff_y}]
     set ::risers {}
 }
 
-# A riser from a landing on metal 1 or 2 at x y up to the track of net.
-proc riser {net x y layer} {
-    lappend ::risers [list $net [g $x] [g $y] $layer]
+# A riser from a landing on metal 1 or 2 at x y up to the track of net; a rail riser names its
+# joint group, table joint and share.
+proc riser {net x y layer {joint {}}} {
+    lappend ::risers [list $net [g $x] [g $y] $layer {*}$joint]
+}
+
+# The table's joint for a rail riser of the device being drawn: its own line, or its row's.
+proc rail_joint {net} {
+    if {[info level] < 3} {return [list dummy $::row_name.riser]}
+    set caller [info level -2]
+    if {[lindex $caller 0] eq "dev"} {
+        set name [lindex $caller 1]
+        foreach {joint mA run} $::currents {
+            if {$joint eq "$name.$net"} {return [list $name $joint]}
+        }
+        return [list $name $::row_name.riser]
+    }
+    return [list [lindex $caller 0] $::row_name.riser]
 }
 
 # A segment: one well and one body net under the devices placed until end_segment.
@@ -262,11 +345,25 @@ proc mos {model w l nf d g s} {
         lappend xs($ty) $x
         incr i
     }
-    foreach {ty rx net} [list $dy $rd $d $sy $rs $s] {
-        set l [concat $xs($ty) $rx]
+    # A rail terminal takes as many risers as its current needs cuts, drain ones leftwards and
+    # source ones rightwards past the gate's, each kept 0.15 um inside the slot.
+    foreach {ty rx net side} [list $dy $rd $d -1 $sy $rs $s 1] {
+        set rxs [list $rx]
+        set joint {}
+        if {$net in $::rails} {
+            lassign [rail_joint $net] who name
+            set n [cuts_for via2 [current $name]]
+            for {set k 1} {$k < $n} {incr k} {
+                set extra [expr {$rx + $side * 0.8 * ($k + 1)}]
+                if {abs($extra - $xc) + 0.35 > $slot / 2.0} {error "$who: $n risers on $net do not fit"}
+                lappend rxs $extra
+            }
+            set joint [list $who.$net@[incr ::em_groups] $name 1.0]
+        }
+        set l [concat $xs($ty) $rxs]
         rect metal2 [expr {[tcl::mathfunc::min {*}$l] - 0.19}] [expr {$ty - 0.19}] \
                     [expr {[tcl::mathfunc::max {*}$l] + 0.19}] [expr {$ty + 0.19}]
-        riser $net $rx $ty 2
+        foreach x $rxs {riser $net $x $ty 2 $joint}
     }
     set ::row_top [expr {max($::row_top, $cy + 0.4)}]
     set ::x [expr {$::x + $slot}]
@@ -287,8 +384,14 @@ proc res {w l top bottom} {
     set xt [expr {$ox + $xt}]; set yt [expr {$oy + $yt}]
     stack $xb $yb 1 2
     rect metal2 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + $::pitch + 0.19}] [expr {$yb + 0.19}]
-    riser $bottom [expr {$xb + $::pitch}] $yb 2
-    riser $top $xt $yt 1
+    foreach {net x y layer} [list $bottom [expr {$xb + $::pitch}] $yb 2 $top $xt $yt 1] {
+        set joint {}
+        if {$net in $::rails} {
+            lassign [rail_joint $net] who name
+            set joint [list $who.$net@[incr ::em_groups] $name 1.0]
+        }
+        riser $net $x $y $layer $joint
+    }
     set ::row_top [expr {max($::row_top, $oy + $by1 + 0.3)}]
     set ::x [expr {$::x + $slot}]
 }
@@ -329,22 +432,30 @@ proc end_row {} {
     set nets [lsort -unique $nets]
     set base [expr {$::row_top + 0.8}]
     foreach r $::risers {
-        lassign $r net x y layer
+        lassign $r net x y layer group joint share
         set ty [expr {$base + $::pitch * [track_index $nets $net]}]
         if {$layer < 3} {stack $x $y $layer 3}
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
         stack $x $ty 3 4
         lappend span($net) $x
+        if {$group ne ""} {
+            for {set m $layer} {$m < 3} {incr m} {
+                em_cut $group $joint $share via$m [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            }
+            em_cut $group $joint $share via3 [expr {$x - 0.25}] [expr {$ty - 0.25}] [expr {$x + 0.25}] [expr {$ty + 0.25}]
+        }
     }
     foreach net $nets {
         set ty [expr {$base + $::pitch * [track_index $nets $net]}]
-        lappend ::tracks($net) [list $ty [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+        lappend ::tracks($net) [list $ty [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)] $::row_name]
     }
+    unset ::row_name
     set ::y [expr {$base + $::pitch * [llength $nets] + 1.0}]
 }
 
-# Spines on met3 left of the rows join the tracks of nets that span rows or leave as ports. The
-# rails' spines are 2 um wide: they feed every block but the output devices (a few mA).
+# Spines on met3 left of the rows join the tracks of nets that span rows or leave as ports. A
+# rail's spine feeds every block but the output devices, and is wide enough for the cuts of its
+# rows' links and for the current of its plate link.
 proc spines {ports} {
     set x [expr {$::x0 - 0.6}]
     foreach net [lsort [array names ::tracks]] {
@@ -354,18 +465,38 @@ proc spines {ports} {
             rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
             continue
         }
-        set half [expr {$net in $::rails ? 1.0 : 0.2}]
+        set half 0.2
+        if {$net in $::rails} {
+            set half 1.0
+            foreach t $::tracks($net) {
+                set n [cuts_for via3 [current [lindex $t 3].$net]]
+                set half [expr {max($half, [via_span via3 $n] / 2.0 + 0.04)}]
+            }
+            set half [expr {max($half, [width_for metal3 [current plate.$net]] / 2.0)}]
+            set half [expr {ceil($half * 10.0) / 10.0}]
+        }
         set x [expr {$x - $half}]
         set ys {}
         foreach t $::tracks($net) {
-            lassign $t ty x1 x2
-            rect metal4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
-            stack $x $ty 3 4
+            lassign $t ty x1 x2 row
+            if {$net in $::rails} {
+                # the row's link: a line of via3 cuts across the spine
+                set joint $row.$net
+                set l [expr {[via_span via3 [cuts_for via3 [current $joint]]] / 2.0}]
+                rect metal4 [expr {$x - $l - 0.05}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
+                rect via3 [expr {$x - $l}] [expr {$ty - 0.16}] [expr {$x + $l}] [expr {$ty + 0.16}]
+                em_cut link.$joint $joint 1.0 via3 [expr {$x - $l - 0.1}] [expr {$ty - 0.25}] [expr {$x + $l + 0.1}] [expr {$ty + 0.25}]
+                em_wire track.$joint $joint 1.0 metal4 0.4
+            } else {
+                rect metal4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
+                stack $x $ty 3 4
+            }
             lappend ys $ty
         }
         set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set yhi [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $ylo + 1.0)}]
         rect metal3 [expr {$x - $half}] $ylo [expr {$x + $half}] $yhi
+        if {$net in $::rails} {em_wire spine.$net plate.$net 1.0 metal3 [expr {2 * $half}]}
         set ::spine($net) [list $x $ylo $yhi $half]
         set x [expr {$x - $half - 0.4}]
     }
@@ -391,8 +522,98 @@ proc ports {list} {
 # stands at the centre of the middle row with the array's gate and source and its own drain.
 # Each row has a drain strap and a source strap on met2; met3 buses cross the rows and take the
 # current up to two met4 plates over the array: source on the upper half, drain on the lower.
-# Buses are 2.6 um wide (17 mA on met3) with eight via2 cuts at each strap: about four of each
-# kind share the 60 mA.
+set ::bus_width 2.6
+set ::bus_space 0.4
+
+# Bus places: kind, x1, x2, top, key, outwards from the replicas (zl, zr) to xlo and xhi, with
+# the widths in wide (by key) where the default is too narrow.
+proc bus_plan {zl zr xlo xhi wide ytop_mid ytop} {
+    set plan {}
+    set k 0
+    for {set e $zr} {$e + 1.0 <= $xhi} {incr k} {
+        set w [expr {[dict exists $wide r$k] ? [dict get $wide r$k] : $::bus_width}]
+        lappend plan [list [expr {$k % 2 ? "d" : "s"}] $e [expr {min($e + $w, $xhi)}] $ytop r$k]
+        set e [expr {$e + $w + $::bus_space}]
+    }
+    set k 0
+    for {set e $zl} {$e - 1.0 >= $xlo} {incr k} {
+        set w [expr {[dict exists $wide l$k] ? [dict get $wide l$k] : $::bus_width}]
+        lappend plan [list [expr {$k % 2 ? "d" : "s"}] [expr {max($e - $w, $xlo)}] $e $ytop l$k]
+        set e [expr {$e - $w - $::bus_space}]
+    }
+    lappend plan [list d [expr {$zl + $::bus_space}] [expr {$zr - $::bus_space}] $ytop_mid m]
+    return $plan
+}
+
+# Where each bus lands on the straps of its kind (a via2 array per crossing), and the share of
+# the array's current in each landing, bus and strap segment: each strip's current goes along
+# its strap to the nearest landing of its kind.
+proc bus_shares {plan rows y0 rp straplist striplist totallist} {
+    array set straps $straplist
+    array set strips $striplist
+    array set total $totallist
+    set landings {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [expr {$y0 + $r * $rp}]
+        set lands {}
+        set b 0
+        foreach bus $plan {
+            lassign $bus net bx0 bx1 btop
+            if {$yr + 2.8 <= $btop} {
+                foreach span $straps($r,$net) {
+                    set v0 [expr {max($bx0 + 0.1, [lindex $span 0] + 0.05)}]
+                    set v1 [expr {min($bx1 - 0.1, [lindex $span 1] - 0.05)}]
+                    if {$v1 - $v0 >= [via_span via2 2]} {lappend lands [list $b $net $v0 $v1]}
+                }
+            }
+            incr b
+        }
+        array unset got
+        foreach st $strips($r) {
+            lassign $st x ty kind weight
+            if {$kind eq "r"} continue
+            set best -1
+            set i 0
+            foreach land $lands {
+                lassign $land b net v0 v1
+                if {$net eq $kind} {
+                    set dist [expr {$x < $v0 ? $v0 - $x : ($x > $v1 ? $x - $v1 : 0.0)}]
+                    if {$best < 0 || $dist < $bestdist} {set best $i; set bestdist $dist}
+                }
+                incr i
+            }
+            if {$best < 0} {error "no landing for a strip in row $r"}
+            lassign [lindex $lands $best] b net v0 v1
+            foreach side {all left right} {
+                if {![info exists got($best,$side)]} {set got($best,$side) 0.0}
+            }
+            set got($best,all) [expr {$got($best,all) + $weight}]
+            if {$x < $v0} {set got($best,left) [expr {$got($best,left) + $weight}]}
+            if {$x > $v1} {set got($best,right) [expr {$got($best,right) + $weight}]}
+        }
+        set i 0
+        foreach land $lands {
+            lassign $land b net v0 v1
+            set ty [expr {$net eq "d" ? $yr + 1.1 : $yr + 2.3}]
+            set part 0.0
+            set left 0.0
+            set right 0.0
+            if {[info exists got($i,all)]} {
+                set part [expr {$got($i,all) / $total($net)}]
+                set left [expr {$got($i,left) / $total($net)}]
+                set right [expr {$got($i,right) / $total($net)}]
+            }
+            lappend landings [list $r $b $net $v0 $v1 $ty $part $left $right]
+            set share($b) [expr {([info exists share($b)] ? $share($b) : 0.0) + $part}]
+            incr i
+        }
+    }
+    set shares {}
+    for {set b 0} {$b < [llength $plan]} {incr b} {
+        lappend shares [expr {[info exists share($b)] ? $share($b) : 0.0}]
+    }
+    return [list $landings $shares]
+}
 proc out_array {model w l rows fingers well g d s replicas} {
     set rp [expr {$w + 4.0}]
     set x0 [expr {$::x + 3.0}]
@@ -453,16 +674,20 @@ proc out_array {model w l rows fingers well g d s replicas} {
             set bot [expr {$oy - $w / 2.0}]
             set i 0
             set dxs {}
+            set last [expr {[llength [dict get $cell strips]] - 1}]
             foreach sx [dict get $cell strips] {
                 set x [expr {$ox + $sx}]
                 set ty [expr {$i % 2 == 0 ? $yr + 1.1 : $yr + 2.3}]
                 rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] [expr {$bot + 0.05}]
                 stack $x $ty 1 2
                 if {$i % 2 == 0} {lappend dxs $x} else {lappend sxs $x}
+                set kind [expr {$i % 2 == 0 ? ($role eq "d" ? "d" : "r") : "s"}]
+                lappend strips($r) [list $x $ty $kind [expr {$i == 0 || $i == $last ? 1 : 2}]]
                 incr i
             }
             if {$role eq "d"} {
                 rect metal2 [expr {[lindex $dxs 0] - 0.3}] [expr {$yr + 0.6}] [expr {[lindex $dxs end] + 0.3}] [expr {$yr + 1.6}]
+                lappend straps($r,d) [list [expr {[lindex $dxs 0] - 0.3}] [expr {[lindex $dxs end] + 0.3}]]
             } else {
                 set xr [lindex $dxs 0]
                 lappend xrs $xr
@@ -471,6 +696,7 @@ proc out_array {model w l rows fingers well g d s replicas} {
         }
         rect metal2 [expr {[tcl::mathfunc::min {*}$sxs] - 0.3}] [expr {$yr + 1.8}] \
                     [expr {[tcl::mathfunc::max {*}$sxs] + 0.3}] [expr {$yr + 2.8}]
+        set straps($r,s) [list [list [expr {[tcl::mathfunc::min {*}$sxs] - 0.3}] [expr {[tcl::mathfunc::max {*}$sxs] + 0.3}]]]
 
         # body tap across the row, for latch-up
         tap_strip $well [expr {$x0 - 0.6}] [expr {$x0 + $width - 1.0}] [expr {$yr - 0.1}]
@@ -481,28 +707,83 @@ proc out_array {model w l rows fingers well g d s replicas} {
     }
     set ytop [expr {$y0 + $rows * $rp}]
 
-    # buses, alternating source and drain, none beside the replica's riser
+    # Buses, source and drain in turn, a source bus on each side of the replicas' risers, clear
+    # of the gate bus on the left and ending with the straps on the right; under the replicas a
+    # drain bus serves the rows below them. Each bus is widened until it carries its share.
     set plate_mid [expr {($y0 + $ytop) / 2.0}]
-    set k 0
-    for {set bx [expr {$x0 + 2.0}]} {$bx < $reach} {set bx [expr {$bx + 5.0}]} {
-        if {abs($bx - [tcl::mathfunc::min {*}$xrs]) < 3.0 || abs($bx - [tcl::mathfunc::max {*}$xrs]) < 3.0 ||
-            ($bx > [tcl::mathfunc::min {*}$xrs] && $bx < [tcl::mathfunc::max {*}$xrs])} continue
-        set net [expr {$k % 2 == 0 ? "s" : "d"}]
-        rect metal3 [expr {$bx - 1.3}] [expr {$y0 - 0.3}] [expr {$bx + 1.3}] [expr {$ytop - $rp + 2.8}]
-        for {set r 0} {$r < $rows} {incr r} {
-            set yr [expr {$y0 + $r * $rp}]
-            set ty [expr {$net eq "d" ? $yr + 1.1 : $yr + 2.3}]
-            rect via2 [expr {$bx - 1.0}] [expr {$ty - 0.4}] [expr {$bx + 1.0}] [expr {$ty + 0.4}]
-            if {$net eq "s"} {
-                stack $bx [expr {$yr + 0.105}] 1 3
+    set ybus1 [expr {$ytop - $rp + 2.8}]
+    set zl [expr {[tcl::mathfunc::min {*}$xrs] - 0.2 - $::bus_space}]
+    set zr [expr {[tcl::mathfunc::max {*}$xrs] + 0.2 + $::bus_space}]
+    set xlo [expr {$gbus + 0.2 + $::bus_space}]
+    set xhi -1e9
+    foreach key [array names straps] {
+        foreach span $straps($key) {set xhi [expr {max($xhi, [lindex $span 1])}]}
+    }
+    set total(s) 0.0
+    set total(d) 0.0
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach st $strips($r) {
+            lassign $st x ty kind weight
+            if {$kind ne "r"} {set total($kind) [expr {$total($kind) + $weight}]}
+        }
+    }
+    set array [expr {$well eq "p" ? "out_p" : "out_n"}]
+    set joint(s) $array.$s
+    set joint(d) $array.$d
+    set wide {}
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set plan [bus_plan $zl $zr $xlo $xhi $wide [expr {$y0 + $middle * $rp + 0.2}] $ybus1]
+        lassign [bus_shares $plan $rows $y0 $rp [array get straps] [array get strips] [array get total]] landings shares
+        set short 0
+        set i 0
+        foreach bus $plan share $shares {
+            lassign $bus net bx0 bx1
+            set need [expr {ceil(([width_for metal3 [expr {$share * [current $joint($net)]}]] + 0.05) * 10.0) / 10.0}]
+            if {$need > $bx1 - $bx0 + 1e-6} {
+                dict set wide [lindex $bus 4] $need
+                set short 1
             }
+            incr i
         }
+        if {!$short} break
+    }
+    if {$short} {error "the $well array's buses do not carry their current"}
+
+    set i 0
+    foreach bus $plan share $shares {
+        lassign $bus net bx0 bx1 btop
+        set bx [expr {($bx0 + $bx1) / 2.0}]
+        rect metal3 $bx0 [expr {$y0 - 0.3}] $bx1 $btop
         if {$net eq "s"} {
-            rect via3 [expr {$bx - 0.8}] [expr {$plate_mid + 1.0}] [expr {$bx + 0.8}] [expr {$ytop - $rp + 2.6}]
+            set via3 [list [expr {$bx0 + 0.1}] [expr {$plate_mid + 1.0}] [expr {$bx1 - 0.1}] [expr {$ytop - $rp + 2.6}]]
+            if {$bx1 - $bx0 >= 1.0} {
+                for {set r 0} {$r < $rows} {incr r} {stack $bx [expr {$y0 + $r * $rp + 0.105}] 1 3}
+            }
         } else {
-            rect via3 [expr {$bx - 0.8}] [expr {$y0 + 0.5}] [expr {$bx + 0.8}] [expr {$plate_mid - 1.0}]
+            set via3 [list [expr {$bx0 + 0.1}] [expr {$y0 + 0.5}] [expr {$bx1 - 0.1}] [expr {min($plate_mid, $btop) - 1.0}]]
         }
-        incr k
+        rect via3 {*}$via3
+        lassign $via3 u0 v0 u1 v1
+        em_cut bus.$well.$i $joint($net) $share via3 [expr {$u0 - 0.05}] [expr {$v0 - 0.05}] [expr {$u1 + 0.05}] [expr {$v1 + 0.05}] buses
+        em_wire bus.$well.$i $joint($net) $share metal3 [expr {$bx1 - $bx0}] buses
+        incr i
+    }
+    foreach land $landings {
+        lassign $land r b net v0 v1 ty part left right
+        rect via2 $v0 [expr {$ty - 0.4}] $v1 [expr {$ty + 0.4}]
+        if {$part <= 0} continue
+        em_cut land.$well.$r.$b $joint($net) $part via2 [expr {$v0 - 0.05}] [expr {$ty - 0.45}] [expr {$v1 + 0.05}] [expr {$ty + 0.45}]
+        em_wire strap.$well.$r.$b.left $joint($net) $left metal2 1.0
+        em_wire strap.$well.$r.$b.right $joint($net) $right metal2 1.0
+    }
+    set n 0
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach st $strips($r) {
+            lassign $st x ty kind weight
+            if {$kind eq "r"} continue
+            em_cut strip.$well.$r.[incr n] $joint($kind) [expr {$weight / $total($kind)}] via1 \
+                [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}] strips
+        }
     }
 
     # well and guard ring
@@ -532,22 +813,33 @@ proc out_array {model w l rows fingers well g d s replicas} {
     # plates
     rect metal4 $rx0 [expr {$plate_mid + 0.4}] $rx1 [expr {$ry1 + 0.3}]
     rect metal4 $rx0 [expr {$ry0 - 0.3}] $rx1 [expr {$plate_mid - 0.4}]
-    lappend ::plates [list $s [expr {$plate_mid + 0.4}] [expr {$ry1 + 0.3}] $rx0 $rx1]
-    lappend ::plates [list $d [expr {$ry0 - 0.3}] [expr {$plate_mid - 0.4}] $rx0 $rx1]
+    set array [expr {$well eq "p" ? "out_p" : "out_n"}]
+    lappend ::plates [list $s [expr {$plate_mid + 0.4}] [expr {$ry1 + 0.3}] $rx0 $rx1 $array]
+    lappend ::plates [list $d [expr {$ry0 - 0.3}] [expr {$plate_mid - 0.4}] $rx0 $rx1 $array]
     set ::row_top [expr {$ry1 + 0.8}]
     set ::x [expr {$rx1 + 1.0}]
 }
 
-# Plates join their nets' spines on met4 with a via stack on each spine. Where two plates carry
-# one net (VPA), a met5 strap over both joins them for the load current.
+# Plates join their nets' spines on met4, through an array of via3 cuts on the spine, sized with
+# the link for every row's current. Where two plates carry one net (VPA), a met5 strap over both
+# joins them for the load current, wide enough for the larger array's drain current.
 proc plate_links {} {
     foreach p $::plates {
-        lassign $p net y1 y2 x1 x2
+        lassign $p net y1 y2 x1 x2 array
         lassign $::spine($net) sx ylo yhi half
-        set yc [expr {$y1 + 1.0}]
-        rect metal4 [expr {$sx - $half}] [expr {$yc - 0.5}] $x1 [expr {$yc + 0.5}]
-        stack $sx $yc 3 4
-        rect metal3 [expr {$sx - $half}] [expr {min($ylo, $yc - 0.5)}] [expr {$sx + $half}] [expr {max($yhi, $yc + 0.5)}]
+        set joint plate.$net
+        set n [cuts_for via3 [current $joint]]
+        set nx [via_fit via3 [expr {2 * $half - 0.1}]]
+        set ny [expr {int(ceil(double($n) / $nx))}]
+        set lx [expr {[via_span via3 $nx] / 2.0}]
+        set ly [expr {[via_span via3 $ny] / 2.0}]
+        set h [expr {max(0.5, $ly + 0.1, [width_for metal4 [current $joint]] / 2.0)}]
+        set yc [expr {$y1 + 0.5 + $h}]
+        rect metal4 [expr {$sx - $half}] [expr {$yc - $h}] $x1 [expr {$yc + $h}]
+        rect via3 [expr {$sx - $lx}] [expr {$yc - $ly}] [expr {$sx + $lx}] [expr {$yc + $ly}]
+        rect metal3 [expr {$sx - $half}] [expr {min($ylo, $yc - $h)}] [expr {$sx + $half}] [expr {max($yhi, $yc + $h)}]
+        em_cut link.$joint.$array $joint 1.0 via3 [expr {$sx - $lx - 0.1}] [expr {$yc - $ly - 0.1}] [expr {$sx + $lx + 0.1}] [expr {$yc + $ly + 0.1}]
+        em_wire link.$joint.$array $joint 1.0 metal4 [expr {2 * $h}]
         lappend spans($net) $p
         if {![info exists ::port_at($net)]} {
             set ::port_at($net) [list metal4 [expr {$x1 + 2.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -556,13 +848,20 @@ proc plate_links {} {
     foreach net [array names spans] {
         if {[llength $spans($net)] < 2} continue
         set xc [expr {([lindex $spans($net) 0 3] + [lindex $spans($net) 0 4]) / 2.0}]
+        set worst [current port.$net]
+        foreach p $spans($net) {set worst [expr {max($worst, [current [lindex $p 5].$net])}]}
+        set w5 [expr {max(10.0, ceil([width_for metal5 $worst] + 1.0))}]
         set ys {}
         foreach p $spans($net) {
-            lassign $p net y1 y2
-            rect via4 [expr {$xc - 4.0}] [expr {$y1 + 1.0}] [expr {$xc + 4.0}] [expr {$y2 - 1.0}]
+            lassign $p net y1 y2 x1 x2 array
+            set vx [expr {$w5 / 2.0 - 1.0}]
+            rect via4 [expr {$xc - $vx}] [expr {$y1 + 1.0}] [expr {$xc + $vx}] [expr {$y2 - 1.0}]
+            em_cut via4.$array $array.$net 1.0 via4 [expr {$xc - $vx - 0.1}] [expr {$y1 + 0.9}] [expr {$xc + $vx + 0.1}] [expr {$y2 - 0.9}]
+            em_wire met5.$array $array.$net 1.0 metal5 $w5
             lappend ys $y1 $y2
         }
-        rect metal5 [expr {$xc - 5.0}] [tcl::mathfunc::min {*}$ys] [expr {$xc + 5.0}] [tcl::mathfunc::max {*}$ys]
+        rect metal5 [expr {$xc - $w5 / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$xc + $w5 / 2.0}] [tcl::mathfunc::max {*}$ys]
+        em_wire met5.port port.$net 1.0 metal5 $w5
         set ::port_at($net) [list metal5 $xc [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
     }
 }

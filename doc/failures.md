@@ -521,3 +521,13 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     (W 40 um) raised the clamp's leak at 0.95 V only to 536 nA at ff, 85 C, 1.71 V (limit 1000 nA,
     143.6 nA without it). Fix: not used as a planted fault; the second circuit fault is in
     kv_clkdet, where its row catches it at every corner.
+105. **kv_core's rail joints drawn as single cuts.** What: every row's rail track met its spine
+    through one via3 cut (0.48 mA in the tech LEF), as did each plate link, and the output arrays
+    left out the buses beside the sense replicas. At the schematic's worst operating points (ENV
+    1.4 V sourcing 70 mA, 0.3 V sinking 60 mA, 0.9 V with the 45 mA load from a bench source; tt,
+    ff_cold and ss_hot) the VDDA plate link carries 3.13 mA, a buffer row's link 1.63 mA, and the
+    drain buses next to the replicas would have carried about a fifth of the 73 mA each. Cause:
+    the joints were drawn for a few mA without a current table. Fix: layout/currents.tcl holds
+    each joint's worst current, the layout sizes each via array, riser count, spine, plate link,
+    bus and met5 strap at 1.5 times it, source buses stand beside the replicas with a drain bus
+    under them, and tests/layout_em.test counts the cuts in the GDS against the table.
