@@ -89,7 +89,7 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: build/layout/kv_core.gds build/layout/kv_core_ext.spice
-build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl
+build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl layout/currents.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kv_core.tcl > build/layout.log 2>&1 < /dev/null
 	@grep -q "^kv_core: " build/layout.log || { tail -20 build/layout.log; exit 1; }
@@ -97,6 +97,17 @@ build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl
 build/layout/kv_core_ext.spice: build/layout/kv_core.gds layout/kv_core_ext.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kv_core_ext.tcl > ext.log 2>&1 < /dev/null
 	@grep -q "^kv_core_ext: written" build/layout/ext.log || { tail -20 build/layout/ext.log; exit 1; }
+
+# The rail joints' worst currents (layout/currents.tcl, read by the layout script): kv_core's
+# schematic operating points at ff_cold, ss_hot and tt (benches/blocks/core_em.sp). Rerun after a
+# change of the core's devices or floorplan; not part of CI.
+.PHONY: currents
+currents: build
+	@mkdir -p build/em; for c in ff_cold ss_hot tt; do \
+	  tclsh scripts/simblock.tcl benches/blocks/core_em.sp $$c build/em/$$c > build/em/$$c.log 2>&1 \
+	    || { echo "core_em at $$c failed (build/em/$$c.log)"; exit 1; }; done
+	tclsh scripts/em_currents.tcl build/em/ff_cold build/em/ss_hot build/em/tt > build/em/currents.tcl
+	mv build/em/currents.tcl layout/currents.tcl
 
 # The layout picture in doc/ (KLayout's Python with the kit's layer colours); not part of CI.
 .PHONY: png
