@@ -12,18 +12,22 @@ a budget of the plan or a row of the project's own; *low* costs margin or run ti
 
 Where the figures come from:
 
-- Whole-loop rows: `signoff run signoff/kabvolt.toml`, run in the work tree on the design of this
-  landing (named "sign-off run" below; CI runs the same command on a clean clone) and
-  `signoff sim signoff/kabvolt.toml BENCH --corner C`. The core is simulated extracted (capacitance
-  only) in every whole-loop bench; the stability bench opens the schematic's loops.
+- Whole-loop rows: CI's run of commit 79203db on a clean clone (`.ci/run`, which runs `signoff run
+  signoff/kabvolt.toml`, SIGNOFF PASS) and `signoff sim signoff/kabvolt.toml BENCH --corner C`.
+  CI's runs are named by their commit. A few figures are from the sign-off run made in the work
+  tree on the design of commit 69ef1d8, named "the work-tree run". kv_core is simulated extracted
+  (capacitance only) in every whole-loop bench and in the noise bench.
+- Stability: in every run named below (commit 79203db and before) the stability bench opened the
+  loops of kv_core's schematic. It now breaks them at ports of the extracted core, and no figure
+  of that bench is in this table yet.
 - kv_core alone, extracted: `signoff run signoff/kv_core.toml`.
 - Block benches: `tclsh scripts/simblock.tcl benches/blocks/DECK.sp CORNER`, schematic, which
   applies the corner's devices, supply, temperature and resistor and capacitor corners as signoff
   does. Crossed corners: x_ff_hot_lv (ff, 1.71 V, 85 C, low R and C), x_ss_cold_rl and
   x_ss_hot_rl (ss, 1.71 V, -40 or 85 C, low), x_ff_cold_rh (ff, 1.89 V, -40 C, high) and
   x_ff_hot_rh (ff, 1.71 V, 85 C, high). `make blocks` reruns the list in the Makefile.
-- Figures marked "lead's run" come from the scratch runs written up in the design failures notes
-  (their circuits and settings are given there).
+- Figures marked "scratch run" come from runs outside signoff that are written up in the design
+  failure notes (their circuits and settings are given there).
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +57,12 @@ Where the figures come from:
      - high
      - Followers without body effect (lvt in isolated wells, bodies at their sources); hand-over
        outside 0.75-1.05 V.
-     - buf_dc.sp at ss_cold: the 1.4 V point converges (1.3995 V, 70 mA); least active-follower
-       margin 416 mV; open-loop Zout at 10 MHz at most 0.14 ohm; the PMOS follower carries 43 uA
-       from 0.6 V, the NMOS follower 16 uA at 1.05 V, so the upper hand-over sits at the edge of the
-       band. Crossings: -24 mV margin at x_ff_hot_lv and x_ff_hot_rh (the PMOS follower at 0.3 V, 75
-       uA), open.
+     - buf_dc.sp at ss_cold, before kv_buf's class-AB redesign: the 1.4 V point converges (1.3995 V,
+       70 mA); least active-follower margin 416 mV; open-loop Zout at 10 MHz at most 0.14 ohm; the
+       PMOS follower carries 43 uA from 0.6 V, the NMOS follower 16 uA at 1.05 V, so the upper
+       hand-over sits at the edge of the band. After the redesign (scratch run, failure note 79):
+       margin 399 mV, open-loop Zout 0.142 ohm. Crossings: -24 mV margin at x_ff_hot_lv and
+       x_ff_hot_rh (the PMOS follower at 0.3 V, 75 uA), open.
    * - R3
      - Replica drains not held at VPA at 0.3 and 1.4 V, ss_cold.
      - high
@@ -66,8 +71,8 @@ Where the figures come from:
      - sense_dc.sp: gain error 2.7% (ss_cold), 4.2% (ff_cold) worst including ISNS at 0.25 V (was
        6%); offset 0.14 and 0.19 mA referred to the output; 4.8% and 2.8% at 10 MHz. Seeds 1-10 at
        tt: offset 0.07-0.44 mA (limit 1 mA, 3 sigma); the gain error under mismatch is 5-28%, open.
-       Crossing x_ss_hot_rl: 7.1% gain error (run on an earlier cut), open. Switcher share in the
-       sign-off run: 95.4-98.4% at the four corners in CI's run.
+       Crossing x_ss_hot_rl: 7.1% gain error (run on an earlier cut), open. Switcher share in CI's
+       run of commit 79203db: 95.2 (ss_hot) to 96.8% (tt) over the four corners.
    * - R4
      - PWM crossing levels outside one comparator pair; a MOS C_I depletes.
      - high
@@ -80,10 +85,10 @@ Where the figures come from:
    * - R5
      - .noise needs an operating point and can't take the switcher.
      - medium
-     - .noise on the linear path (kv_bias and kv_core) at 0.9 V, with no load and carrying 20 ohm,
-       the larger reported.
-     - Noise row in the sign-off run (a .noise estimate): 119.4 (tt), 100.9 (ss_cold), 138.1
-       (ss_hot), 96.0 (ff_cold) uV rms.
+     - .noise on the linear path (kv_bias and kv_core extracted) at 0.9 V, with no load and
+       carrying 20 ohm, the larger reported.
+     - Noise row in CI's run of commit 79203db (a .noise estimate, kv_core extracted): 95.3 uV rms
+       at tt and 107.7 at ss_hot, the worst; 78-108 uV rms over the four corners.
    * - R6
      - Duty and switches can't deliver the switcher's share at 1.4 V on 1.71 V.
      - high
@@ -92,7 +97,7 @@ Where the figures come from:
        0.93-0.96 and then to a clean 100%.
      - drv_ron.sp at ss_hot: R_on 0.637 ohm (high side), 0.379 ohm (low side); dead time 1.12-1.99
        ns over the locked corners. drv_pulse.sp: no unclean pulse at the four locked corners
-       (before: 4 of 10 at tt). Share at 1.4 V in the sign-off run: see R3.
+       (before: 4 of 10 at tt). Share at 1.4 V in CI's run of commit 79203db: see R3.
    * - R7
      - Power-down entered with inductor current flowing.
      - high
@@ -101,9 +106,9 @@ Where the figures come from:
        stopped.
      - drv_drain.sp: current at the low side's opening -7.1/-5.0 (tt), -5.2/-2.8 (ss_cold),
        -6.6/-4.5 (ss_hot), -7.6/-5.6 mA (ff_cold) from 1.4/0.9 V; VSW within -0.078 and 1.396 V.
-       Whole loop from 0.9 V into 20 ohm (rows pd_vsw_low, pd_vsw_high): -0.035 to 0.944 V at 85 C
-       at every corner (the work-tree run). Entering power-down from 1.4 V into 20 ohm and at no
-       load in the whole loop: not run.
+       Whole loop from 0.9 V into 20 ohm (rows pd_vsw_low, pd_vsw_high) in CI's run of commit
+       79203db: -0.042 (ss_cold) to 0.946 V (ff_cold) at 85 C over the four corners. Entering
+       power-down from 1.4 V into 20 ohm and at no load in the whole loop: not run.
    * - R8
      - The clock stops while the switcher runs.
      - high
@@ -111,21 +116,23 @@ Where the figures come from:
        of IB in the other, sensed by Schmitt stages; its LOST makes the sequencer drop READY and
        sw_en, drain the inductor through the low side, precharge VC and keep the amplifier on, and
        return to the precharge when CLK comes back.
-     - clkdet.sp rows (signoff, schematic): trip 282-359 ns over the corners, 250 ns at ff, 85 C,
-       1.71 V, 288-341 ns over ten samples at tt; release 1.6-3.8 ns; no false trip. The logic
-       bench around the model stops CLK high and low for 2 us (row logic_bench). `make clockloss`,
-       the whole loop with kv_core extracted (doc/records.md): READY off 257-334 ns into the loss,
-       VPA within 9.9 mV of 0.9 V, READY back 1.08-1.13 us after CLK returns at the four corners.
-       Open: VSW reaches 2.18 V at ss_cold with CLK held low, and the damper carries -7 mA through
-       the loss (signoff/pending, clockloss_vsw).
+     - clkdet.sp rows (CI's run of commit 79203db, schematic): trip 282-359 ns over the corners,
+       250 ns at ff, 85 C, 1.71 V, 288-341 ns over ten samples at tt; release 1.6-3.8 ns; no false
+       trip. The logic bench around the model stops CLK high and low for 2 us (row logic_bench).
+       `make clockloss`, the whole loop with kv_core extracted (Long records, "Clock loss in the
+       whole loop"): READY off 257-334 ns into the loss, VPA within 9.9 mV of 0.9 V, READY back
+       1.08-1.13 us after CLK returns at the four corners. Open: VSW reaches 2.18 V at ss_cold with
+       CLK held low, and the damper carries -7 mA through the loss at tt (signoff/pending,
+       clockloss_vsw).
    * - R9
      - Gates floating in power-down; the bias source's current misread.
      - high
      - PG to VDDA and NG to VSSA in power-down, comparator parked, the bench's IBIAS on its own
        rail.
-     - pd row, entered from a running loop: 0.139 (tt), 0.089 (ss), 0.380 uA (ff) at 85 C in the
-       work-tree run; order and time met at every corner (switcher off 0.8-1.0 ns, amplifier 626-627
-       ns, bias 726 ns after EN). The 50 ns clamp time of PG and NG is not measured.
+     - pd row, entered from a running loop, in CI's run of commit 79203db: 0.135 (tt) and 0.379 uA
+       (ff_cold) at 85 C, 0.09-0.38 uA over the four corners; order and time met at every corner.
+       In the work-tree run the switcher was off 0.8-1.0 ns, the amplifier 626-627 ns and the bias
+       726 ns after EN. The 50 ns clamp time of PG and NG is not measured.
    * - R10
      - Power-down leakage without margin at ff, 85 C, 1.89 V.
      - high
@@ -141,11 +148,11 @@ Where the figures come from:
        current (30 bins of 0.5 ns) from kv_core with a 10 MHz triangle injected on the macro's
        analog leads, and an edge-feedthrough kernel on VSW fitted with kv_drv switching beside
        kv_core on the macro's supplies and substrate.
-     - Row model_ripple (model bench, kv_core extracted) in CI's run of commit 79203db: 10.3
-       (tt), 3.1 (ss_cold), 2.6 (ss_hot), 20.0% (ff_cold). Runs of the model bench on
-       commit 83a13bc: 10.4 (tt), 4.2 (ss_cold), 12.2 (ss_hot), 19.6% (ff_cold); the planned 15%
-       is missed at ff_cold, where a slow wander of about 1 mV between the edges and the edge
-       spikes' growth beyond the linear kernels are what the model lacks (model/README.md).
+     - Row model_ripple (model bench, kv_core extracted) in CI's run of commit 79203db: 10.3 (tt),
+       3.1 (ss_cold), 2.6 (ss_hot), 20.0% (ff_cold). Runs of the model bench on commit 83a13bc: 10.4
+       (tt), 4.2 (ss_cold), 12.2 (ss_hot), 19.6% (ff_cold); the planned 15% is missed at ff_cold,
+       where a slow wander of about 1 mV between the edges and the edge spikes' growth beyond the
+       linear kernels are what the model lacks (Kabvolt real-number model, "Results").
    * - R12
      - The sign-off run can't fit CI's 30 minutes as planned.
      - low
@@ -156,22 +163,23 @@ Where the figures come from:
      - high
      - pd.sp wakes the loop at 0.9 V into 20 ohm, lowers EN and checks the order and time of the
        steps and VSW, then the current.
-     - Rows pd_sequence, pd_vsw_low, pd_vsw_high, power_down in the sign-off run: met at every
-       corner at 85 C (see R9).
+     - Rows pd_sequence, pd_vsw_low, pd_vsw_high, power_down in CI's run of commit 79203db: met at
+       every corner at 85 C (see R9).
    * - S2
      - Stability only at 0.3, 0.9 and 1.4 V misses the hand-over regions.
      - high
      - stab.sp sweeps 0.3-1.4 V in 50 mV steps, open and 20 ohm; core_ramp.sp ramps the envelope
        through both hand-overs.
-     - Stability row in the sign-off run: 53.5 deg worst (ss, 85 C, the global loop), 54.8 (ff, -40
-       C), 60.2-65.0 elsewhere. Crossing x_ss_hot_rl: 50.4 deg (stab.sp). core_ramp.sp at tt: 4.1 mV
-       worst error, 0.18 mV pp ringing.
+     - Stability row in CI's run of commit 79203db (stab.sp, the schematic's loops): 49.1 deg worst
+       (tt, 85 C), 53.3 at tt, -40 C, and 49.1-58.8 deg over the four corners and both
+       temperatures. Crossing x_ss_hot_rl: 50.4 deg (stab.sp, schematic). core_ramp.sp at tt: 4.1
+       mV worst error, 0.18 mV pp ringing.
    * - C1
      - The output PMOS leaks 91.4 uA at ff, 85 C, 1.89 V in power-down.
      - high
      - Output PMOS and its replicas pfet_01v8_hvt, 1000 fingers of 3 um; MP3A, MP3B and MB4 hvt.
-     - Power-down row in the sign-off run (85 C at every corner): 0.139 (tt), 0.089 (ss_cold and
-       ss_hot), 0.380 uA (ff_cold) at 85 C (the work-tree run). core_pd.sp: see R10.
+     - Power-down row in CI's run of commit 79203db (85 C at every corner): 0.135 (tt) and 0.379
+       uA (ff_cold), 0.09-0.38 uA over the four corners. core_pd.sp: see R10.
    * - C2
      - The sequencer's flops mis-step: ngspice does not control the step on the kit's cells.
      - high
@@ -183,10 +191,10 @@ Where the figures come from:
        seq_stepping runs benches/blocks/seq_step.sp at every corner.
      - seq_step.sp with the clock moved against the step grid (four delays, 0.5 and 1 ns largest
        steps, the four corners): without VSTEP 5 of 8 runs mis-stepped at ff_cold and 1 of 8 at
-       tt; with it none of 48 (lead's runs). With 0.25 ns steps and no VSTEP, every whole-loop run
+       tt; with it none of 48 (scratch runs). With 0.25 ns steps and no VSTEP, every whole-loop run
        at ff_cold had mis-stepped in one work-tree run of the previous design. Whole-loop runs at
        ff_cold with VSTEP and 1 ns: ripple, tone, eff, levels, pd, idle and wake stepped right
-       (lead's runs).
+       (scratch runs).
    * - C3
      - Five benches pass a circuit whose switcher never starts.
      - high
@@ -202,13 +210,14 @@ Where the figures come from:
      - Convergence run, then the trapezoidal rule at a 0.25 ns largest step; 30 ohm of substrate
        between VSSA and VSSP in the bench; the bounce cut with 1 nF of NMOS decap across VDDP, and
        kv_drv's damper held off while switching.
-     - Lead's runs at tt (5.5 us, window 4.5-5.5 us): 20.87 mV pp trapezoidal at 1 ns, 23.18 at 0.25
-       ns, 22.53 Gear at 1 ns, 22.66 Gear at 0.25 ns (329-896 s). With the decap the ripple fell
-       from 21.5 to 11.0 mV pp and VSSA's bounce from 38 to 8.6 mV pp (lead's runs). drv_feed.sp:
-       common mode 19 to 8.6 mV pp with the damper fix. The ripple against the largest step with
-       VSTEP (C2): 11.16, 11.07 and 11.30 mV pp at 0.25, 0.5 and 1 ns (failure note 72). Ripple rows
-       in CI's run of commit 022c8e5: 10.07 (tt), 8.76 (ss_cold), 11.11 (ss_hot), 8.48 (ff_cold) mV
-       pp on the extracted core; stretch met at ss_cold and ff_cold, missed at tt and ss_hot.
+     - Scratch runs at tt (5.5 us, window 4.5-5.5 us): 20.87 mV pp trapezoidal at 1 ns, 23.18 at
+       0.25 ns, 22.53 Gear at 1 ns, 22.66 Gear at 0.25 ns (329-896 s). With the decap the ripple
+       fell from 21.5 to 11.0 mV pp and VSSA's bounce from 38 to 8.6 mV pp (scratch runs).
+       drv_feed.sp: common mode 19 to 8.6 mV pp with the damper fix. The ripple against the largest
+       step with VSTEP (C2): 11.16, 11.07 and 11.30 mV pp at 0.25, 0.5 and 1 ns (failure note 72).
+       Ripple rows in CI's run of commit 022c8e5: 10.07 (tt), 8.76 (ss_cold), 11.11 (ss_hot), 8.48
+       (ff_cold) mV pp on the extracted core; stretch met at ss_cold and ff_cold, missed at tt and
+       ss_hot.
    * - C5
      - The sign-off run four to ten times slower than planned.
      - medium
@@ -219,7 +228,7 @@ Where the figures come from:
        the extracted core's parallel fingers merged (3051 to 185 instances), and the largest step
        from 0.25 to 1 ns once VSTEP holds the step short through the clock edges (C2); the ripple
        figure moved by 2% at most (failure note 72).
-     - CPU time at tt on one thread, seven runs at once on 8 cores (lead's runs, commit f91bbef):
+     - CPU time at tt on one thread, seven runs at once on 8 cores (scratch runs, commit f91bbef):
        wake 280 s, idle 257 s, pd 279 s, eff 333 s, ripple 344 s, tone 380 s, levels 576 s; in
        CI's run of commit 022c8e5 (eight runs at once): wake 307 s, ripple 303 s, tone 347 s, eff
        428 s, idle 464 s, pd 465 s, levels 799 s (aim 300 s: missed by five; at 0.25 ns they were
@@ -244,11 +253,11 @@ Where the figures come from:
      - high
      - See R2 and R3.
      - buf_dc.sp at ss_cold, sense_dc.sp at ss_cold and ff_cold and with ten seeds: see R2, R3.
-       Efficiency under mismatch: 83.9-87.3% in all ten samples, VPA 1.389-1.399 V (lead's run of
+       Efficiency under mismatch: 83.9-87.3% in all ten samples, VPA 1.389-1.399 V (scratch run of
        commit 36dc077, `signoff sim ... eff --samples 10`, tt), after kv_core's offset was designed
-       down (OTA pair 80/1 um, mirror 30/1.5 um, dividers 4/66 um): core_offset.sp over seeds 1-10 at
-       tt reads 2.3-6.1 mV on the schematic (was 4.9-19.7) and 1.2-8.5 mV on the extracted core once
-       each merged transistor draws its mismatch over its finger count (failure note 73).
+       down (OTA pair 80/1 um, mirror 30/1.5 um, dividers 4/66 um): core_offset.sp over seeds 1-10
+       at tt reads 2.3-6.1 mV on the schematic (was 4.9-19.7) and 1.2-8.5 mV on the extracted core
+       once each merged transistor draws its mismatch over its finger count (failure note 73).
    * - C8
      - Project files credited helpers by name.
      - low
@@ -259,9 +268,11 @@ Where the figures come from:
      - high
      - An 80 uA bias charges the buffer's large current-source gates, so the local loops hold before
        the OTA reaches its rail.
-     - core_en.sp: 2.4-3.2 mV above 0.9 V at the locked corners, 2.2-3.0 mV at the crossings, none
-       as LA_EN falls. Rows glitch_wake and glitch_pd in the sign-off run: 4.3-9.6 mV at wake-up,
-       3.8-5.2 mV at power-down (85 C), every corner.
+     - core_en.sp (schematic, before kv_buf's class-AB redesign): 2.4-3.2 mV above 0.9 V at the
+       locked corners, 2.2-3.0 mV at the crossings, none as LA_EN falls. After the redesign, 0 mV
+       at tt and ss_hot with kv_core extracted (scratch runs, failure note 79). Rows glitch_wake
+       and glitch_pd in CI's run of commit 79203db, met at every corner: 3.5 mV worst at wake-up
+       (ss_hot, 2.0 at tt) and 3.4 mV worst at power-down (tt, 85 C).
    * - C10
      - The ripple at 1.4 V is three times the limit.
      - high
@@ -271,11 +282,13 @@ Where the figures come from:
        the loop was redesigned: sense ratio 1/50, CMI 5 x 5 um, asymmetric injection.
      - Whole-loop ripple at 1.4 V, ss_hot, extracted core: 26.4 mV pp in CI's run of commit
        69ef1d8; 32.7 mV pp (levels) and 32-34 mV pp in steady state (a 9 us run) before the
-       class-AB redesign, lead's runs of commit f91bbef; 19.2 mV pp at ss_hot after it (lead's
+       class-AB redesign, scratch runs of commit f91bbef; 19.2 mV pp at ss_hot after it (scratch
        levels run of the final cut, failure note 79). Class-AB loop (stab.sp, schematic): 12.0 deg
        at tt and 11.1 at ss_hot before; after it the row's figure, the worst of every loop, reads
        49.1-58.8 deg at the four corners and both temperatures. Four attempts are in the design
-       failure notes (75-78), the enable kick that the fourth caused in 79. CI's figures: README.
+       failure notes (75-78), the enable kick that the fourth caused in 79. In CI's run of commit
+       79203db the ripple at 1.4 V reads 19.13 mV pp at ss_hot and the stability row (schematic)
+       49.1-58.8 deg.
    * - X
      - Crossed corners: each block's shortest bench at ff, 85 C, 1.71 V; ss with low R and C; ff
        with high R and C.
