@@ -60,8 +60,8 @@ proc view {bench} {
         model   { return "model against transistors (kv_core extracted)" }
         seq_tb  { return "RTL in Icarus (with the model)" }
         seq_flow { return "routed gates (OpenROAD)" }
-        noise - stab { return "schematic, linear path" }
-        core_offset { return "kv_core extracted" }
+        noise - stab { return "linear path, kv_core extracted" }
+        core_offset - env_in { return "kv_core extracted" }
         ramp - clkdet - integ - seq_step { return "schematic, block" }
         default { return "schematic, kv_core extracted" }
     }

@@ -70,7 +70,8 @@ signoff/kabvolt.toml`. "Worst" is the worst value over the corners (and samples)
 
 - schematic, kv_core extracted: the whole macro in ngspice, with kv_core drawn and extracted
   (capacitance only) and every other block schematic with estimated wire loads;
-- schematic, linear path: kv_bias and the kv_core schematic alone (noise and stability);
+- linear path, kv_core extracted: kv_bias schematic and kv_core's extraction alone (noise and
+  stability; before this landing's stability bench the loops were the schematic's);
 - schematic, block: one block with its bench;
 - model against transistors: the real-number model with parameters fitted from block runs at the
   same corner, against the whole macro's transistors;

@@ -133,7 +133,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     signoff/kabvolt.toml pd --corner tt`). Cause: kv_buf parked the lvt PMOS level shift's gate
     and drain (VINP) at VDDA while its body sits at IN, which the OTA parks at VSSA: the drain
     junction was forward biased. Fix: VINP parked at VSSA by an NMOS: kv_core draws 0.34 uA in
-    power-down at tt (a block deck of the lead's, kv_core alone, EN low).
+    power-down at tt (a scratch block deck, kv_core alone, EN low).
 28. **Sequencer hold race under mismatch.** What: in 3 of 10 mismatch samples of the eff bench at
     tt (`signoff run`, row efficiency_mismatch) the switcher never started: int_pre pulsed and
     sw_en never rose, so the linear amplifier carried the whole 70 mA (efficiency 65-66%). Cause:
@@ -162,7 +162,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     so VDDP fell by 187 mV and VSSP rose by 164 mV at each rise (273 and 244 mV pp), and the
     substrate carried that into VSSA (38 mV pp, common mode with VDDA). Fix: 1 nF of thin-oxide
     NMOS gate straight across VDDP and VSSP in kv_top: VDDP and VSSP 59 mV pp, VSSA 8.6 mV pp,
-    ripple 11.0 mV pp (lead's runs of the ripple deck cut to 3.9 us at tt, window 3.5-3.9 us, on
+    ripple 11.0 mV pp (scratch runs of the ripple deck cut to 3.9 us at tt, window 3.5-3.9 us, on
     the circuits of commit 968aefb; the undamped decap behind 1 ohm gave 12.8 mV).
 32. **Sequencer flip-flops that mis-step (first called an artefact of the trapezoidal rule).**
     What: in `signoff run` the sequencer misbehaved at some corners and not at others: the
@@ -170,7 +170,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     ss_cold), or the wake-up took 3.86 us (ss_cold). Cause: the kit's cell netlists carry no
     junction areas or wiring, so a flop's inner nodes hold less charge than ngspice's default
     chgtol (1e-14 C) and the step is not controlled on them. Two mechanisms were seen in runs that
-    saved the flops' nodes (lead's runs of a 3.2 us wake-up deck): at tt, the gated clock rose from
+    saved the flops' nodes (scratch runs of a 3.2 us wake-up deck): at tt, the gated clock rose from
     0.015 to 1.575 V inside one 0.32 ns step and the counter's flops kept their state through two
     clock edges; with chgtol at 1e-15 but no wire loads, at ss_cold, a counter flop fell from
     1.71 V to 0.035 V with its clock low, inside one 1.53 ns step over a VSW fall, while VDDA moved
@@ -178,7 +178,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     Fix: item 33.
 33. **Step control on the sequencer (design-review C2).** The 3.2 us wake-up deck was run at the
     four corners with each choice, and the sequence checked against the RTL's 3, 6, 2 and 8
-    periods (lead's runs on the circuits of commit 968aefb, up to 14 at once on 8 cores):
+    periods (scratch runs on the circuits of commit 968aefb, up to 14 at once on 8 cores):
 
     | choice | tt | ss_cold | ss_hot | ff_cold | time points at tt |
     |---|---|---|---|---|---|
@@ -204,7 +204,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     tt, ss_cold, ss_hot and at ff, 85 C stepped right. The 3.2 us wake-up deck at ff_cold with
     the same circuits and settings, run outside signoff, stepped right, and so did it with the
     clock written as a PWL with a point every 25 ps over each rise, which makes ngspice place time
-    points through the flops' switching (53% more time points; lead's runs). The sign-off run's
+    points through the flops' switching (53% more time points; scratch runs). The sign-off run's
     own wake deck at ff_cold, rerun with the sequencer's nodes saved, showed the cause: at a
     falling clock edge the gated clock fell from 1.90 to 0.17 V inside one 0.23 ns step, and the
     counter flop cnt_0 fell from 1.89 to 0.37 V in the same step (a positive-edge flop changing at
@@ -214,7 +214,7 @@ temperature), the first cut's worst margins were 62.4 deg at tt, 36.0 at ss_hot 
     stable), and that is enough to change the outcome, so the mis-step is marginal and not
     reproducible run to run. The wake deck that mis-stepped, rerun with the clock written with a
     time point every 25 ps through both of its edges, stepped right, at 2.25 times the time points
-    (lead's run). Next: that clock, or a cheaper one, checked over whole sign-off runs.
+    (a scratch run). Next: that clock, or a cheaper one, checked over whole sign-off runs.
 34. **Ripple figure set by the step (design-review C4).** The ripple deck at tt (commit 968aefb's
     circuits, 5.5 us, window 4.5-5.5 us, wire loads and chgtol 1e-15) read 20.87 mV pp with the
     trapezoidal rule at a 1 ns largest step, 23.18 mV at 0.25 ns, 22.53 mV with Gear (maxord 2) at
@@ -353,11 +353,11 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     the first 1.5 ns of each clock edge; then the step may grow to 1 ns elsewhere. With it none of
     the 48 runs mis-stepped at any of the four corners. The deck is a sign-off row (seq_stepping).
 72. **Ripple figure against the largest step, with the step control of 71.** The ripple deck at tt
-    (lead's runs, extracted core of commit a1679f6): 11.16 mV pp at 0.25 ns without VSTEP (25,061
+    (scratch runs, extracted core of commit a1679f6): 11.16 mV pp at 0.25 ns without VSTEP (25,061
     time points, 593 s), 11.07 at 0.5 ns (18,744, 390 s), 11.30 at 1 ns (15,349, 320 s): the
     figure moves by 2% at most, so the decks take 1 ns. The levels deck at ss_hot on CI's netlists
     of commit 022c8e5 (extracted core): ripple at 1.4 V 19.05 mV pp at 1 ns (CI's run) and 18.76
-    at 0.25 ns (lead's run), at 0.3 V 8.47 and 8.42, tracking error 6.09 and 6.08 mV.
+    at 0.25 ns (a scratch run), at 0.3 V 8.47 and 8.42, tracking error 6.09 and 6.08 mV.
 73. **Offset under mismatch twice the schematic's on the extracted core.** What: offset_mismatch
     3.3-45.4 mV over seeds 1-10 extracted against 4.9-19.7 mV on the schematic. Cause: the kit
     draws a transistor's mismatch with a spread over sqrt(l*w*mult); a merged extracted device
@@ -366,7 +366,7 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     (`signoff sim ... core_offset --samples 10`, tt, the same design).
 74. **Ripple read while the current loop still settles.** What: in the levels deck at ss_hot the
     ripple at 0.9 and 1.4 V grew period by period through each level's last microsecond (0.9 V:
-    11 to 19 mV pp; 1.4 V: 22 to 33 mV pp; lead's run, commit f91bbef, extracted core). Cause:
+    11 to 19 mV pp; 1.4 V: 22 to 33 mV pp; a scratch run, commit f91bbef, extracted core). Cause:
     the switcher's current approaches the load from below after each step, and as the linear
     amplifier's DC share nears zero its class-AB output stage crosses over on every period. The
     ripple deck's window was checked against the steady state: a 9 us run of the same deck at
@@ -381,7 +381,7 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
 76. **Attempt 2: a lower closed-loop Zout at 10 MHz.** The OTA and dividers of commit ad21760 took
     core_zout.sp's 10 MHz Zout at 1.2-1.4 V, ss_hot from 0.78 to 0.49 ohm (schematic) but
     core_tran.sp's ripple at 1.4 V did not follow (14.6 to 15.3 mV pp schematic, 31.0 to 32.2
-    extracted), and the whole-loop figure rose to 32.7 mV pp at ss_hot (lead's levels run). Cause:
+    extracted), and the whole-loop figure rose to 32.7 mV pp at ss_hot (a scratch levels run). Cause:
     the ripple's harmonics sit at 20-50 MHz, where the buffer's own class-AB loop acts.
 77. **Attempt 3: the class-AB loop found and slowed.** What: the drawn core doubles the ripple at
     1.4 V, ss_hot (core_tran.sp 15 to 32 mV pp). Cause: kv_buf's class-AB loop (the minimum of the
@@ -416,14 +416,14 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
       (12.5 before), so three mismatch seeds gave 4.70-5.02 mA of quiescent current at tt; a
       narrower MP3A restores the follower margin but costs 0.6 mA.
 79. **Enable kick after attempt 4.** What: VPA 77 mV over its level as the loop woke at ss_hot
-    (wake deck, lead's run of commit 03157bb; 85 mV in core_en.sp with the extracted core, 0 on
+    (wake deck, a scratch run of commit 03157bb; 85 mV in core_en.sp with the extracted core, 0 on
     the schematic). Cause: with the PG-side imbalance DA at 37.5 uA, PG falls for a few
     nanoseconds as the buffer is enabled and the output PMOS kicks VPA up; CMI and MK2 had no
     effect on it (85.0-85.1 mV over four variants). Fix: DA 62.5 uA (MN1A 105 um) with kA 1.625
     (MK3 6.5 um) to hold the resting current: core_en.sp extracted 0 mV at ss_hot and tt; whole
     loop glitch_wake 3.8 mV at ss_hot; stab.sp 49.1-58.8 deg at the four corners and both
     temperatures; buf_dc.sp at ss_cold open-loop Zout 0.142 ohm, follower margin 399 mV; kv_core
-    4.56 mA at tt; and the ripple at 1.4 V, ss_hot, 19.2 mV pp in the levels deck (lead's runs).
+    4.56 mA at tt; and the ripple at 1.4 V, ss_hot, 19.2 mV pp in the levels deck (scratch runs).
     DA 50 uA left 33 mV; DA 62.5 uA with kA 2 or 2.5 took the class-AB loop to 47 and 32 deg.
 80. **Block runs without the kit's compatibility mode.** What: kv_clkdet's trip time was 264 ns at
     tt in scripts/simblock.tcl and 307 ns in `signoff sim clkdet` on the same netlist. Cause:
