@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 620 290 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l24 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 260 0 0 {name=MB4
 W=1
-L=0.5
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1020 230 0 0 {name=l31 lab=VDDA}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l32 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=MB6
 W=0.5
-L=0.5
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,9 +384,9 @@ C {devices/lab_pin.sym} 380 1040 0 0 {name=l78 lab=IN}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l79 lab=SPA}
 C {devices/lab_pin.sym} 420 1040 0 0 {name=l80 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1040 0 0 {name=MP3A
-W=40
+W=50
 L=0.15
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -475,7 +475,7 @@ C {devices/lab_pin.sym} 1420 1070 0 0 {name=l99 lab=SNA}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l100 lab=VSSA}
 T {Branch B (drives NG), same as A} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP1B
-W=178
+W=154
 L=0.5
 nf=40
 mult=1
@@ -529,9 +529,9 @@ C {devices/lab_pin.sym} 380 1300 0 0 {name=l110 lab=IN}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l111 lab=SPB}
 C {devices/lab_pin.sym} 420 1300 0 0 {name=l112 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1300 0 0 {name=MP3B
-W=40
+W=50
 L=0.15
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -638,9 +638,9 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l134 lab=PG}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l135 lab=VDDA}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l136 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1560 0 0 {name=MLP
-W=4
+W=20
 L=0.35
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,10 +655,10 @@ C {devices/lab_pin.sym} 220 1590 0 0 {name=l137 lab=DP}
 C {devices/lab_pin.sym} 180 1560 0 0 {name=l138 lab=VINP}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l139 lab=SQP}
 C {devices/lab_pin.sym} 220 1560 0 0 {name=l140 lab=SQP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MDN
-W=8
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1560 0 0 {name=MDN
+W=32
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -666,7 +666,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l141 lab=DP}
@@ -709,10 +709,10 @@ C {devices/lab_pin.sym} 820 1530 0 0 {name=l149 lab=DN}
 C {devices/lab_pin.sym} 780 1560 0 0 {name=l150 lab=VINN}
 C {devices/lab_pin.sym} 820 1590 0 0 {name=l151 lab=SQN}
 C {devices/lab_pin.sym} 820 1560 0 0 {name=l152 lab=SQN}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1560 0 0 {name=MDP
-W=16
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1560 0 0 {name=MDP
+W=48
 L=0.5
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -720,7 +720,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 1590 0 0 {name=l153 lab=DN}
@@ -728,10 +728,10 @@ C {devices/lab_pin.sym} 980 1560 0 0 {name=l154 lab=DN}
 C {devices/lab_pin.sym} 1020 1530 0 0 {name=l155 lab=VDDA}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=l156 lab=VDDA}
 T {min(Ip,In): MDP2 sources In into MM, MDN2 sinks Ip, ME takes the excess In - Ip; MDP3 - ME2 leave In - excess = min in diode MK} 0 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MDP2
-W=16
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MDP2
+W=48
 L=0.5
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -739,17 +739,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l157 lab=MM}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l158 lab=DN}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l159 lab=VDDA}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l160 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1820 0 0 {name=MDN2
-W=8
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1820 0 0 {name=MDN2
+W=32
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -757,7 +757,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1790 0 0 {name=l161 lab=MM}
@@ -782,10 +782,10 @@ C {devices/lab_pin.sym} 420 1790 0 0 {name=l165 lab=MM}
 C {devices/lab_pin.sym} 380 1820 0 0 {name=l166 lab=MM}
 C {devices/lab_pin.sym} 420 1850 0 0 {name=l167 lab=VSSA}
 C {devices/lab_pin.sym} 420 1820 0 0 {name=l168 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MDP3
-W=16
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1820 0 0 {name=MDP3
+W=48
 L=0.5
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -793,7 +793,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1850 0 0 {name=l169 lab=MI}
@@ -819,9 +819,9 @@ C {devices/lab_pin.sym} 780 1820 0 0 {name=l174 lab=MM}
 C {devices/lab_pin.sym} 820 1850 0 0 {name=l175 lab=VSSA}
 C {devices/lab_pin.sym} 820 1820 0 0 {name=l176 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1820 0 0 {name=MK
-W=4
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -838,9 +838,9 @@ C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
 T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.625), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 62.5 uA (MN1A +25 um) and DB = 22.5 uA (MP1B +18 um), which sets the output's resting current (kv_core draws 4.56 mA at tt, 0.9 V, no load). DA is kept above about 60 uA because a smaller one lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA rises with it to hold the quiescent current. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gave 0.18 and 1.625/0.75 gives 0.14 (buf_dc.sp, open-loop 10 MHz Zout). The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
-W=3
+W=6
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -856,9 +856,9 @@ C {devices/lab_pin.sym} -20 2080 0 0 {name=l182 lab=MIK}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l183 lab=VSSA}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l184 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MK3
-W=6.5
+W=13
 L=0.5
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -874,9 +874,9 @@ C {devices/lab_pin.sym} 180 2080 0 0 {name=l186 lab=MIK}
 C {devices/lab_pin.sym} 220 2110 0 0 {name=l187 lab=VSSA}
 C {devices/lab_pin.sym} 220 2080 0 0 {name=l188 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2080 0 0 {name=MQ
-W=12
+W=64
 L=0.5
-nf=3
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -892,9 +892,9 @@ C {devices/lab_pin.sym} 380 2080 0 0 {name=l190 lab=QQ}
 C {devices/lab_pin.sym} 420 2050 0 0 {name=l191 lab=VDDA}
 C {devices/lab_pin.sym} 420 2080 0 0 {name=l192 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2080 0 0 {name=MQ2
-W=12
+W=64
 L=0.5
-nf=3
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
