@@ -33,7 +33,7 @@ set num_threads=1
 
 * DEVICES
 set names = ( msp mlp mdn mdn2 msn mln mdp mdp2 mdp3 me me2 mk mk2 mk3 mq mq2 mp1a mp1b mp3a mp3b mn1a mn1b mn3a mn3b mnsfa mnsfb mpsfa mpsfb ota_m1 ota_m2 )
-set insts = ( xbuf.xmsp.msky130_fd_pr__pfet_01v8_hvt xbuf.xmlp.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdn.msky130_fd_pr__nfet_01v8 xbuf.xmdn2.msky130_fd_pr__nfet_01v8 xbuf.xmsn.msky130_fd_pr__nfet_01v8 xbuf.xmln.msky130_fd_pr__nfet_01v8_lvt xbuf.xmdp.msky130_fd_pr__pfet_01v8 xbuf.xmdp2.msky130_fd_pr__pfet_01v8 xbuf.xmdp3.msky130_fd_pr__pfet_01v8 xbuf.xme.msky130_fd_pr__nfet_01v8 xbuf.xme2.msky130_fd_pr__nfet_01v8 xbuf.xmk.msky130_fd_pr__nfet_01v8 xbuf.xmk2.msky130_fd_pr__nfet_01v8 xbuf.xmk3.msky130_fd_pr__nfet_01v8 xbuf.xmq.msky130_fd_pr__pfet_01v8 xbuf.xmq2.msky130_fd_pr__pfet_01v8 xbuf.xmp1a.msky130_fd_pr__pfet_01v8 xbuf.xmp1b.msky130_fd_pr__pfet_01v8 xbuf.xmp3a.msky130_fd_pr__pfet_01v8_hvt xbuf.xmp3b.msky130_fd_pr__pfet_01v8_hvt xbuf.xmn1a.msky130_fd_pr__nfet_01v8 xbuf.xmn1b.msky130_fd_pr__nfet_01v8 xbuf.xmn3a.msky130_fd_pr__nfet_01v8 xbuf.xmn3b.msky130_fd_pr__nfet_01v8 xbuf.xmnsfa.msky130_fd_pr__nfet_01v8_lvt xbuf.xmnsfb.msky130_fd_pr__nfet_01v8_lvt xbuf.xmpsfa.msky130_fd_pr__pfet_01v8_lvt xbuf.xmpsfb.msky130_fd_pr__pfet_01v8_lvt xota.xm1.msky130_fd_pr__pfet_01v8_lvt xota.xm2.msky130_fd_pr__pfet_01v8_lvt )
+set insts = ( xbuf.xmsp.msky130_fd_pr__pfet_01v8_hvt xbuf.xmlp.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdn.msky130_fd_pr__nfet_01v8_lvt xbuf.xmdn2.msky130_fd_pr__nfet_01v8_lvt xbuf.xmsn.msky130_fd_pr__nfet_01v8 xbuf.xmln.msky130_fd_pr__nfet_01v8_lvt xbuf.xmdp.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdp2.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdp3.msky130_fd_pr__pfet_01v8_lvt xbuf.xme.msky130_fd_pr__nfet_01v8 xbuf.xme2.msky130_fd_pr__nfet_01v8 xbuf.xmk.msky130_fd_pr__nfet_01v8 xbuf.xmk2.msky130_fd_pr__nfet_01v8 xbuf.xmk3.msky130_fd_pr__nfet_01v8 xbuf.xmq.msky130_fd_pr__pfet_01v8 xbuf.xmq2.msky130_fd_pr__pfet_01v8 xbuf.xmp1a.msky130_fd_pr__pfet_01v8 xbuf.xmp1b.msky130_fd_pr__pfet_01v8 xbuf.xmp3a.msky130_fd_pr__pfet_01v8_hvt xbuf.xmp3b.msky130_fd_pr__pfet_01v8_hvt xbuf.xmn1a.msky130_fd_pr__nfet_01v8 xbuf.xmn1b.msky130_fd_pr__nfet_01v8 xbuf.xmn3a.msky130_fd_pr__nfet_01v8 xbuf.xmn3b.msky130_fd_pr__nfet_01v8 xbuf.xmnsfa.msky130_fd_pr__nfet_01v8_lvt xbuf.xmnsfb.msky130_fd_pr__nfet_01v8_lvt xbuf.xmpsfa.msky130_fd_pr__pfet_01v8_lvt xbuf.xmpsfb.msky130_fd_pr__pfet_01v8_lvt xota.xm1.msky130_fd_pr__pfet_01v8_lvt xota.xm2.msky130_fd_pr__pfet_01v8_lvt )
 let ndev = 30
 let nloop = 24
 let icut = 2u
