@@ -10,8 +10,9 @@
 * branches, the followers and the OTA's input pair, at 0.3 and 1.4 V for the followers and the input
 * pair. A device under 2 uA is cut off and reads 1000. Then sat_min_mv, the least at 0.9 V, and
 * sat_rail_min_mv, the least at 0.3 and 1.4 V, each with its device on a line of its own.
-* The devices are looked up by their schematic names, so an extracted core prints no margins, and a
-* schematic in which some are missing prints an error.
+* The devices are looked up by their schematic names. An extracted core's devices are renumbered and
+* each probe is then an ngspice error, so the margins need the schematic core; a schematic in which
+* some devices are missing also prints an error line.
 .include $ROOT/spice/kv_core.spice
 VDD vdda 0 {vdd}
 VEN en_s 0 PWL(0 0 0.2u 0 0.201u {vdd})
@@ -33,7 +34,7 @@ set num_threads=1
 
 * DEVICES
 set names = ( msp mlp mdn mdn2 msn mln mdp mdp2 mdp3 me me2 mk mk2 mk3 mq mq2 mp1a mp1b mp3a mp3b mn1a mn1b mn3a mn3b mnsfa mnsfb mpsfa mpsfb ota_m1 ota_m2 )
-set insts = ( xbuf.xmsp.msky130_fd_pr__pfet_01v8_hvt xbuf.xmlp.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdn.msky130_fd_pr__nfet_01v8_lvt xbuf.xmdn2.msky130_fd_pr__nfet_01v8_lvt xbuf.xmsn.msky130_fd_pr__nfet_01v8 xbuf.xmln.msky130_fd_pr__nfet_01v8_lvt xbuf.xmdp.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdp2.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdp3.msky130_fd_pr__pfet_01v8_lvt xbuf.xme.msky130_fd_pr__nfet_01v8 xbuf.xme2.msky130_fd_pr__nfet_01v8 xbuf.xmk.msky130_fd_pr__nfet_01v8 xbuf.xmk2.msky130_fd_pr__nfet_01v8 xbuf.xmk3.msky130_fd_pr__nfet_01v8 xbuf.xmq.msky130_fd_pr__pfet_01v8 xbuf.xmq2.msky130_fd_pr__pfet_01v8 xbuf.xmp1a.msky130_fd_pr__pfet_01v8 xbuf.xmp1b.msky130_fd_pr__pfet_01v8 xbuf.xmp3a.msky130_fd_pr__pfet_01v8_hvt xbuf.xmp3b.msky130_fd_pr__pfet_01v8_hvt xbuf.xmn1a.msky130_fd_pr__nfet_01v8 xbuf.xmn1b.msky130_fd_pr__nfet_01v8 xbuf.xmn3a.msky130_fd_pr__nfet_01v8 xbuf.xmn3b.msky130_fd_pr__nfet_01v8 xbuf.xmnsfa.msky130_fd_pr__nfet_01v8_lvt xbuf.xmnsfb.msky130_fd_pr__nfet_01v8_lvt xbuf.xmpsfa.msky130_fd_pr__pfet_01v8_lvt xbuf.xmpsfb.msky130_fd_pr__pfet_01v8_lvt xota.xm1.msky130_fd_pr__pfet_01v8_lvt xota.xm2.msky130_fd_pr__pfet_01v8_lvt )
+set insts = ( xbuf.xmsp.msky130_fd_pr__pfet_01v8_hvt xbuf.xmlp.msky130_fd_pr__pfet_01v8_lvt xbuf.xmdn.msky130_fd_pr__nfet_01v8 xbuf.xmdn2.msky130_fd_pr__nfet_01v8 xbuf.xmsn.msky130_fd_pr__nfet_01v8 xbuf.xmln.msky130_fd_pr__nfet_01v8_lvt xbuf.xmdp.msky130_fd_pr__pfet_01v8 xbuf.xmdp2.msky130_fd_pr__pfet_01v8 xbuf.xmdp3.msky130_fd_pr__pfet_01v8 xbuf.xme.msky130_fd_pr__nfet_01v8 xbuf.xme2.msky130_fd_pr__nfet_01v8 xbuf.xmk.msky130_fd_pr__nfet_01v8 xbuf.xmk2.msky130_fd_pr__nfet_01v8 xbuf.xmk3.msky130_fd_pr__nfet_01v8 xbuf.xmq.msky130_fd_pr__pfet_01v8 xbuf.xmq2.msky130_fd_pr__pfet_01v8 xbuf.xmp1a.msky130_fd_pr__pfet_01v8 xbuf.xmp1b.msky130_fd_pr__pfet_01v8 xbuf.xmp3a.msky130_fd_pr__pfet_01v8_hvt xbuf.xmp3b.msky130_fd_pr__pfet_01v8_hvt xbuf.xmn1a.msky130_fd_pr__nfet_01v8 xbuf.xmn1b.msky130_fd_pr__nfet_01v8 xbuf.xmn3a.msky130_fd_pr__nfet_01v8 xbuf.xmn3b.msky130_fd_pr__nfet_01v8 xbuf.xmnsfa.msky130_fd_pr__nfet_01v8_lvt xbuf.xmnsfb.msky130_fd_pr__nfet_01v8_lvt xbuf.xmpsfa.msky130_fd_pr__pfet_01v8_lvt xbuf.xmpsfb.msky130_fd_pr__pfet_01v8_lvt xota.xm1.msky130_fd_pr__pfet_01v8_lvt xota.xm2.msky130_fd_pr__pfet_01v8_lvt )
 let ndev = 30
 let nloop = 24
 let icut = 2u

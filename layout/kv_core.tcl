@@ -33,9 +33,9 @@ set devices {
     buf.MB1    pfet_01v8          64  0.5   16  1  VBN IB VDDA VDDA
     buf.MB2    nfet_01v8          32  0.5    8  1  VBN VBN VSSA VSSA
     buf.MB3    nfet_01v8           4  0.5    1  1  VBPC VBN VSSA VSSA
-    buf.MB4    pfet_01v8_hvt       1  0.6    1  1  VBPC VBPC VDDA VDDA
+    buf.MB4    pfet_01v8_hvt       1  0.5    1  1  VBPC VBPC VDDA VDDA
     buf.MB5    pfet_01v8           8  0.5    2  1  VBNC IB VDDA VDDA
-    buf.MB6    nfet_01v8         0.5  1.5    1  1  VBNC VBNC VSSA VSSA
+    buf.MB6    nfet_01v8         0.5  0.5    1  1  VBNC VBNC VSSA VSSA
     buf.MSHT   pfet_01v8          32  0.5    6  1  VINN VBP VDDA VDDA
     buf.MND    nfet_01v8_lvt       4 0.15    1  1  VINN VINN IN IN
     buf.MPD    pfet_01v8_lvt      16 0.35    3  1  VINP VINP IN IN
@@ -47,35 +47,35 @@ set devices {
     buf.MP1A   pfet_01v8         160  0.5   32  1  YA VBP VDDA VDDA
     buf.MP2A   pfet_01v8         320  0.5   64  1  SPA VBP VDDA VDDA
     buf.MPRA   pfet_01v8          40 0.15    8  1  YA IN SPA VDDA
-    buf.MP3A   pfet_01v8_hvt      50 0.15   10  1  PG VBPC YA VDDA
+    buf.MP3A   pfet_01v8_hvt      40 0.15    8  1  PG VBPC YA VDDA
     buf.MN3A   nfet_01v8          20 0.15    4  1  PG VBNC XA VSSA
-    buf.MN1A   nfet_01v8         145  0.5   29  1  XA VBN VSSA VSSA
+    buf.MN1A   nfet_01v8          105  0.5   21  1  XA VBN VSSA VSSA
     buf.MN2A   nfet_01v8         160  0.5   32  1  SNA VBN VSSA VSSA
     buf.MNRA   nfet_01v8          20 0.15    4  1  XA IN SNA VSSA
-    buf.MP1B   pfet_01v8          92  0.5   23  1  YB VBP VDDA VDDA
+    buf.MP1B   pfet_01v8         178  0.5   40  1  YB VBP VDDA VDDA
     buf.MP2B   pfet_01v8         320  0.5   64  1  SPB VBP VDDA VDDA
     buf.MPRB   pfet_01v8          40 0.15    8  1  YB IN SPB VDDA
-    buf.MP3B   pfet_01v8_hvt      50 0.15   10  1  NG VBPC YB VDDA
+    buf.MP3B   pfet_01v8_hvt      40 0.15    8  1  NG VBPC YB VDDA
     buf.MN3B   nfet_01v8          20 0.15    4  1  NG VBNC XB VSSA
     buf.MN1B   nfet_01v8          80  0.5   16  1  XB VBN VSSA VSSA
     buf.MN2B   nfet_01v8         160  0.5   32  1  SNB VBN VSSA VSSA
     buf.MNRB   nfet_01v8          20 0.15    4  1  XB IN SNB VSSA
     buf.MSP    pfet_01v8_hvt       3 0.15    1 20  SQP PG VDDA VDDA
-    buf.MLP    pfet_01v8_lvt      10 0.35    2  1  DP VINP SQP SQP
-    buf.MDN    nfet_01v8_lvt      32  0.5    8  1  DP DP VSSA VSSA
+    buf.MLP    pfet_01v8_lvt       4 0.35    1  1  DP VINP SQP SQP
+    buf.MDN    nfet_01v8           8  0.5    2  1  DP DP VSSA VSSA
     buf.MSN    nfet_01v8         0.8 0.15    1 20  SQN NG VSSA VSSA
-    buf.MLN    nfet_01v8_lvt     2.4 0.15    1  1  DN VINN SQN SQN
-    buf.MDP    pfet_01v8_lvt      48  0.5   12  1  DN DN VDDA VDDA
-    buf.MDP2   pfet_01v8_lvt      48  0.5   12  1  MM DN VDDA VDDA
-    buf.MDN2   nfet_01v8_lvt      32  0.5    8  1  MM DP VSSA VSSA
+    buf.MLN    nfet_01v8_lvt       4 0.15    1  1  DN VINN SQN SQN
+    buf.MDP    pfet_01v8          16  0.5    4  1  DN DN VDDA VDDA
+    buf.MDP2   pfet_01v8          16  0.5    4  1  MM DN VDDA VDDA
+    buf.MDN2   nfet_01v8           8  0.5    2  1  MM DP VSSA VSSA
     buf.ME     nfet_01v8           8  0.5    2  1  MM MM VSSA VSSA
-    buf.MDP3   pfet_01v8_lvt      48  0.5   12  1  MI DN VDDA VDDA
+    buf.MDP3   pfet_01v8          16  0.5    4  1  MI DN VDDA VDDA
     buf.ME2    nfet_01v8           8  0.5    2  1  MI MM VSSA VSSA
-    buf.MK     nfet_01v8           8  0.5    2  1  MI MI VSSA VSSA
-    buf.MK2    nfet_01v8           6  0.5    2  1  XB MI VSSA VSSA
-    buf.MK3    nfet_01v8          13  0.5    3  1  QQ MI VSSA VSSA
-    buf.MQ     pfet_01v8          80  0.5   20  1  QQ QQ VDDA VDDA
-    buf.MQ2    pfet_01v8          80  0.5   20  1  YA QQ VDDA VDDA
+    buf.MK     nfet_01v8           4  0.5    1  1  MI MI VSSA VSSA
+    buf.MK2    nfet_01v8           3  0.5    1  1  XB MI VSSA VSSA
+    buf.MK3    nfet_01v8           6.5  0.5    1  1  QQ MI VSSA VSSA
+    buf.MQ     pfet_01v8          12  0.5    3  1  QQ QQ VDDA VDDA
+    buf.MQ2    pfet_01v8          12  0.5    3  1  YA QQ VDDA VDDA
     buf.MPCS   pfet_01v8_hvt       3 0.15    1 1000  VPA PG VDDA VDDA
     buf.MNCS   nfet_01v8         0.8 0.15    1 1000  VPA NG VSSA VSSA
     buf.CCP    cap_mim_m3_1       22   22    -  1  PG ZP

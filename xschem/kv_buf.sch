@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=ENB}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VSSA}
-T {Bias: IB into PMOS diode MB0 (unit 10 uA, W/L 16); MB1 copies 8 units into the NMOS diode MB2 (VBN, W/L 64) and MBP 8 units into the PMOS diode MBPD (VBP), which biases the large sources. With 10 uA alone the large gates took 150 ns to charge at enable, so the OTA had wound up to its rail before the buffer woke (VPA 1.55 V for 40 ns). Cascode gates from narrow diodes MB4 (VBPC, hvt like the cascodes) and MB6 (VBNC): wide-swing. MB6 is 1.5 um long so that XA and XB sit about 0.3 V up: at 0.5 um the sinks MN1A/B had 20-50 mV of margin and MK2 none at ff, 85 C, 1.71 V. MB4 is 0.6 um long: 0.5 um left MQ2 in triode there, 0.7 um left the cascodes MP3A/B under 100 mV} 0 180 0 0 0.2 0.2 {}
+T {Bias: IB into PMOS diode MB0 (unit 10 uA, W/L 16); MB1 copies 8 units into the NMOS diode MB2 (VBN, W/L 64) and MBP 8 units into the PMOS diode MBPD (VBP), which biases the large sources. With 10 uA alone the large gates took 150 ns to charge at enable, so the OTA had wound up to its rail before the buffer woke (VPA 1.55 V for 40 ns). Cascode gates from narrow diodes MB4 (VBPC, hvt like the cascodes) and MB6 (VBNC): wide-swing} 0 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MB0
 W=8
 L=0.5
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 620 290 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l24 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 260 0 0 {name=MB4
 W=1
-L=0.6
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1020 230 0 0 {name=l31 lab=VDDA}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l32 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=MB6
 W=0.5
-L=1.5
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 620 810 0 0 {name=l65 lab=XB}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l66 lab=VINP}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l67 lab=FPB}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l68 lab=FPB}
-T {Branch A (drives PG): MP1 I_c, MP2 I_f through rail switch MPR (off at high IN: the NMOS follower may stop), MN1 I_c, MN2 I_f through rail switch MNR (off at low IN); cascodes MP3/MN3 fold the follower currents (MP3 hvt: it stands the supply in power-down, 1.4 uA at ff, 85 C as standard Vt; 50 um wide for 100 mV of margin under YA at ff, 85 C, 1.71 V). I_c = 200 uA: at 100 uA both cascodes starved where MNR is already off and the PMOS follower still conducts (global PM 30 deg). I_f = 400 uA (MP2 32 units, MN2 32, rail switches 2x): near each rail one follower is left and carries I_f, so its gm sets the output impedance there (C10: 200 uA gave 3.5-4.9 ohm at 10 MHz at 1.2-1.4 V)} 0 960 0 0 0.2 0.2 {}
+T {Branch A (drives PG): MP1 I_c, MP2 I_f through rail switch MPR (off at high IN: the NMOS follower may stop), MN1 I_c, MN2 I_f through rail switch MNR (off at low IN); cascodes MP3/MN3 fold the follower currents (MP3 hvt: it stands the supply in power-down, 1.4 uA at ff, 85 C as standard Vt). I_c = 200 uA: at 100 uA both cascodes starved where MNR is already off and the PMOS follower still conducts (global PM 30 deg). I_f = 400 uA (MP2 32 units, MN2 32, rail switches 2x): near each rail one follower is left and carries I_f, so its gm sets the output impedance there (C10: 200 uA gave 3.5-4.9 ohm at 10 MHz at 1.2-1.4 V)} 0 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MP1A
 W=160
 L=0.5
@@ -384,9 +384,9 @@ C {devices/lab_pin.sym} 380 1040 0 0 {name=l78 lab=IN}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l79 lab=SPA}
 C {devices/lab_pin.sym} 420 1040 0 0 {name=l80 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1040 0 0 {name=MP3A
-W=50
+W=40
 L=0.15
-nf=10
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -420,9 +420,9 @@ C {devices/lab_pin.sym} 780 1040 0 0 {name=l86 lab=VBNC}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l87 lab=XA}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l88 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=MN1A
-W=145
+W=105
 L=0.5
-nf=29
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -475,9 +475,9 @@ C {devices/lab_pin.sym} 1420 1070 0 0 {name=l99 lab=SNA}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l100 lab=VSSA}
 T {Branch B (drives NG), same as A} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP1B
-W=92
+W=178
 L=0.5
-nf=23
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -529,9 +529,9 @@ C {devices/lab_pin.sym} 380 1300 0 0 {name=l110 lab=IN}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l111 lab=SPB}
 C {devices/lab_pin.sym} 420 1300 0 0 {name=l112 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1300 0 0 {name=MP3B
-W=50
+W=40
 L=0.15
-nf=10
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -618,7 +618,7 @@ C {devices/lab_pin.sym} 1420 1270 0 0 {name=l129 lab=XB}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l130 lab=IN}
 C {devices/lab_pin.sym} 1420 1330 0 0 {name=l131 lab=SNB}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l132 lab=VSSA}
-T {Feedback class-AB, minimum selector: sense replicas 1/50 of the output devices (MSP from PG, MSN from NG, 20 fingers each); their drains are held at VPA by lvt cascodes MLP (gate VINP) and MLN (gate VINN), each at the current density of the level shift it copies (MLP 10/0.35 and MLN 2.4/0.15 at the 24 uA they carry at rest, as MPD 16/0.35 and MND 4/0.15 at 40 uA), so the sensors see the output devices' drain bias. At 4 um MLP ran at 5x MPD's density and held MSP's drain 0.26 V above VPA, so the sensors read 20% low. Ip is copied down by MDN/MDN2, In up by MDP/MDP2/MDP3: lvt and wide, so that their diodes leave the cascodes 100 mV of margin at 1.71 V (the standard-Vt PMOS diode put DN at 0.65 V and MLN in triode). At 1/200 the selector ran on 8 uA, and the pole of MI (with 2 pF) fell near 5 MHz, under the class-AB crossover (12-21 deg at ss_hot); 1/50 puts about 25 uA in it} 0 1480 0 0 0.2 0.2 {}
+T {Feedback class-AB, minimum selector: sense replicas 1/50 of the output devices (MSP from PG, MSN from NG, 20 fingers each); their drains held near VPA by lvt cascodes MLP (gate VINP) and MLN (gate VINN), so drain bias (DIBL in weak inversion) matches the output devices; Ip copied down by MDN/MDN2, In up by MDP/MDP2/MDP3. At 1/200 the selector ran on 8 uA, and the pole of MI (with 2 pF) fell near 5 MHz, under the class-AB crossover (12-21 deg at ss_hot); 1/50 puts about 32 uA in it, with the mirrors scaled to match} 0 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1560 0 0 {name=MSP
 W=3
 L=0.15
@@ -638,9 +638,9 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l134 lab=PG}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l135 lab=VDDA}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l136 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1560 0 0 {name=MLP
-W=10
+W=4
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,10 +655,10 @@ C {devices/lab_pin.sym} 220 1590 0 0 {name=l137 lab=DP}
 C {devices/lab_pin.sym} 180 1560 0 0 {name=l138 lab=VINP}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l139 lab=SQP}
 C {devices/lab_pin.sym} 220 1560 0 0 {name=l140 lab=SQP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1560 0 0 {name=MDN
-W=32
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MDN
+W=8
 L=0.5
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -666,7 +666,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l141 lab=DP}
@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 580 1560 0 0 {name=l146 lab=NG}
 C {devices/lab_pin.sym} 620 1590 0 0 {name=l147 lab=VSSA}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l148 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1560 0 0 {name=MLN
-W=2.4
+W=4
 L=0.15
 nf=1
 mult=1
@@ -709,10 +709,10 @@ C {devices/lab_pin.sym} 820 1530 0 0 {name=l149 lab=DN}
 C {devices/lab_pin.sym} 780 1560 0 0 {name=l150 lab=VINN}
 C {devices/lab_pin.sym} 820 1590 0 0 {name=l151 lab=SQN}
 C {devices/lab_pin.sym} 820 1560 0 0 {name=l152 lab=SQN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1560 0 0 {name=MDP
-W=48
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1560 0 0 {name=MDP
+W=16
 L=0.5
-nf=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -720,7 +720,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 1590 0 0 {name=l153 lab=DN}
@@ -728,10 +728,10 @@ C {devices/lab_pin.sym} 980 1560 0 0 {name=l154 lab=DN}
 C {devices/lab_pin.sym} 1020 1530 0 0 {name=l155 lab=VDDA}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=l156 lab=VDDA}
 T {min(Ip,In): MDP2 sources In into MM, MDN2 sinks Ip, ME takes the excess In - Ip; MDP3 - ME2 leave In - excess = min in diode MK} 0 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MDP2
-W=48
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MDP2
+W=16
 L=0.5
-nf=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -739,17 +739,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l157 lab=MM}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l158 lab=DN}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l159 lab=VDDA}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l160 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1820 0 0 {name=MDN2
-W=32
+C {sky130_fd_pr/nfet_01v8.sym} 200 1820 0 0 {name=MDN2
+W=8
 L=0.5
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -757,7 +757,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1790 0 0 {name=l161 lab=MM}
@@ -782,10 +782,10 @@ C {devices/lab_pin.sym} 420 1790 0 0 {name=l165 lab=MM}
 C {devices/lab_pin.sym} 380 1820 0 0 {name=l166 lab=MM}
 C {devices/lab_pin.sym} 420 1850 0 0 {name=l167 lab=VSSA}
 C {devices/lab_pin.sym} 420 1820 0 0 {name=l168 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1820 0 0 {name=MDP3
-W=48
+C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MDP3
+W=16
 L=0.5
-nf=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -793,7 +793,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1850 0 0 {name=l169 lab=MI}
@@ -819,9 +819,9 @@ C {devices/lab_pin.sym} 780 1820 0 0 {name=l174 lab=MM}
 C {devices/lab_pin.sym} 820 1850 0 0 {name=l175 lab=VSSA}
 C {devices/lab_pin.sym} 820 1820 0 0 {name=l176 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1820 0 0 {name=MK
-W=8
+W=4
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -836,11 +836,11 @@ C {devices/lab_pin.sym} 1020 1790 0 0 {name=l177 lab=MI}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l178 lab=MI}
 C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
-T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.625), MK2 sinks kB*min from XB (NG down, kB = 0.75). MK, MK2, MK3 are 2x and MQ, MQ2 5.3x their first widths, the same ratios at a lower Vdsat, so that MK2 and MQ2 keep 100 mV of margin at ff, 85 C, 1.71 V. They cancel built-in imbalances DA = 62.5 uA (MN1A +25 um) and DB = -10 uA (MP1B -8 um), and the minimum settles at (DA + DB)/(kA + kB), about 22 uA, for 1.1 mA of output current; kv_core draws 3.42 mA at tt, 0.9 V, no load (core_rest.sp, schematic). Any branch error moves the resting current 21 times itself. DA is kept above about 60 uA because a smaller one lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA rises with it. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gave 0.18 and 1.625/0.75 gives 0.14 (buf_dc.sp, open-loop 10 MHz Zout)} 0 2000 0 0 0.2 0.2 {}
+T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.625), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 62.5 uA (MN1A +25 um) and DB = 22.5 uA (MP1B +18 um), which sets the output's resting current (kv_core draws 4.56 mA at tt, 0.9 V, no load). DA is kept above about 60 uA because a smaller one lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA rises with it to hold the quiescent current. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gave 0.18 and 1.625/0.75 gives 0.14 (buf_dc.sp, open-loop 10 MHz Zout). The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
-W=6
+W=3
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -856,9 +856,9 @@ C {devices/lab_pin.sym} -20 2080 0 0 {name=l182 lab=MIK}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l183 lab=VSSA}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l184 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MK3
-W=13
+W=6.5
 L=0.5
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -874,9 +874,9 @@ C {devices/lab_pin.sym} 180 2080 0 0 {name=l186 lab=MIK}
 C {devices/lab_pin.sym} 220 2110 0 0 {name=l187 lab=VSSA}
 C {devices/lab_pin.sym} 220 2080 0 0 {name=l188 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2080 0 0 {name=MQ
-W=80
+W=12
 L=0.5
-nf=20
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -892,9 +892,9 @@ C {devices/lab_pin.sym} 380 2080 0 0 {name=l190 lab=QQ}
 C {devices/lab_pin.sym} 420 2050 0 0 {name=l191 lab=VDDA}
 C {devices/lab_pin.sym} 420 2080 0 0 {name=l192 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2080 0 0 {name=MQ2
-W=80
+W=12
 L=0.5
-nf=20
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

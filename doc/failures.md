@@ -521,3 +521,48 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     (W 40 um) raised the clamp's leak at 0.95 V only to 536 nA at ff, 85 C, 1.71 V (limit 1000 nA,
     143.6 nA without it). Fix: not used as a planted fault; the second circuit fault is in
     kv_clkdet, where its row catches it at every corner.
+
+## Resting current and headroom of kv_buf (design-review D4, D5)
+105. **core_rest.sp read every margin as cut off.** What: the first deck printed 1000 mV for every
+    device. Cause: after a transient, `@m...[id]` returns the device current at every time point,
+    so the cut-off test compared a vector. Fix: the deck takes the last point. The kit's models
+    also give vds and vdsat of a PMOS positive, so the margin is vds - |vdsat| for both types.
+106. **Class-AB sensors read 20% low (D4).** What: kv_core drew 4.76 mA at tt, 0.9 V, no load, with
+    the sensors at 49 and 44 uA against 62 and 56 uA for the output currents (core_rest.sp,
+    schematic). Cause: MLP (4/0.35) ran at 5x MPD's current density, so its larger Vsg held MSP's
+    drain 0.26 V above VPA; MLN had 22 mV across it under the standard-Vt PMOS diode MDP (Vsg
+    1.15 V, DN at 0.65 V), in triode. Fix: MLP 10/0.35 and MLN 2.4/0.15, at the level shifters' density for the
+    24 uA they carry at rest; MDN/MDN2 lvt 32/0.5 and MDP/MDP2/MDP3 lvt 48/0.5, so that the
+    diodes leave the cascodes at least 130 mV at every corner.
+107. **Sinks and injection devices in triode at ff, 85 C, 1.71 V (D4).** What: MN1A/B at 29 and 19
+    mV, MK2 -112 mV, MQ2 -121 mV (core_rest.sp, schematic, x_ff_hot_lv). Cause: XA and XB at
+    0.135 V under VBNC, YA 0.3 V under VDDA. Fix: MB6 1.5 um long (XA, XB about 0.3 V), MB4 0.6 um,
+    MK, MK2 and MK3 twice as wide, MQ and MQ2 80 um, MP3A/B 50 um. MB4 at 1 um put MP3A at 7 mV.
+108. **Ripple at 1.4 V over its limit once the sensors read right (D4).** What: with 105-107 and
+    the imbalances DA = 62.5 and DB = -7.5 uA, kv_core drew 3.38 mA at tt and the levels deck at
+    ss_hot read ripple_high 29.99 mV pp (19.13 before). Cause: the output's resting current fell
+    from about 2.9 to 1.1 mA, and the wider class-AB devices slow the loop that carries the ripple
+    at 20-50 MHz. core_tran.sp at 1.4 V, ss_hot, with the extracted core read 14.5 mV pp before
+    and 20.1 after; on it a larger DA bought back more than the same current through DB (at 1.6 mA
+    of output current, 16.4 mV pp with DA 62.5 uA, 14.2 with 112.5 uA). Tried: DA = 162.5 uA (MN1A
+    145 um) and DB = -85 uA (MP1B 92 um), 12.7 mV pp in core_tran.sp and kv_core 4.09 mA at tt
+    (3.58-4.75 mA over seeds 1-10) and the idle deck 10.12 mW at tt, but the levels deck read
+    22.02 mV pp at ss_hot (kv_core extracted), so core_tran.sp does not rank these variants as
+    the whole loop does. Not kept (see 110).
+109. **Rail switches in series with the followers (D5, not kept).** What: an NMOS switch in each
+    PMOS follower's drain and a PMOS switch in each NMOS follower's drain, gated by IN. Lvt
+    switches starved the PMOS follower at 0.9 V (15.6 uA at a gate-source voltage of 0.57 V, the
+    follower in triode) and left both followers off at 0.8 V at ss_cold (buf_dc.sp: Zout 4.8 ohm).
+    Standard-Vt switches gated by VINN and VINP turned the PMOS follower on from 0.4 V at ff, 85 C,
+    1.71 V (45 uA, -126 mV) and latched VPA at 0.94 V at ss_cold. Cause: the followers' own drain
+    nodes sit within one threshold of IN, so a switch gated from IN has no clean threshold across
+    corners. Open: in the kept circuit the PMOS followers carry 66 uA at -26.8 mV at 0.3 V at ff,
+    85 C, 1.71 V (buf_dc.sp), and the OTA's input pair has 23 and 45 mV at 0.15 V there
+    (core_rest.sp), which the OTA or the dividers must give. The circuit of 108 cut the followers
+    at 0.3 V but left them at -88.5 mV with 81 uA at 0.4 V.
+110. **D4 and D5 left open.** The sensor and headroom fixes of 106 and 107 lower the output's resting
+    current, and every variant tried took ripple_high over 20 mV pp in the levels deck, so kv_buf
+    and its layout rows are back at their sizes before 105. The resting current and margins of the
+    kept circuit are core_rest.sp's: 4.76 mA at tt (3.77-5.57 mA over seeds 1-10), MLN -172 mV and
+    MLP 12 mV at tt, MN1A/B 29 and 19 mV, MK2 -112 and MQ2 -121 mV at ff, 85 C, 1.71 V (schematic).
+
