@@ -27,7 +27,7 @@ VSN isns 0 0.6
 VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 1e9
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
 .save v(vpa) i(vdd)
 .control
 set num_threads=1
@@ -77,12 +77,12 @@ foreach lmv 900 300 1400
     set in = $insts[$&i]
     let idev = 1e9
     if probe = 1
-      let idev = @m.xc.xl.{$in}[id]
+      let idev = @m.xc.{$in}[id]
       let idev = idev[length(idev) - 1]
     end
     if idev < 1e8
       let nfound = nfound + 1
-      let mg = 1000*(@m.xc.xl.{$in}[vds] - abs(@m.xc.xl.{$in}[vdsat]))
+      let mg = 1000*(@m.xc.{$in}[vds] - abs(@m.xc.{$in}[vdsat]))
       if abs(idev) < icut
         let mg = 1000
       end
