@@ -127,13 +127,14 @@ set devices {
     sns.MVCD   nfet_01v8         0.5 0.15    1  1  VCS ENB VSSA VSSA
     sns.MVPU   pfet_01v8         0.5 0.15    1  1  VCSP EN VDDA VDDA
     sns.MRP1   pfet_01v8_hvt       3 0.15    1  1  DP PG VDDA VDDA
-    sns.MIBP   pfet_01v8_lvt     9.4    2    1  1  IBP PB VDDA VDDA
+    sns.MIBP   pfet_01v8_lvt    28.2    2    6  1  IBP PB VDDA VDDA
     sns.MIBPC  pfet_01v8          20  0.5    1  1  DP VCSP IBP VDDA
     sns.MSP    nfet_01v8         160  0.5   16  1  SP GP VSSA VSSA
-    sns.MSPC   nfet_01v8         160  0.5   16  1  DP VCS SP VSSA
+    sns.MSPC   nfet_01v8          96  0.3   20  1  DP VCS SP VSSA
     sns.MTP    nfet_01v8          40  0.5    4  1  TPS GP VSSA VSSA
-    sns.MTPC   nfet_01v8          40  0.5    4  1  XP VCS TPS VSSA
-    sns.CCP    cap_mim_m3_1        9    9    -  1  GP DP
+    sns.MTPC   nfet_01v8          24  0.3    5  1  XP VCS TPS VSSA
+    sns.CCP    cap_mim_m3_1       18   18    -  1  GP ZP
+    sns.RZP    res_high_po         1    8    -  1  ZP DP VSSA
     sns.MGPD   nfet_01v8         0.5 0.15    1  1  GP ENB VSSA VSSA
     sns.MDPD   nfet_01v8         0.5 0.15    1  1  DP ENB VSSA VSSA
     sns.MFP1   pfet_01v8          32    1    4  1  FP1 XP VDDA VDDA
@@ -155,13 +156,14 @@ set devices {
     sns.MBB2P  nfet_01v8           4    2    1  1  B2P M1P VSSA VSSA
     sns.MMDP   nfet_01v8         0.5 0.15    1  1  M1P ENB VSSA VSSA
     sns.MRN1   nfet_01v8         0.8 0.15    1  1  DN NG VSSA VSSA
-    sns.MIBN   nfet_01v8           4    2    1  1  IBN NB VSSA VSSA
+    sns.MIBN   nfet_01v8          12    2    3  1  IBN NB VSSA VSSA
     sns.MIBNC  nfet_01v8          10  0.5    1  1  DN VCS IBN VSSA
     sns.MSN    pfet_01v8         384  0.5   32  1  SN GN VDDA VDDA
-    sns.MSNC   pfet_01v8         320  0.5   32  1  DN VCSP SN VDDA
+    sns.MSNC   pfet_01v8         192  0.3   40  1  DN VCSP SN VDDA
     sns.MTN    pfet_01v8          96  0.5    8  1  TNS GN VDDA VDDA
-    sns.MTNC   pfet_01v8          80  0.5    8  1  XN VCSP TNS VDDA
-    sns.CCN    cap_mim_m3_1        9    9    -  1  GN DN
+    sns.MTNC   pfet_01v8          48  0.3   10  1  XN VCSP TNS VDDA
+    sns.CCN    cap_mim_m3_1       18   18    -  1  GN ZN
+    sns.RZN    res_high_po         1    8    -  1  ZN DN VSSA
     sns.MGNU   pfet_01v8         0.5 0.15    1  1  GN EN VDDA VDDA
     sns.MDND   nfet_01v8         0.5 0.15    1  1  DN ENB VSSA VSSA
     sns.MFN1   nfet_01v8          16    1    2  1  FN1 XN VSSA VSSA
@@ -199,7 +201,7 @@ set pins {
     core {VDDA VDDA VSSA VSSA ENV ENV VPA VPA INP INP INN INN}
     ota {VDDA VDDA VSSA VSSA INP INP INN INN OUT OTAO IB IB_OTA EN LA_EN}
     buf {VDDA VDDA VSSA VSSA IN OTAO VPA VPA PG PG NG NG IB IB_BUF EN LA_EN FNA VPA FNB VPA FPA VPA FPB VPA}
-    sns {VDDA VDDA VSSA VSSA PG PG NG NG VPA VPA ISNS ISNS IB IB_SNS EN LA_EN}
+    sns {VDDA VDDA VSSA VSSA PG PG NG NG VPA VPA ISNS ISNS IB IB_SNS EN LA_EN DPI sns_DP DNI sns_DN}
 }
 set ports {VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN}
 
@@ -285,7 +287,7 @@ res 4 66 VSSA VSSA
 foreach name [interdigit {core.RT1 core.RB1} {core.RT2 core.RB2}] {resistor $name}
 res 4 66 VSSA VSSA
 gap 2.0
-foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP} {resistor $name}
+foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP sns.RZP sns.RZN} {resistor $name}
 end_segment
 end_row
 

@@ -35,5 +35,17 @@ T {IB} 55 -67 0 1 0.2 0.2 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=EN dir=in}
 L 7 -80 -20 -60 -20 {}
 T {EN} -55 -27 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=DP dir=inout}
+L 7 60 -40 80 -40 {}
+T {DP} 55 -47 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=DPI dir=inout}
+L 7 60 -20 80 -20 {}
+T {DPI} 55 -27 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=DN dir=inout}
+L 7 60 0 80 0 {}
+T {DN} 55 -7 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=DNI dir=inout}
+L 7 60 20 80 20 {}
+T {DNI} 55 13 0 1 0.2 0.2 {}
 T {@symname} -55 125 0 0 0.2 0.2 {}
 T {@name} -55 -125 0 0 0.2 0.2 {}
