@@ -521,3 +521,31 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     (W 40 um) raised the clamp's leak at 0.95 V only to 536 nA at ff, 85 C, 1.71 V (limit 1000 nA,
     143.6 nA without it). Fix: not used as a planted fault; the second circuit fault is in
     kv_clkdet, where its row catches it at every corner.
+105. **kv_sense's drain-regulation loops oscillate (design-review D1).** What: with the loops
+    broken at the error amplifiers' inputs (benches/blocks/sense_loop.sp, schematic, every loop of
+    the amplifier closed), the NMOS side's loop had -45 deg of phase margin at 0.9 V sourcing at
+    tt (crossover 53 MHz) and the PMOS side's -20 deg at 0.9 V sinking; 0.3, 0.9 and 1.4 V
+    sourcing and sinking at all four corners gave -46 to +75 deg. sense_kick.sp (kv_core
+    schematic, 0.9 V into 20 ohm, 45 mA from a bench source) found DN in a limit cycle of 311 to
+    404 mV pp and ISNS 5.8 to 6.2 uA pp at the four corners, already before the kick. Cause: the
+    loop's side with idle replicas carries only I_b and its replicas' 2 uA, about 18 uA, and the
+    9 x 9 um Miller capacitor put the crossover at 46 to 81 MHz (0.9 V), above the sink's own poles.
+    Fix: see 106 to 108; the loops then kept at least 72 deg and 10.9 dB at every point.
+106. **A larger Miller capacitor alone left 3 dB of gain margin.** What: CCP and CCN at 20 x 20 um
+    gave 46 deg but 3.2 dB at tt (sense_loop.sp, schematic). Cause: the right-half-plane zero of
+    the Miller capacitor, g_m/C_C of an 18 uA sink, sat near 50 MHz. A nulling resistor moved it,
+    but a resistor above about 4 kohm made a pole with the sink's gate (about 1 pF with its twin's
+    at tt) and a floor of g_m1 R_z in the loop gain. Fix: 18 x 18 um with 8 squares of res_high_po
+    (about 2.7 kohm).
+107. **The sink and source cascodes' pole.** What: with the nulling resistor the gain margin stayed
+    at 3.5 to 4.8 dB (tt). Cause: the cascodes at L = 0.5 um (320 um on the NMOS side's source) load
+    their source nodes with 160 um2 of gate against 1/g_m of a few kohm, a pole near 60 MHz inside
+    the Miller loop. Fix: cascodes and their twins at L = 0.3 um with W/L unchanged. At L = 0.15
+    um the sink's and the twin's drain-source voltages differed by 24 mV at 200 uA (5 mV at L =
+    0.5, 7 mV at 0.3, operating point at ss_cold), which would have cost DC accuracy.
+108. **Cascode compensation at the fold node failed.** What: the Miller capacitors taken from the
+    replica drains to the error amplifiers' fold nodes (F2P, F2N) gave crossovers up to 150 MHz
+    and -44 deg at tt (sense_loop.sp, schematic). Cause: the folded cascodes carry 7.5 uA, so the
+    fold node is no low impedance. Fix: not used; plain Miller capacitors with nulling resistors,
+    and I_b raised from 10 to 30 uA so that the idle side's sink is three times faster. I_b
+    costs 46 uA more from VDDA (sense_dc.sp at ss_cold, 182 against 136 uA).
