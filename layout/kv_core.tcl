@@ -127,7 +127,7 @@ set devices {
     sns.MVCD   nfet_01v8         0.5 0.15    1  1  VCS ENB VSSA VSSA
     sns.MVPU   pfet_01v8         0.5 0.15    1  1  VCSP EN VDDA VDDA
     sns.MRP1   pfet_01v8_hvt       3 0.15    1  1  DP PG VDDA VDDA
-    sns.MIBP   pfet_01v8_lvt    28.2    2    6  1  IBP PB VDDA VDDA
+    sns.MIBP   pfet_01v8_lvt    31.6    2    6  1  IBP PB VDDA VDDA
     sns.MIBPC  pfet_01v8          20  0.5    1  1  DP VCSP IBP VDDA
     sns.MSP    nfet_01v8         160  0.5   16  1  SP GP VSSA VSSA
     sns.MSPC   nfet_01v8          96  0.3   20  1  DP VCS SP VSSA
