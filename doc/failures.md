@@ -549,3 +549,12 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     fold node is no low impedance. Fix: not used; plain Miller capacitors with nulling resistors,
     and I_b raised from 10 to 30 uA so that the idle side's sink is three times faster. I_b
     costs 46 uA more from VDDA (sense_dc.sp at ss_cold, 182 against 136 uA).
+109. **The 30 uA I_b moved kv_sense's offset.** What: with I_b at three times 10 uA (the P path's
+    source at 3 x 9.4 um), sense_dc.sp (schematic) read an offset of -0.60 to -1.05 mA at ff_cold
+    (0.19 mA before) and +0.01 to -0.40 mA at ss_cold (0.14 mA before), over VPA 0.3 to 1.4 V.
+    Cause: the two paths' I_b come from different mirrors (a PMOS copy into DP, a PMOS then NMOS
+    copy out of DN) whose difference moves with the corner and the supply, and it scales with I_b.
+    Fix: the source into DP at 31.6 um, which centres the offset between the two corners (+0.13 to
+    +0.60 mA at ss_cold, -0.15 to -0.63 mA at ff_cold). The offset still takes more of the 1 mA
+    budget than before, and the raw error at ff_cold is 5.0% (4.1% before), so an I_b derived alike
+    for both paths is open.
