@@ -17,7 +17,7 @@ RB3 ib_sns ib3_s 10k
 VSN isns 0 0.6
 VENV env_s 0 0.9
 RENV env_s env 50
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi sdp sdp sdn sdn kv_core
 .save v(vpa) i(vdd)
 .tran 1n 2.5u 0 2n
 .control

@@ -1,6 +1,7 @@
 * stab: loop gain of the linear amplifier's global loop and of its local loops over VPA 0.3-1.4 V (Tian probe)
 * The linear path: kv_bias and kv_core, whose loop taps are its ports (OTAO and BUFI, FL and VPA, MI
-* and MIK), so that the probes break the loops between pins of the drawn core's extracted netlist.
+* and MIK, SDP and SDPI, SDN and SDNI), so that the probes break the loops between pins of the drawn
+* core's extracted netlist.
 * IBIAS 10 uA from a bench-only rail with a clamp, BIAS_EN and LA_EN high through 50 ohm, ENV swept
 * from 0.3 to 1.4 V in 50 mV steps through 50 ohm (23 levels: both follower hand-over regions, about
 * 0.75 V and 1.05 V, are crossed point by point), VPA open or into 20 ohm, ISNS held at 0.6 V (the
@@ -30,6 +31,11 @@
 *   pm_points                            the count of active loops measured (138 when all are active)
 *   glob_points, loc_points, ab_points   the count of points where each kind crossed (46 each)
 *   gm_bounds                            the count of gain margins that are lower bounds
+* kv_sense's two drain-regulation loops (sp, sn) are broken at their error amplifiers' inputs, at
+* 0.3, 0.9 and 1.4 V, sourcing (src) and sinking 30 mA (snk), swept to 10 GHz, and print
+* sp_MMM_LOAD_fc_mhz, _pm_deg and _gm_db (the least of every -180 deg crossing), then
+* sense_fc_min_mhz, sense_fc_max_mhz, sense_pm_deg, sense_gm_db, where the worst occurs, and
+* sense_points (12); a point with no unity or no phase crossing withholds the sense summary.
 *   pm_deg, gm_db                        the worst margins of any active loop, printed only when
 *                                        the global loop crossed at all 46 points: a dead or
 *                                        half-dead amplifier prints neither, and its rows fail
@@ -45,8 +51,9 @@ XB vdda 0 ibias en ib_ota ib_buf ib_sns ib_int ib_ramp ib_cmp ib_zc ib_clk kv_bi
 VENV env_s 0 0.9
 RENV env_s env 50
 RL vpa 0 20
+ISW 0 vpa dc 0
 VSN isns 0 0.6
-XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl mi mik kv_core
+XC vdda 0 env vpa isns ib_ota ib_buf ib_sns en otao bufi fl mi mik sdp sdpi sdn sdni kv_core
 * probes: V* in series (+ at the loop's input), I* into the driven side
 VPG g1 otao dc 0 ac 0
 IPG 0 otao dc 0 ac 0
@@ -56,6 +63,10 @@ VLS fl vpa dc 0 ac 0
 ILS 0 vpa dc 0 ac 0
 VAB mik mi dc 0 ac 0
 IAB 0 mi dc 0 ac 0
+VDP sdpi sdp dc 0 ac 0
+IDP 0 sdp dc 0 ac 0
+VDN sdni sdn dc 0 ac 0
+IDN 0 sdn dc 0 ac 0
 .control
 set num_threads=1
 let pmw = 180
@@ -303,6 +314,143 @@ while il < 23
     let ir = ir + 1
   end
   let il = il + 1
+end
+* ---- kv_sense's drain-regulation loops at 0.3, 0.9 and 1.4 V, every loop of the amplifier closed:
+* src, the amplifier sourcing the 20 ohm load; snk, ISW pushing the load's current plus 30 mA into
+* VPA, as the switcher does, so the amplifier sinks 30 mA
+alter RL = 20
+alter LOP = 1p
+alter COP = 1f
+let spmw = 180
+let sgmw = 1000
+let sfcmin = 1e12
+let sfcmax = 0
+let slw = 0
+let svw = 0
+let ssw = 0
+let snpts = 0
+let snbad = 0
+foreach lmv 300 900 1400
+  let lev = $lmv/1000
+  alter VENV dc = $&lev
+  let is = 0
+  while is < 2
+    if is = 0
+      set ld = src
+      alter ISW dc = 0
+    else
+      set ld = snk
+      let isnk = lev/20 + 30m
+      alter ISW dc = $&isnk
+    end
+    let ilp = 0
+    while ilp < 2
+      * ---- one sense loop: voltage then current injection
+      if ilp = 0
+        set lp = sp
+        alter vdp acmag=1
+        ac dec 20 100k 10g
+        set p1 = $curplot
+        alter vdp acmag=0
+        alter idp acmag=1
+        ac dec 20 100k 10g
+        let tv = -{$p1}.v(sdp)/{$p1}.v(sdpi)
+        let ifw = -i(vdp)
+        alter idp acmag=0
+      else
+        set lp = sn
+        alter vdn acmag=1
+        ac dec 20 100k 10g
+        set p1 = $curplot
+        alter vdn acmag=0
+        alter idn acmag=1
+        ac dec 20 100k 10g
+        let tv = -{$p1}.v(sdn)/{$p1}.v(sdni)
+        let ifw = -i(vdn)
+        alter idn acmag=0
+      end
+      let ti = (1 - ifw)/ifw
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let tm = mag(t)
+      let ph = 180/pi*cph(t)
+      let ph = ph - 360*floor((ph[0] + 180)/360)
+      let fr = real(frequency)
+      let np = length(fr)
+      if vecmax(tm) > 1
+        meas ac fc when tm=1 fall=last
+        meas ac phc find ph when tm=1 fall=last
+        let pm = 180 + phc
+        let pm = pm - 360*floor((pm + 180)/360)
+        let fcm = fc/1e6
+        echo "{$lp}_{$lmv}_{$ld}_fc_mhz = $&fcm"
+        echo "{$lp}_{$lmv}_{$ld}_pm_deg = $&pm"
+        * gain margin: the worst of every crossing of -180 deg (modulo 360), interpolated in dB
+        let gm = 1000
+        let nx = 0
+        let k = 1
+        while k < np
+          let n0 = floor((ph[k-1] + 180)/360)
+          let n1 = floor((ph[k] + 180)/360)
+          if n0 <> n1
+            let px = 360*n0 - 180
+            if n1 > n0
+              let px = 360*n1 - 180
+            end
+            let g0 = -20*log10(tm[k-1])
+            let g1 = -20*log10(tm[k])
+            let g = g0 + (g1 - g0)*(px - ph[k-1])/(ph[k] - ph[k-1])
+            let nx = nx + 1
+            if g < gm
+              let gm = g
+            end
+          end
+          let k = k + 1
+        end
+        if nx > 0
+          echo "{$lp}_{$lmv}_{$ld}_gm_db = $&gm"
+          let snpts = snpts + 1
+          if gm < sgmw
+            let sgmw = gm
+          end
+        else
+          echo "{$lp}_{$lmv}_{$ld}_gm: refused, the phase never crosses -180 deg up to 10 GHz"
+          let snbad = snbad + 1
+        end
+        if pm < spmw
+          let spmw = pm
+          let slw = ilp
+          let svw = lev
+          let ssw = is
+        end
+        if fc < sfcmin
+          let sfcmin = fc
+        end
+        if fc > sfcmax
+          let sfcmax = fc
+        end
+      else
+        echo "{$lp}_{$lmv}_{$ld}: no unity crossing, no margin"
+        let snbad = snbad + 1
+      end
+      destroy all
+      let ilp = ilp + 1
+    end
+    let is = is + 1
+  end
+end
+let sfcminm = sfcmin/1e6
+let sfcmaxm = sfcmax/1e6
+echo "sense_points = $&snpts"
+if snbad > 0
+  echo "stab: $&snbad sense loop points without a unity crossing or a phase crossing; no sense summary"
+else
+  echo "sense_fc_min_mhz = $&sfcminm"
+  echo "sense_fc_max_mhz = $&sfcmaxm"
+  echo "sense_pm_worst_loop = $&slw"
+  echo "sense_pm_worst_vpa_v = $&svw"
+  echo "sense_pm_worst_snk = $&ssw"
+  echo "sense_gm_db = $&sgmw"
+  echo "sense_pm_deg = $&spmw"
 end
 echo "pm_points = $&npts"
 echo "glob_points = $&nglob"

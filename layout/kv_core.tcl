@@ -82,7 +82,6 @@ set devices {
     buf.RZP    res_high_po         2    1    -  1  VPA ZP VSSA
     buf.CCN    cap_mim_m3_1       22   22    -  1  NG ZN
     buf.RZN    res_high_po         2    1    -  1  VPA ZN VSSA
-    buf.CMI    cap_mim_m3_1        5    5    -  1  MI VSSA
     buf.MCPG   pfet_01v8          20 0.15    4  1  PG EN VDDA VDDA
     buf.MCNG   nfet_01v8          10 0.15    2  1  NG ENB VSSA VSSA
     buf.MCB    pfet_01v8           1 0.15    1  1  IB EN VDDA VDDA
@@ -127,22 +126,23 @@ set devices {
     sns.MVCD   nfet_01v8         0.5 0.15    1  1  VCS ENB VSSA VSSA
     sns.MVPU   pfet_01v8         0.5 0.15    1  1  VCSP EN VDDA VDDA
     sns.MRP1   pfet_01v8_hvt       3 0.15    1  1  DP PG VDDA VDDA
-    sns.MIBP   pfet_01v8_lvt     9.4    2    1  1  IBP PB VDDA VDDA
+    sns.MIBP   pfet_01v8_lvt    31.6    2    6  1  IBP PB VDDA VDDA
     sns.MIBPC  pfet_01v8          20  0.5    1  1  DP VCSP IBP VDDA
     sns.MSP    nfet_01v8         160  0.5   16  1  SP GP VSSA VSSA
-    sns.MSPC   nfet_01v8         160  0.5   16  1  DP VCS SP VSSA
+    sns.MSPC   nfet_01v8          96  0.3   20  1  DP VCS SP VSSA
     sns.MTP    nfet_01v8          40  0.5    4  1  TPS GP VSSA VSSA
-    sns.MTPC   nfet_01v8          40  0.5    4  1  XP VCS TPS VSSA
-    sns.CCP    cap_mim_m3_1        9    9    -  1  GP DP
+    sns.MTPC   nfet_01v8          24  0.3    5  1  XP VCS TPS VSSA
+    sns.CCP    cap_mim_m3_1       18   18    -  1  GP ZP
+    sns.RZP    res_high_po         1    8    -  1  ZP DP VSSA
     sns.MGPD   nfet_01v8         0.5 0.15    1  1  GP ENB VSSA VSSA
     sns.MDPD   nfet_01v8         0.5 0.15    1  1  DP ENB VSSA VSSA
     sns.MFP1   pfet_01v8          32    1    4  1  FP1 XP VDDA VDDA
     sns.MFP2   pfet_01v8          32    1    4  1  FP2 XP VDDA VDDA
     sns.MXPU   pfet_01v8         0.5 0.15    1  1  XP EN VDDA VDDA
-    sns.MN1P   nfet_01v8_lvt       4  0.5    1  1  F1P DP TNP VSSA
+    sns.MN1P   nfet_01v8_lvt       4  0.5    1  1  F1P DPI TNP VSSA
     sns.MN2P   nfet_01v8_lvt       4  0.5    1  1  F2P VPA TNP VSSA
     sns.MNTP   nfet_01v8         2.0    2    1  1  TNP NB VSSA VSSA
-    sns.MP1P   pfet_01v8_lvt       8  0.5    1  1  B1P DP TPP TPP
+    sns.MP1P   pfet_01v8_lvt       8  0.5    1  1  B1P DPI TPP TPP
     sns.MP2P   pfet_01v8_lvt       8  0.5    1  1  B2P VPA TPP TPP
     sns.MPTP   pfet_01v8_lvt     4.0    2    1  1  TPP PB VDDA VDDA
     sns.MT1P   pfet_01v8_lvt       8    2    1  1  F1P PB VDDA VDDA
@@ -155,22 +155,23 @@ set devices {
     sns.MBB2P  nfet_01v8           4    2    1  1  B2P M1P VSSA VSSA
     sns.MMDP   nfet_01v8         0.5 0.15    1  1  M1P ENB VSSA VSSA
     sns.MRN1   nfet_01v8         0.8 0.15    1  1  DN NG VSSA VSSA
-    sns.MIBN   nfet_01v8           4    2    1  1  IBN NB VSSA VSSA
+    sns.MIBN   nfet_01v8          12    2    3  1  IBN NB VSSA VSSA
     sns.MIBNC  nfet_01v8          10  0.5    1  1  DN VCS IBN VSSA
     sns.MSN    pfet_01v8         384  0.5   32  1  SN GN VDDA VDDA
-    sns.MSNC   pfet_01v8         320  0.5   32  1  DN VCSP SN VDDA
+    sns.MSNC   pfet_01v8         192  0.3   40  1  DN VCSP SN VDDA
     sns.MTN    pfet_01v8          96  0.5    8  1  TNS GN VDDA VDDA
-    sns.MTNC   pfet_01v8          80  0.5    8  1  XN VCSP TNS VDDA
-    sns.CCN    cap_mim_m3_1        9    9    -  1  GN DN
+    sns.MTNC   pfet_01v8          48  0.3   10  1  XN VCSP TNS VDDA
+    sns.CCN    cap_mim_m3_1       18   18    -  1  GN ZN
+    sns.RZN    res_high_po         1    8    -  1  ZN DN VSSA
     sns.MGNU   pfet_01v8         0.5 0.15    1  1  GN EN VDDA VDDA
     sns.MDND   nfet_01v8         0.5 0.15    1  1  DN ENB VSSA VSSA
     sns.MFN1   nfet_01v8          16    1    2  1  FN1 XN VSSA VSSA
     sns.MFN2   nfet_01v8          16    1    2  1  FN2 XN VSSA VSSA
     sns.MXND   nfet_01v8         0.5 0.15    1  1  XN ENB VSSA VSSA
-    sns.MN1N   nfet_01v8_lvt       4  0.5    1  1  F1N DN TNN VSSA
+    sns.MN1N   nfet_01v8_lvt       4  0.5    1  1  F1N DNI TNN VSSA
     sns.MN2N   nfet_01v8_lvt       4  0.5    1  1  F2N VPA TNN VSSA
     sns.MNTN   nfet_01v8         2.0    2    1  1  TNN NB VSSA VSSA
-    sns.MP1N   pfet_01v8_lvt       8  0.5    1  1  B1N DN TPN TPN
+    sns.MP1N   pfet_01v8_lvt       8  0.5    1  1  B1N DNI TPN TPN
     sns.MP2N   pfet_01v8_lvt       8  0.5    1  1  B2N VPA TPN TPN
     sns.MPTN   pfet_01v8_lvt     4.0    2    1  1  TPN PB VDDA VDDA
     sns.MT1N   pfet_01v8_lvt       8    2    1  1  F1N PB VDDA VDDA
@@ -199,9 +200,9 @@ set pins {
     core {VDDA VDDA VSSA VSSA ENV ENV VPA VPA INP INP INN INN}
     ota {VDDA VDDA VSSA VSSA INP INP INN INN OUT OTAO IB IB_OTA EN LA_EN}
     buf {VDDA VDDA VSSA VSSA IN BUFI VPA VPA PG PG NG NG IB IB_BUF EN LA_EN FNA FL FNB FL FPA FL FPB FL MI MI MIK MIK}
-    sns {VDDA VDDA VSSA VSSA PG PG NG NG VPA VPA ISNS ISNS IB IB_SNS EN LA_EN}
+    sns {VDDA VDDA VSSA VSSA PG PG NG NG VPA VPA ISNS ISNS IB IB_SNS EN LA_EN DP SDP DPI SDPI DN SDN DNI SDNI}
 }
-set ports {VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FL MI MIK}
+set ports {VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FL MI MIK SDP SDPI SDN SDNI}
 
 foreach line [split [string trim $devices] \n] {
     set entry [regexp -inline -all {\S+} $line]
@@ -286,14 +287,14 @@ res 4 76 VSSA VSSA
 foreach name [interdigit {core.RT1 core.RB1} {core.RT2 core.RB2}] {resistor $name}
 res 4 76 VSSA VSSA
 gap 2.0
-foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP} {resistor $name}
+foreach name {ota.RZ buf.RZP buf.RZN sns.RVCS sns.RVCP sns.RZP sns.RZN} {resistor $name}
 end_segment
 end_row
 
 name_row caps
 begin_row
 begin_segment n VSSA
-foreach name {core.CT1 core.CT2 ota.CC buf.CCP buf.CCN buf.CMI sns.CCP sns.CCN} {capacitor $name}
+foreach name {core.CT1 core.CT2 ota.CC buf.CCP buf.CCN sns.CCP sns.CCN} {capacitor $name}
 end_segment
 end_row
 

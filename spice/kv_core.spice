@@ -6,6 +6,8 @@
 *   MI to MIK      kv_buf's minimum node and its class-AB injection gates (class-AB loop)
 *   FL to VPA      the four followers' sources, a Kelvin tap to the VPA pin (local loops), taken
 *                  at the pin as the feedback divider is
+*   SDP to SDPI, SDN to SDNI   kv_sense's replica drains and its error amplifiers' inputs (the
+*                  drain-regulation loops)
 *
 * Dividers: ENV and VPA each through a matched 2:1 divider (res_high_po, W = 4 um, L = 76 um: about
 * 6.3 kohm each at tt). At L = 66 um ENV's input resistance fell to 9.07 kohm at ff_cold, with the
@@ -16,7 +18,8 @@
 * 15 MHz: at 1.4 V into 20 ohm, where the output PMOS in triode
 * leaves the least margin, it buys back the global loop's phase at ff, 85 C, 1.71 V. Both
 * capacitors are equal, so ENV to VPA stays flat. Feedback is taken at the VPA pin (gain 1).
-.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FL MI MIK
+.subckt kv_core VDDA VSSA ENV VPA ISNS IB_OTA IB_BUF IB_SNS LA_EN OTAO BUFI FL MI MIK SDP SDPI SDN
++ SDNI
 * reference divider (ENV)
 XRT1 ENV INP VSSA sky130_fd_pr__res_high_po W=4 L=76 mult=1 m=1
 XRB1 INP VSSA VSSA sky130_fd_pr__res_high_po W=4 L=76 mult=1 m=1
@@ -29,5 +32,5 @@ XCT2 VPA INN sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 XOTA VDDA VSSA INP INN OTAO IB_OTA LA_EN kv_ota
 XBUF VDDA VSSA BUFI VPA PG NG IB_BUF LA_EN FL FL FL FL MI MIK kv_buf
 * 1:1000 replica sense: ISNS = i_a/N into the integrator node
-XSNS VDDA VSSA PG NG VPA ISNS IB_SNS LA_EN kv_sense
+XSNS VDDA VSSA PG NG VPA ISNS IB_SNS LA_EN SDP SDPI SDN SDNI kv_sense
 .ends kv_core

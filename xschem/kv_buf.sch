@@ -971,8 +971,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 2570 0 0 {name=l212 lab=ZN}
 C {devices/lab_pin.sym} 600 2630 0 0 {name=l213 lab=VPA}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l214 lab=VSSA}
-T {CMI (MIM, 5 x 5 um, about 50 fF) only pads MI: with MK at 32 uA its pole is above 150 MHz, well over the class-AB crossover (16-45 MHz). 2 pF, needed when MK ran on 8 uA, put it near 5 MHz, under the crossover} 800 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2600 0 0 {name=CMI model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {MI carries no capacitor of its own: on the extracted core its wiring alone is about 75 fF, and the 50 fF MIM that once padded it cost the class-AB and global loops 3 deg each at ss, 85 C, 1.4 V into 20 ohm (43 deg with it, 46 without). 2 pF, needed when MK ran on 8 uA, put its pole near 5 MHz, under the crossover} 800 2480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 2570 0 0 {name=l283 lab=MI}
 C {devices/lab_pin.sym} 800 2630 0 0 {name=l284 lab=VSSA}
 T {EN low: PG to VDDA, NG to VSSA (R9, < 50 ns), follower gates and cascode nodes to their off rails, bias gates parked} 0 2780 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ BSV sx 0 V = max(0, min({vdd}, 0.9 + 1000*(v(vt) - v(vpa))))
 RSV sx in 1
 CSV in 0 1
 XB vdda 0 in vpa pg ng ib_buf en vpa vpa vpa vpa mi mi kv_buf
-XS vdda 0 pg ng vpa isns ib_sns en kv_sense
+XS vdda 0 pg ng vpa isns ib_sns en sdp sdp sdn sdn kv_sense
 .control
 set num_threads=1
 let satmin = 1000

@@ -24,7 +24,7 @@ BPGR pgr 0 V = 0.9 + 2e4*(i(VIP) - (v(ia) + sqrt(v(ia)*v(ia) + 4*iq*iq))/2)
 BNG ng 0 V = max(0, min({vdd}, v(ngr)))
 BNGR ngr 0 V = 0.6 - 2e4*(i(VIN) - ((v(ia) + sqrt(v(ia)*v(ia) + 4*iq*iq))/2 - v(ia)))
 * sense under test; IB sunk by the bench (kv_bias stand-in), EN through 50 ohm
-XS vdda vssa pg ng vpa isns ib en kv_sense
+XS vdda vssa pg ng vpa isns ib en dp dp dn dn kv_sense
 IIB ib 0 10u
 VEN ens 0 {vdd}
 REN ens en 50
@@ -105,6 +105,6 @@ alter Vvpa dc = 0.9
 op
 let isup = 1e6*(-i(VDDA) - i(VIP) - i(VISNS))
 echo "sense_idd_uA = $&isup"
-print v(xs.dp) v(xs.dn) v(xs.gp) v(xs.gn) v(xs.vcp) v(xs.vcn) v(xs.xp) v(xs.xn) v(pg) v(ng) i(VIP) i(VIN) i(VISNS)
+print v(dp) v(dn) v(xs.gp) v(xs.gn) v(xs.vcp) v(xs.vcn) v(xs.xp) v(xs.xn) v(pg) v(ng) i(VIP) i(VIN) i(VISNS)
 .endc
 .end
