@@ -337,14 +337,14 @@ end_segment
 end_row
 
 name_row buf_n2
-row n VSSA {buf.MDN buf.MSN buf.MDN2 buf.ME buf.ME2 buf.MK buf.MK2 buf.MK3 buf.MCNG buf.MCBN
+row n VSSA {buf.MDN buf.MDN2 buf.ME buf.ME2 buf.MK buf.MK2 buf.MK3 buf.MCNG buf.MCBN
     buf.MCBNC buf.MCVN buf.MCVP buf.MCXA buf.MCXB buf.MCMM buf.MCMI buf.MCDP}
 
 name_row buf_p1
 row p VDDA {buf.MINVP buf.MB0 buf.MB1 buf.MB4 buf.MB5 buf.MBPD buf.MCBP buf.MSHT buf.MP1A buf.MP2A
     buf.MPRA buf.MP3A}
 name_row buf_p2
-row p VDDA {buf.MP1B buf.MP2B buf.MPRB buf.MP3B buf.MSP buf.MDP buf.MDP2 buf.MDP3 buf.MQ buf.MQ2
+row p VDDA {buf.MP1B buf.MP2B buf.MPRB buf.MP3B buf.MDP buf.MDP2 buf.MDP3 buf.MQ buf.MQ2
     buf.MCPG buf.MCB buf.MCBPC buf.MCYA buf.MCYB buf.MCDN buf.MCQ}
 
 # p-channel followers and level shifters, and the sense amplifiers' input pairs, each group in
@@ -390,17 +390,20 @@ row p VDDA {sns.MT1P sns.MT2P sns.MC1P sns.MC2P sns.MSN sns.MSNC sns.MTN sns.MTN
     sns.MPTN sns.MT1N sns.MT2N sns.MC1N sns.MC2N}
 
 # output devices, each with its sense replicas at the centre of its finger array: every kv_sense
-# device of the output's model, finger and L with its gate and source
-proc output {name well} {
+# device of the output's model, finger and L with its gate and source, and the class-AB sensor
+proc output {name well sensor} {
     lassign [dict get $::table $name] model W L nf m nets
     lassign $nets d g s
     set drains {}
     dict for {other entry} $::table {
         lassign $entry model2 W2 L2 nf2 m2 nets2
-        if {[string match sns.* $other] && $model2 eq $model && $L2 == $L && $W2 / $nf2 == $W / $nf
-            && [lrange $nets2 1 2] eq [list $g $s]} {
+        if {([string match sns.* $other] || $other eq $sensor) && $model2 eq $model && $L2 == $L
+            && $W2 / $nf2 == $W / $nf && [lrange $nets2 1 2] eq [list $g $s]} {
             for {set i 0} {$i < $m2 * $nf2} {incr i} {lappend drains [lindex $nets2 0]}
         }
+    }
+    if {[lsearch $drains [lindex [dict get $::table $sensor] 5 0]] < 0} {
+        error "$sensor does not match $name's fingers"
     }
     begin_row
     out_array sky130_fd_pr__$model [g [expr {double($W) / $nf}]] $L 10 \
@@ -409,9 +412,9 @@ proc output {name well} {
 }
 set ::plates {}
 name_row out_n
-output buf.MNCS n
+output buf.MNCS n buf.MSN
 name_row out_p
-output buf.MPCS p
+output buf.MPCS p buf.MSP
 
 # ---- TOP LEVEL ----------------------------------------------------------------------------------
 spines $ports

@@ -37,6 +37,36 @@ foreach line [split $text \n] {
     lappend lines $line
 }
 set text [join $lines \n]
+
+# ext2spice writes no sa, sb or sd, which leaves the stress model off. The output fingers, replicas
+# and sensors get the drawn values that their schematics carry, found by model, w, l and the drain
+# net that the layout labels, from the layout script's record of every finger.
+source [file join [file dirname [info script]] kv_procs.tcl]
+source kv_core_fingers.tcl
+set groups [lod_groups $fingers]
+set lines {}
+set used {}
+foreach line [split $text \n] {
+    if {[regexp {^X\S+ (\S+) \S+ (\S+) \S+ (sky130_fd_pr__\S+) .* w=(\S+) l=(\S+)} $line -> dn sn model w l]} {
+        set hit {}
+        set same 0
+        dict for {key v} $groups {
+            if {[dict get $v model] ne $model || abs($w - [dict get $v w]) > 1e-3 || abs($l - [dict get $v l]) > 1e-3} continue
+            set same 1
+            if {[lindex $key 1] in [list $dn $sn]} {set hit $key}
+        }
+        if {$same && $hit eq ""} {error "kv_core_ext: no drawn stress for $line"}
+        if {$hit ne ""} {
+            append line " sa=[dict get $groups $hit sa] sb=[dict get $groups $hit sb] sd=[dict get $groups $hit sd]"
+            lappend used $hit
+        }
+    }
+    lappend lines $line
+}
+dict for {key v} $groups {
+    if {$key ni $used} {error "kv_core_ext: no device for the fingers of $key"}
+}
+set text [join $lines \n]
 set f [open kv_core_ext.spice w]; puts -nonewline $f $text; close $f
 puts "kv_core_ext: written"
 quit -noprompt

@@ -138,6 +138,7 @@ proc kit_cell {model params} {
     set vias {}
     array set plates {}
     set gates {}
+    set diffs {}
     set xs {}
     set ys {}
     set f [open $::out/$name.mag]
@@ -155,12 +156,16 @@ proc kit_cell {model params} {
         if {$section eq "viali"} {lappend vias [list [g [expr {($x1 + $x2) / 2}]] [g [expr {($y1 + $y2) / 2}]]]}
         if {$section in {mimcapcontact via3}} {lappend plates($section) $x1 $y1 $x2 $y2}
         if {[regexp {^[np]mos} $section]} {lappend gates [list $x1 $x2]}
+        if {[regexp {^[np]diff$} $section]} {lappend diffs $x1 $x2}
     }
     close $f
     set box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
                  [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
     set ::cells($name) [dict create name $name strips [lsort -real -unique $strips] \
         gates [lsort -real -index 0 $gates] box $box vias [lsort -real -index 1 $vias]]
+    if {$diffs ne ""} {
+        dict set ::cells($name) diff [list [tcl::mathfunc::min {*}$diffs] [tcl::mathfunc::max {*}$diffs]]
+    }
     foreach {section key} {mimcapcontact top via3 bottom} {
         if {[info exists plates($section)]} {
             set v $plates($section)
@@ -518,8 +523,9 @@ proc ports {list} {
 
 # ---- OUTPUT ARRAYS ------------------------------------------------------------------------------
 
-# A finger array of rows of the kit's fingers in one well inside a tap ring. The replica finger
-# stands at the centre of the middle row with the array's gate and source and its own drain.
+# A finger array of rows of the kit's fingers in one well inside a tap ring. The replica fingers
+# stand at the centre of the middle row, in its diffusion, with the array's gate and source and
+# drains of their own.
 # Each row has a drain strap and a source strap on met2; met3 buses cross the rows and take the
 # current up to two met4 plates over the array: source on the upper half, drain on the lower.
 set ::bus_width 2.6
@@ -614,43 +620,133 @@ proc bus_shares {plan rows y0 rp straplist striplist totallist} {
     }
     return [list $landings $shares]
 }
+
+# The middle row's fingers from left to right, by drain net: the array's (d) on both sides and
+# the replicas' at the centre, the net with fewest fingers in the middle and each other net split
+# evenly on both sides of it, in pairs that share a drain strip. The array's left part has an odd
+# count, so the pairs fall on drain strips. An odd finger of a net goes to the right of the block.
+proc middle_fingers {count replicas} {
+    set counts {}
+    foreach net $replicas {dict incr counts $net}
+    set order [lmap net [dict keys $counts] {list $net [dict get $counts $net]}]
+    set block {}
+    set odd {}
+    foreach entry [lsort -integer -index 1 [lsort -index 0 $order]] {
+        lassign $entry net n
+        set pairs [expr {$n / 2}]
+        set left [expr {$pairs / 2}]
+        set block [concat [lrepeat [expr {2 * $left}] $net] $block [lrepeat [expr {2 * ($pairs - $left)}] $net]]
+        if {$n % 2} {lappend odd $net}
+    }
+    set left [expr {$count / 2 % 2 ? $count / 2 : $count / 2 - 1}]
+    concat [lrepeat $left d] $block $odd [lrepeat [expr {$count - $left}] d]
+}
+
+# Cuts a row of fingers into pieces of continuous diffusion: in a piece the first finger has a
+# drain strip of its own and the others share theirs in pairs, so a piece ends where a pair would
+# join two nets. Returns each piece's finger count and its drain strips by net.
+proc middle_pieces {fingers} {
+    set pieces {}
+    set piece [list [lindex $fingers 0]]
+    set i 1
+    while {$i < [llength $fingers]} {
+        set a [lindex $fingers $i]
+        if {$i + 1 == [llength $fingers]} {
+            lappend piece $a
+            incr i
+        } elseif {[lindex $fingers $i+1] eq $a} {
+            lappend piece $a $a
+            incr i 2
+        } else {
+            lappend piece $a
+            lappend pieces $piece
+            set piece [list [lindex $fingers $i+1]]
+            incr i 2
+        }
+    }
+    lappend pieces $piece
+    lmap piece $pieces {
+        set strips [list [lindex $piece 0]]
+        for {set j 1} {2 * $j - 1 < [llength $piece]} {incr j} {lappend strips [lindex $piece [expr {2 * $j - 1}]]}
+        list [llength $piece] $strips
+    }
+}
+
+# Stress parameters of each group of output fingers that share a drain net, keyed by array and
+# net, in um: model, w, l, fingers, sa, sb, sd. The netlists write a group as one finger with mult,
+# so sa and sb are those of a finger whose 1/(sa + l/2) is the group's mean, which is how BSIM4
+# averages the fingers of one device. sd is the gate spacing, unused by BSIM4 at nf = 1.
+proc lod_groups {fingers} {
+    set groups {}
+    set prev {}
+    foreach e $fingers {
+        lassign $e array model row net x1 y1 x2 y2 d0 d1
+        set l [expr {$x2 - $x1}]
+        set key [list $array $net]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create model $model w [g [expr {$y2 - $y1}]] l [g $l] \
+                n 0 ia 0.0 ib 0.0 sd {}]
+        }
+        dict with groups $key {
+            incr n
+            set ia [expr {$ia + 1.0 / ($x1 - $d0 + $l / 2.0)}]
+            set ib [expr {$ib + 1.0 / ($d1 - $x2 + $l / 2.0)}]
+        }
+        lassign $prev parray pmodel prow pnet px1 py1 px2 py2 pd0
+        if {$parray eq $array && $prow == $row && $pd0 == $d0} {
+            dict set groups $key sd [g [expr {$x1 - $px2}]]
+        }
+        set prev $e
+    }
+    set out {}
+    dict for {key v} $groups {
+        dict with v {
+            set sa [format %.2f [expr {$n / $ia - $l / 2.0}]]
+            set sb [format %.2f [expr {$n / $ib - $l / 2.0}]]
+        }
+        dict set out $key [dict create model $model w $w l $l n $n sa $sa sb $sb sd $sd]
+    }
+    return $out
+}
+
 proc out_array {model w l rows fingers well g d s replicas} {
     set rp [expr {$w + 4.0}]
     set x0 [expr {$::x + 3.0}]
     set y0 [expr {$::y + 1.0}]
     set middle [expr {$rows / 2}]
-    set half [expr {$fingers / 2}]
+    # A replica on the array's own drain is one more finger of the array.
+    set count [expr {$fingers + [llength [lsearch -all -exact $replicas $d]]}]
+    set replicas [lsearch -all -inline -not -exact $replicas $d]
     set c [kit_cell $model [list w $w l $l nf $fingers guard 0 topc 0 botc 0 min_allc 0]]
-    set ch [kit_cell $model [list w $w l $l nf $half guard 0 topc 0 botc 0 min_allc 0]]
-    set c1 [kit_cell $model [list w $w l $l nf 1 guard 0 topc 0 botc 0 min_allc 0]]
     lassign [dict get $c box] bx0 by0 bx1 by1
-    set hw [expr {[lindex [dict get $ch box] 2] - [lindex [dict get $ch box] 0]}]
-    set rw [expr {[lindex [dict get $c1 box] 2] - [lindex [dict get $c1 box] 0]}]
-    set midw [expr {2 * $hw + [llength $replicas] * (max($rw, 0.9) + 0.5) + 0.5}]
-    set width [expr {max($bx1 - $bx0, $midw) + 2.0}]
-    set reach [expr {$x0 + min($bx1 - $bx0, $midw) - 1.6}]
+    set pieces {}
+    set px $x0
+    foreach piece [middle_pieces [middle_fingers $count $replicas]] {
+        lassign $piece nf roles
+        set cm [kit_cell $model [list w $w l $l nf $nf guard 0 topc 0 botc 0 min_allc 0]]
+        lassign [dict get $cm box] mx0 my0 mx1 my1
+        lappend pieces $cm [expr {$px - $mx0}] $roles
+        set px [expr {$px + $mx1 - $mx0 + 0.6}]
+    }
+    set midw [expr {$px - 0.6 - $x0}]
+    set width [expr {$midw + 2.0}]
+    set shift [expr {($midw - ($bx1 - $bx0)) / 2.0}]
     set gbus [expr {$x0 - 1.2}]
     set xrs {}
+    set array [expr {$well eq "p" ? "out_p" : "out_n"}]
     for {set r 0} {$r < $rows} {incr r} {
         set yr [expr {$y0 + $r * $rp}]
         set oy [expr {$yr + 3.1 + $w / 2.0}]
+        # The replicas and sensors are fingers of the middle row's own diffusion, which is
+        # centred over the other rows, so they see the array's stress and sit at its centre.
         if {$r == $middle} {
-            lassign [dict get $ch box] hx0 hx1
-            set hw [expr {[lindex [dict get $ch box] 2] - $hx0}]
-            set rw [expr {[lindex [dict get $c1 box] 2] - [lindex [dict get $c1 box] 0]}]
-            set parts [list $ch [expr {$x0 - $hx0}] d]
-            set px [expr {$x0 + $hw + 0.5}]
-            foreach net $replicas {
-                lappend parts $c1 [expr {$px - [lindex [dict get $c1 box] 0]}] $net
-                set px [expr {$px + max($rw, 0.9) + 0.5}]
-            }
-            lappend parts $ch [expr {$px - $hx0}] d
+            set parts $pieces
         } else {
-            set parts [list $c [expr {$x0 - $bx0}] d]
+            set parts [list $c [expr {$x0 + $shift - $bx0}] [lrepeat [expr {$fingers / 2 + 1}] d]]
         }
         set gy [expr {$oy + $w / 2.0 + 0.365}]
         set sxs {}
-        foreach {cell ox role} $parts {
+        foreach {cell ox rowroles} $parts {
             place [dict get $cell name] $ox $oy
             set top [expr {$oy + $w / 2.0}]
             set gates [dict get $cell gates]
@@ -671,27 +767,65 @@ proc out_array {model w l rows fingers well g d s replicas} {
                 pad pc $cx $gy 0.17
                 pad mcon $cx $gy 0.17
             }
+
+            # Strips: drains (even) take their strip's role, sources (odd) weigh the array fingers
+            # beside them. A finger's drain is the even strip on either side of it.
             set bot [expr {$oy - $w / 2.0}]
+            set xs [lmap sx [dict get $cell strips] {expr {$ox + $sx}}]
+            set last [expr {[llength $xs] - 1}]
             set i 0
-            set dxs {}
-            set last [expr {[llength [dict get $cell strips]] - 1}]
-            foreach sx [dict get $cell strips] {
-                set x [expr {$ox + $sx}]
+            foreach x $xs {
                 set ty [expr {$i % 2 == 0 ? $yr + 1.1 : $yr + 2.3}]
                 rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] [expr {$bot + 0.05}]
                 stack $x $ty 1 2
-                if {$i % 2 == 0} {lappend dxs $x} else {lappend sxs $x}
-                set kind [expr {$i % 2 == 0 ? ($role eq "d" ? "d" : "r") : "s"}]
-                lappend strips($r) [list $x $ty $kind [expr {$i == 0 || $i == $last ? 1 : 2}]]
+                if {$i % 2 == 0} {
+                    set kind [expr {[lindex $rowroles [expr {$i / 2}]] eq "d" ? "d" : "r"}]
+                    set weight [expr {$i == 0 || $i == $last ? 1 : 2}]
+                } else {
+                    lappend sxs $x
+                    set kind s
+                    set weight 0
+                    foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                        if {[lindex $rowroles [expr {$j / 2}]] eq "d"} {incr weight}
+                    }
+                }
+                lappend strips($r) [list $x $ty $kind $weight]
                 incr i
             }
-            if {$role eq "d"} {
-                rect metal2 [expr {[lindex $dxs 0] - 0.3}] [expr {$yr + 0.6}] [expr {[lindex $dxs end] + 0.3}] [expr {$yr + 1.6}]
-                lappend straps($r,d) [list [expr {[lindex $dxs 0] - 0.3}] [expr {[lindex $dxs end] + 0.3}]]
-            } else {
-                set xr [lindex $dxs 0]
-                lappend xrs $xr
-                riser $role $xr [expr {$yr + 1.1}] 2
+
+            # Drain straps: one for each run of strips of one role. A replica's run takes a riser at
+            # its middle strip.
+            set k 0
+            while {$k < [llength $rowroles]} {
+                set role [lindex $rowroles $k]
+                set e $k
+                while {$e + 1 < [llength $rowroles] && [lindex $rowroles [expr {$e + 1}]] eq $role} {incr e}
+                set u0 [expr {[lindex $xs [expr {2 * $k}]] - 0.3}]
+                set u1 [expr {[lindex $xs [expr {2 * $e}]] + 0.3}]
+                rect metal2 $u0 [expr {$yr + 0.6}] $u1 [expr {$yr + 1.6}]
+                if {$role eq "d"} {
+                    lappend straps($r,d) [list $u0 $u1]
+                } else {
+                    set xr [lindex $xs [expr {2 * (($k + $e) / 2)}]]
+                    lappend xrs $xr
+                    riser $role $xr [expr {$yr + 1.1}] 2
+                    # named, so that the extraction's script can find the replica by its drain
+                    box values [g $xr]um [g [expr {$yr + 1.1}]]um [g $xr]um [g [expr {$yr + 1.1}]]um
+                    label $role FreeSans 0.3 0 0 0 c metal2
+                }
+                set k [expr {$e + 1}]
+            }
+
+            # Every finger's gate, drain net and diffusion ends, for the stress parameters of the
+            # netlists and the diffusion test.
+            lassign [dict get $cell diff] d0 d1
+            set f 0
+            foreach gate $gates {
+                set net [lindex $rowroles [expr {($f + 1) / 2}]]
+                lappend ::finger_record [list $array $model $r [expr {$net eq "d" ? $d : $net}] \
+                    [g [expr {$ox + [lindex $gate 0]}]] [g $bot] [g [expr {$ox + [lindex $gate 1]}]] [g $top] \
+                    [g [expr {$ox + $d0}]] [g [expr {$ox + $d1}]]]
+                incr f
             }
         }
         rect metal2 [expr {[tcl::mathfunc::min {*}$sxs] - 0.3}] [expr {$yr + 1.8}] \
@@ -805,7 +939,7 @@ proc out_array {model w l rows fingers well g d s replicas} {
     }
     if {$well eq "p"} {rect nwell [expr {$rx0 - 0.3}] [expr {$ry0 - 0.3}] [expr {$rx1 + 0.3}] [expr {$ry1 + 0.3}]}
     for {set bx [expr {$x0 + 2.0}]} {$bx < $x0 + $width - 2.0} {set bx [expr {$bx + 10.0}]} {
-        if {abs($bx - [tcl::mathfunc::min {*}$xrs]) < 3.0 || abs($bx - [tcl::mathfunc::max {*}$xrs]) < 3.0} continue
+        if {$bx > [tcl::mathfunc::min {*}$xrs] - 3.0 && $bx < [tcl::mathfunc::max {*}$xrs] + 3.0} continue
         stack $bx [expr {$ry1 - 0.205}] 1 4
         pad metal3 $bx [expr {$ry1 - 0.205}] 0.5
     }
@@ -818,7 +952,14 @@ proc out_array {model w l rows fingers well g d s replicas} {
     lappend ::plates [list $d [expr {$ry0 - 0.3}] [expr {$plate_mid - 0.4}] $rx0 $rx1 $array]
     set ::row_top [expr {$ry1 + 0.8}]
     set ::x [expr {$rx1 + 1.0}]
+
+    set f [open $::out/kv_core_fingers.tcl w]
+    puts $f "set fingers \{"
+    foreach e $::finger_record {puts $f "    [list $e]"}
+    puts $f "\}"
+    close $f
 }
+set ::finger_record {}
 
 # Plates join their nets' spines on met4, through an array of via3 cuts on the spine, sized with
 # the link for every row's current. Where two plates carry one net (VPA), a met5 strap over both

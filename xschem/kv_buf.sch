@@ -629,7 +629,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=28.90 sb=29.87 sd=0.33
 model=pfet_01v8_hvt
 spiceprefix=X
 }
@@ -683,7 +683,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=28.90 sb=29.87 sd=0.33
 model=nfet_01v8
 spiceprefix=X
 }
@@ -920,7 +920,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=8.57 sb=8.57 sd=0.33
 model=pfet_01v8_hvt
 spiceprefix=X
 }
@@ -938,7 +938,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=8.57 sb=8.57 sd=0.33
 model=nfet_01v8
 spiceprefix=X
 }
@@ -946,6 +946,7 @@ C {devices/lab_pin.sym} 220 2310 0 0 {name=l201 lab=VPA}
 C {devices/lab_pin.sym} 180 2340 0 0 {name=l202 lab=NG}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 220 2340 0 0 {name=l204 lab=VSSA}
+T {Stress parameters as drawn. Each row of an output array is one diffusion of 100 fingers (48 um), and sa = sb = 8.57 um gives one finger the mean 1/(sa + L/2) of the 1000, which is how BSIM4 averages fingers. MSP and MSN are 20 fingers at the centre of the middle row, in the same diffusion (sa 28.90, sb 29.87 um). sd is the gate spacing, unused at nf = 1. The kit symbol's sa = sb = 0 turns the stress model off} 0 2420 0 0 0.2 0.2 {}
 T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 2 um, L 1 um (half a square, about 0.16 kohm plus heads): with the output quiescent and I_f raised, one square left 51 deg at ss, -40 C, 0.75 V open (local crossover 650 MHz), half a square 63 deg, four squares 35 deg. Drawn 2 um wide because Magic's res_high_po of L = 0.5 um breaks the xhrpoly width rule} 0 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2570 0 0 {name=l205 lab=PG}
