@@ -531,3 +531,31 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     each joint's worst current, the layout sizes each via array, riser count, spine, plate link,
     bus and met5 strap at 1.5 times it, source buses stand beside the replicas with a drain bus
     under them, and tests/layout_em.test counts the cuts in the GDS against the table.
+106. **Sense replicas and class-AB sensors in diffusion islands (design review D6).** What: each
+    replica, and each finger of MSP and MSN, was a one-finger cell with a 0.73 um diffusion
+    (sa = sb = 0.29 um), while the output fingers share 48 um diffusions, and every netlist ran
+    with sa = sb = 0, which turns the kit's stress model off. With the drawn values in the
+    schematic (scratch runs of sense_dc.sp with the islands' sa = sb = 0.29 um on the replicas and
+    sensors and the array's 8.57 um on the output devices) the gain error was 241% at ss_cold and
+    213% at ff_cold, and the offset 4.74 and 3.73 mA referred to i_a. Cause: the kit's xschem
+    symbols write sa=0 sb=0 sd=0, so the islands simulated like array fingers. Fix: the replicas
+    and sensors are fingers at the centre of the middle row of their output array, in its
+    diffusion, and the schematics and the extraction carry the drawn sa, sb and sd;
+    tests/layout_diff.test requires each replica and sensor to share its row's diffusion.
+107. **Sense gain with the drawn stress, ss_cold.** What: with the replicas in the array's
+    diffusion and the drawn stress in the netlists, sense_dc.sp (schematic, the fixture's output
+    devices given the array's sa = sb = 8.57 um in a scratch copy of the deck) read a gain error
+    of 5.31% at ss_cold (limit 5%, 2.72% with sa = sb = 0) and 4.34% at ff_cold; the offset stayed
+    at 0.09 and 0.24 mA. Cause: a finger at the middle of a row sees less stress than the array's
+    mean finger, because the fingers near each row's ends dominate the mean 1/(sa + L/2): the
+    replicas' sa is about 30 um against the array's equivalent 8.57 um. In one-finger operating
+    points (scratch deck) a replica carried 0.93 to 0.99 of an array finger's mean current (hvt
+    PMOS, Vsg 1.0 to 1.6 V) and 1.00 to 1.04 (NMOS). Fix: none yet. Four dummy fingers at each
+    end of every row would raise the array's equivalent sa to about 15 um (arithmetic on the drawn
+    geometry, not simulated).
+108. **Planted replica fault hidden by an extra finger.** What: the first cut of the shared
+    diffusion drew a net with an odd finger count with one finger more, since a drain strip serves
+    the two fingers beside it. With replica_drain planted, the layout then had 1002 output fingers
+    and four DP fingers, and LVS passed (`signoff run signoff/kv_core.toml --only faults`: no item
+    of lvs went from pass to fail). Fix: counts are kept exact, and an odd finger ends a piece of
+    the middle row's diffusion, so the fault draws three DP fingers and LVS refuses it again.
