@@ -13,8 +13,9 @@ VSSA vssa 0 0
 Vvpa vpas 0 {vpa0}
 Rvpa vpas vpa 0.1
 * output devices (fixture), drain current read by 0 V sources
-XMOP dpo pg vdda vdda sky130_fd_pr__pfet_01v8_hvt L=0.15 W=3 nf=1 mult=1000 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-XMON dno ng vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 mult=1000 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+* stand-ins at the drawn arrays' equivalent stress (sa, sb as the layout draws them; see xschem/kv_buf.sch)
+XMOP dpo pg vdda vdda sky130_fd_pr__pfet_01v8_hvt L=0.15 W=3 nf=1 mult=1000 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=8.57 sb=8.57 sd=0.33
+XMON dno ng vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 mult=1000 m=1000 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=8.57 sb=8.57 sd=0.33
 VIP dpo vpa 0
 VIN vpa dno 0
 * bench servo (ideal): target currents from v(ia)
