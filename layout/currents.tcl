@@ -15,47 +15,47 @@
 #   out_n, out_p the output arrays' source (VSSA, VDDA, with the replicas) and drain (VPA)
 #   port.VPA     the output current at the VPA port
 set currents {
-    buf.MDP.VDDA            0.326  {ff_cold snk03}
-    buf.MN2A.VSSA           0.344  {ff_cold src14}
+    buf.MDP.VDDA            0.327  {ff_cold snk03}
+    buf.MN2A.VSSA           0.342  {ff_cold src14}
     buf.MN2B.VSSA           0.352  {ff_cold src14}
     buf.MP2A.VDDA           0.346  {ss_hot snk03}
     buf.MP2B.VDDA           0.346  {ss_hot snk03}
     buf_iso.VDDA            0.000  {every run}
-    buf_n1.VSSA             1.332  {ff_cold src14}
+    buf_n1.VSSA             1.329  {ff_cold src14}
     buf_n1.riser            0.241  {ss_hot sw09}
-    buf_n2.VSSA             1.091  {ff_cold snk03}
-    buf_n2.riser            0.277  {ff_cold snk03}
+    buf_n2.VSSA             0.762  {ff_cold snk03}
+    buf_n2.riser            0.279  {ff_cold snk03}
     buf_p1.VDDA             0.751  {ss_hot snk03}
     buf_p1.riser            0.179  {ss_hot src14}
-    buf_p2.VDDA             1.629  {ff_cold snk03}
-    buf_p2.riser            0.317  {ff_cold snk03}
+    buf_p2.VDDA             1.594  {ff_cold snk03}
+    buf_p2.riser            0.318  {ff_cold snk03}
     caps.VPA                0.000  {every run}
     caps.VSSA               0.000  {every run}
-    dividers.VDDA           0.010  {ff_cold snk03}
-    dividers.VPA            0.153  {ff_cold src14}
-    dividers.VSSA           0.317  {ff_cold src14}
-    dividers.riser          0.153  {ff_cold src14}
+    dividers.VDDA           0.010  {ff_cold sw09}
+    dividers.VPA            0.134  {ff_cold src14}
+    dividers.VSSA           0.277  {ff_cold src14}
+    dividers.riser          0.134  {ff_cold src14}
     followers_p.VPA         0.000  {every run}
     ota_n.VSSA              0.377  {ss_hot snk03}
     ota_n.riser             0.282  {ss_hot snk03}
     ota_p.VDDA              0.354  {ss_hot snk03}
     ota_p.riser             0.249  {ss_hot snk03}
-    out_n.VPA              63.409  {ff_cold snk03}
-    out_n.VSSA             63.662  {ff_cold snk03}
-    out_p.VDDA             73.658  {ff_cold src14}
-    out_p.VPA              73.365  {ff_cold src14}
-    plate.VDDA              3.130  {ff_cold snk03}
-    plate.VPA               0.153  {ff_cold src14}
-    plate.VSSA              2.718  {ff_cold src14}
-    port.VPA               70.485  {ss_hot src14}
+    out_n.VPA              63.469  {ff_cold snk03}
+    out_n.VSSA             64.052  {ff_cold snk03}
+    out_p.VDDA             73.638  {ff_cold src14}
+    out_p.VPA              73.185  {ff_cold src14}
+    plate.VDDA              3.137  {ff_cold snk03}
+    plate.VPA               0.134  {ff_cold src14}
+    plate.VSSA              2.669  {ff_cold src14}
+    port.VPA               70.505  {ss_hot src14}
     sns_n1.VPA              0.000  {every run}
-    sns_n1.VSSA             0.417  {ff_cold src14}
-    sns_n1.riser            0.302  {ff_cold src14}
+    sns_n1.VSSA             0.426  {ff_cold src14}
+    sns_n1.riser            0.311  {ss_hot src14}
     sns_n2.VPA              0.000  {every run}
-    sns_n2.VSSA             0.187  {ff_cold snk03}
-    sns_n2.riser            0.065  {ff_cold snk03}
-    sns_p1.VDDA             0.210  {ff_cold src14}
-    sns_p1.riser            0.075  {ff_cold src14}
-    sns_p2.VDDA             0.371  {ff_cold snk03}
-    sns_p2.riser            0.263  {ff_cold snk03}
+    sns_n2.VSSA             0.210  {ff_cold snk03}
+    sns_n2.riser            0.070  {ff_cold snk03}
+    sns_p1.VDDA             0.225  {ff_cold src14}
+    sns_p1.riser            0.076  {ss_hot src14}
+    sns_p2.VDDA             0.392  {ff_cold snk03}
+    sns_p2.riser            0.279  {ff_cold snk03}
 }

@@ -26,6 +26,8 @@ foreach line [split $plan \n] {
     if {$cur eq ""} continue
     # an isolated p-well's n-well ring is tied to VDDA
     if {[regexp {begin_segment iso} $line]} {lappend touched $cur.VDDA}
+    # a segment's well tap joins its body rail, whatever the devices in it touch
+    if {[regexp {begin_segment \S+ (VDDA|VSSA|VPA)\M} $line -> rail]} {lappend touched $cur.$rail}
     foreach tok [regexp -all -inline {\m(?:core|ota|buf|sns)\.\w+} $line] {
         if {[dict exists $table $tok] && $tok ni [dict get $rows $cur]} {dict lappend rows $cur $tok}
     }

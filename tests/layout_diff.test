@@ -90,7 +90,7 @@ test diff-1 {the layout recorded the replicas and sensors among the output finge
     set count {}
     foreach e $fingers {dict incr count "[lindex $e 0] [lindex $e 3]"}
     lmap key [lsort [dict keys $count]] {list $key [dict get $count $key]}
-} -result {{{out_n VPA} 1000} {{out_n buf_SQN} 20} {{out_n sns_DN} 4} {{out_p VPA} 1000} {{out_p buf_SQP} 20} {{out_p sns_DP} 4}}
+} -result {{{out_n SDN} 4} {{out_n VPA} 1000} {{out_n buf_SQN} 20} {{out_p SDP} 4} {{out_p VPA} 1000} {{out_p buf_SQP} 20}}
 
 test diff-2 {every recorded gate is poly over diffusion in the GDS} -body {
     set bad {}
@@ -163,9 +163,9 @@ proc schematic_lod {file name} {
 test diff-6 {the schematics carry the drawn sa, sb and sd} -body {
     set devices {
         kv_buf MPCS {out_p VPA} kv_buf MNCS {out_n VPA} kv_buf MSP {out_p buf_SQP} kv_buf MSN {out_n buf_SQN}
-        kv_sense MRP1 {out_p sns_DP} kv_sense MRP2 {out_p sns_DP} kv_sense MRP3 {out_p sns_DP}
-        kv_sense MRP4 {out_p sns_DP} kv_sense MRN1 {out_n sns_DN} kv_sense MRN2 {out_n sns_DN}
-        kv_sense MRN3 {out_n sns_DN} kv_sense MRN4 {out_n sns_DN}
+        kv_sense MRP1 {out_p SDP} kv_sense MRP2 {out_p SDP} kv_sense MRP3 {out_p SDP}
+        kv_sense MRP4 {out_p SDP} kv_sense MRN1 {out_n SDN} kv_sense MRN2 {out_n SDN}
+        kv_sense MRN3 {out_n SDN} kv_sense MRN4 {out_n SDN}
     }
     set bad {}
     foreach {cell name key} $devices {

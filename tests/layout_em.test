@@ -111,8 +111,8 @@ test em-5 {cuts and widths at every joint carry 1.5 times the worst current} -bo
     short_joints $joints [count_cuts $gds $boxes]
 } -result {}
 
-test em-6 {one cut where a row's rail link needs six is refused} -body {
+test em-6 {one cut where a row's rail link needs five is refused (1.594 mA x 1.5 / 0.48 mA)} -body {
     short_joints [list [lsearch -inline -index 1 $joints link.buf_p2.VDDA]] {1}
-} -result {{link.buf_p2.VDDA via3 1 cuts < 6}}
+} -result {{link.buf_p2.VDDA via3 1 cuts < 5}}
 
 cleanupTests
