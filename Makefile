@@ -64,7 +64,8 @@ flow:
 # `make crossings` runs the same way at the crossed corners (x_*).
 BLOCK_RUNS := buf_dc:ss_cold core_zout:tt core_zout:ss_cold core_zout:ss_hot core_zout:ff_cold \
   core_tran:ss_hot core_en:tt core_en:ss_hot core_en:ss_cold core_en:ff_cold core_pd:tt \
-  sense_dc:ss_cold sense_dc:ff_cold core_ramp:tt cmp_delay:ss_cold cmp_delay:ff_cold \
+  sense_dc:ss_cold sense_dc:ff_cold sense_loop:tt sense_loop:ss_hot core_margin:tt core_margin:x_ff_hot_lv \
+  core_ramp:tt cmp_delay:ss_cold cmp_delay:ff_cold \
   drv_ron:ss_hot drv_drain:tt drv_drain:ss_hot drv_drain:ff_cold drv_pulse:tt drv_feed:tt \
   drv_pd:tt integ_ac:tt integ_ac:ss_hot ramp:tt bias_dc:tt \
   seq_step:tt seq_step:ss_cold seq_step:ss_hot seq_step:ff_cold

@@ -55,7 +55,7 @@ if {$seed ne ""} { puts $out ".option seed=$seed" }
 puts $out ".temp $temp"
 puts $out ".param vdd=$vdd"
 puts $out ".options savecurrents=0"
-# kv_core (with kv_core_open) is SPICE above the leaf cells kv_ota, kv_buf and kv_sense.
+# kv_core is SPICE above the leaf cells kv_ota, kv_buf and kv_sense.
 set core $root/spice/kv_core.spice
 foreach n [lsort [glob -nocomplain $root/build/xschem/*.spice $root/build/seq/kv_seq.spice]] {
     puts $out ".include $n"

@@ -37,30 +37,30 @@ echo "vpa_pd_v = $&vpa_pd"
 op
 let iop = -1e6*i(VDD)
 echo "ipd_core_op_ua = $&iop"
-let buf_pcs = 1e9*abs(@m.xc.xl.xbuf.xmpcs.msky130_fd_pr__pfet_01v8_hvt[id])
-let buf_ncs = 1e9*abs(@m.xc.xl.xbuf.xmncs.msky130_fd_pr__nfet_01v8[id])
-let buf_p1a = 1e9*abs(@m.xc.xl.xbuf.xmp1a.msky130_fd_pr__pfet_01v8[id])
-let buf_p3b = 1e9*abs(@m.xc.xl.xbuf.xmp3b.msky130_fd_pr__pfet_01v8_hvt[id])
-let buf_p1b = 1e9*abs(@m.xc.xl.xbuf.xmp1b.msky130_fd_pr__pfet_01v8[id])
-let buf_cyb = 1e9*abs(@m.xc.xl.xbuf.xmcyb.msky130_fd_pr__pfet_01v8[id])
-let buf_n1a = 1e9*abs(@m.xc.xl.xbuf.xmn1a.msky130_fd_pr__nfet_01v8[id])
-let buf_n1b = 1e9*abs(@m.xc.xl.xbuf.xmn1b.msky130_fd_pr__nfet_01v8[id])
-let buf_sht = 1e9*abs(@m.xc.xl.xbuf.xmsht.msky130_fd_pr__pfet_01v8[id])
-let buf_psfa = 1e9*abs(@m.xc.xl.xbuf.xmpsfa.msky130_fd_pr__pfet_01v8_lvt[id])
-let buf_nsfa = 1e9*abs(@m.xc.xl.xbuf.xmnsfa.msky130_fd_pr__nfet_01v8_lvt[id])
-let buf_cpg = 1e9*abs(@m.xc.xl.xbuf.xmcpg.msky130_fd_pr__pfet_01v8[id])
-let buf_sp = 1e9*abs(@m.xc.xl.xbuf.xmsp.msky130_fd_pr__pfet_01v8_hvt[id])
-let buf_q2 = 1e9*abs(@m.xc.xl.xbuf.xmq2.msky130_fd_pr__pfet_01v8[id])
-let ota_m7 = 1e9*abs(@m.xc.xl.xota.xm7.msky130_fd_pr__pfet_01v8[id])
-let ota_mt = 1e9*abs(@m.xc.xl.xota.xmt.msky130_fd_pr__pfet_01v8[id])
-let ota_m6 = 1e9*abs(@m.xc.xl.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id])
-let sns_rp = 1e9*(abs(@m.xc.xl.xsns.xmrp1.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xc.xl.xsns.xmrp2.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xc.xl.xsns.xmrp3.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xc.xl.xsns.xmrp4.msky130_fd_pr__pfet_01v8_hvt[id]))
-let sns_rn = 1e9*(abs(@m.xc.xl.xsns.xmrn1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xl.xsns.xmrn2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xl.xsns.xmrn3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xl.xsns.xmrn4.msky130_fd_pr__nfet_01v8[id]))
-let sns_sn = 1e9*abs(@m.xc.xl.xsns.xmsn.msky130_fd_pr__pfet_01v8[id])
-let sns_tn = 1e9*abs(@m.xc.xl.xsns.xmtn.msky130_fd_pr__pfet_01v8[id])
-let sns_fp2 = 1e9*abs(@m.xc.xl.xsns.xmfp2.msky130_fd_pr__pfet_01v8[id])
-let sns_fn2 = 1e9*abs(@m.xc.xl.xsns.xmfn2.msky130_fd_pr__nfet_01v8[id])
-let sns_ibp = 1e9*abs(@m.xc.xl.xsns.xmibp.msky130_fd_pr__pfet_01v8_lvt[id])
+let buf_pcs = 1e9*abs(@m.xc.xbuf.xmpcs.msky130_fd_pr__pfet_01v8_hvt[id])
+let buf_ncs = 1e9*abs(@m.xc.xbuf.xmncs.msky130_fd_pr__nfet_01v8[id])
+let buf_p1a = 1e9*abs(@m.xc.xbuf.xmp1a.msky130_fd_pr__pfet_01v8[id])
+let buf_p3b = 1e9*abs(@m.xc.xbuf.xmp3b.msky130_fd_pr__pfet_01v8_hvt[id])
+let buf_p1b = 1e9*abs(@m.xc.xbuf.xmp1b.msky130_fd_pr__pfet_01v8[id])
+let buf_cyb = 1e9*abs(@m.xc.xbuf.xmcyb.msky130_fd_pr__pfet_01v8[id])
+let buf_n1a = 1e9*abs(@m.xc.xbuf.xmn1a.msky130_fd_pr__nfet_01v8[id])
+let buf_n1b = 1e9*abs(@m.xc.xbuf.xmn1b.msky130_fd_pr__nfet_01v8[id])
+let buf_sht = 1e9*abs(@m.xc.xbuf.xmsht.msky130_fd_pr__pfet_01v8[id])
+let buf_psfa = 1e9*abs(@m.xc.xbuf.xmpsfa.msky130_fd_pr__pfet_01v8_lvt[id])
+let buf_nsfa = 1e9*abs(@m.xc.xbuf.xmnsfa.msky130_fd_pr__nfet_01v8_lvt[id])
+let buf_cpg = 1e9*abs(@m.xc.xbuf.xmcpg.msky130_fd_pr__pfet_01v8[id])
+let buf_sp = 1e9*abs(@m.xc.xbuf.xmsp.msky130_fd_pr__pfet_01v8_hvt[id])
+let buf_q2 = 1e9*abs(@m.xc.xbuf.xmq2.msky130_fd_pr__pfet_01v8[id])
+let ota_m7 = 1e9*abs(@m.xc.xota.xm7.msky130_fd_pr__pfet_01v8[id])
+let ota_mt = 1e9*abs(@m.xc.xota.xmt.msky130_fd_pr__pfet_01v8[id])
+let ota_m6 = 1e9*abs(@m.xc.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id])
+let sns_rp = 1e9*(abs(@m.xc.xsns.xmrp1.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xc.xsns.xmrp2.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xc.xsns.xmrp3.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xc.xsns.xmrp4.msky130_fd_pr__pfet_01v8_hvt[id]))
+let sns_rn = 1e9*(abs(@m.xc.xsns.xmrn1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xsns.xmrn2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xsns.xmrn3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xsns.xmrn4.msky130_fd_pr__nfet_01v8[id]))
+let sns_sn = 1e9*abs(@m.xc.xsns.xmsn.msky130_fd_pr__pfet_01v8[id])
+let sns_tn = 1e9*abs(@m.xc.xsns.xmtn.msky130_fd_pr__pfet_01v8[id])
+let sns_fp2 = 1e9*abs(@m.xc.xsns.xmfp2.msky130_fd_pr__pfet_01v8[id])
+let sns_fn2 = 1e9*abs(@m.xc.xsns.xmfn2.msky130_fd_pr__nfet_01v8[id])
+let sns_ibp = 1e9*abs(@m.xc.xsns.xmibp.msky130_fd_pr__pfet_01v8_lvt[id])
 echo "leak_buf_pcs_na = $&buf_pcs"
 echo "leak_buf_ncs_na = $&buf_ncs"
 echo "leak_buf_p1a_na = $&buf_p1a"

@@ -37,10 +37,10 @@ XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi sdp sdp sd
 EHV hv 0 vpa env 1
 CHV hv hvo 1p
 RHV hvo 0 159k
-EHP hp 0 xc.xl.pg 0 1
+EHP hp 0 xc.pg 0 1
 CHP hp hpo 1p
 RHP hpo 0 159k
-EHN hn 0 xc.xl.ng 0 1
+EHN hn 0 xc.ng 0 1
 CHN hn hno 1p
 RHN hno 0 159k
 .save v(vpa) v(env) v(hvo) v(hpo) v(hno)

@@ -640,3 +640,29 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     and four DP fingers, and LVS passed (`signoff run signoff/kv_core.toml --only faults`: no item
     of lvs went from pass to fail). Fix: counts are kept exact, and an odd finger ends a piece of
     the middle row's diffusion, so the fault draws three DP fingers and LVS refuses it again.
+120. **The stability row passed a dead amplifier (design-review D3).** What: benches/stab.sp started
+    its worst margin at 180 deg and printed it whatever the count of crossings, so the deck with
+    LA_EN held low printed pm_deg = 180; no gain margin was printed at all. Fix: each loop's gain
+    margin printed (interpolated in phase between the sweep's points), pm_deg and gm_db printed
+    only when the global loop crossed unity at all 46 points, and each kind's worst only where it
+    crossed at all. tests/stab.test runs the deck with LA_EN low (tt, schematic) and requires no
+    margin and no crossover.
+121. **The extracted core's class-AB and global loops at 43 deg (design-review D2).** What: with the
+    loop taps drawn as ports, stab.sp on the extracted core gave 42.2 deg (global) and 43.3 deg
+    (class-AB) at ss_hot, 85 C, 1.4 V into 20 ohm, and 5.1 dB of gain margin at tt, 85 C (scratch
+    one-point runs of stab.sp through signoff sim; the schematic had given 53-61 deg). Cause: the
+    class-AB loop crosses at 39 MHz, beside the global loop's 43 MHz, so each sees the other's
+    closed-loop peak; with the class-AB loop opened for ac only, the global loop had 65 deg and
+    9.8 dB there. MI carries about 75 fF of wiring on the extracted core besides its 50 fF pad.
+    Fix: the pad CMI removed (46.4 and 46.9 deg at that point, 45.9 deg worst over the sweep at
+    ss_hot, 85 C with kv_sense's new loops). Tried for the gain margin and not kept: the
+    selector's mirrors at half width (class-AB 59.8 deg and 7.7 dB, global 49.1 deg and 7.7 dB,
+    but kv_core's resting current rose from 4.75 to 5.58 mA at tt, schematic); the NMOS side's
+    mirror into MI at half its ratio (class-AB 78.5 deg and 14.5 dB, global 58.0 deg and 8.5 dB,
+    with the DC balance of the selector moved). Open: the gain-margin row (10 dB).
+122. **ENV's input resistance under its 10 kohm at ff_cold (design-review D15).** What: 9.07 kohm
+    at ff_cold and 10.92 kohm at tt (benches/env_in.sp, schematic block runs); in power-down the
+    dividers drew 128 uA (tt) to 153 uA (ff_cold) from the envelope source at 1.4 V. Cause: 2 x
+    5.4 kohm of res_high_po at its low corner. Fix: both dividers at L = 76 um and their lead
+    capacitors at 30 x 30 um, so the lead's zero stays near 14 MHz: 10.42 kohm and 134 uA at
+    ff_cold; the power-down current is stated in the datasheet.
