@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit (findings R1 to R12), a second reading of the plan added
-two cases (S1, S2), and the first whole circuit was reviewed from its netlists and from the
-waveforms of a clean-clone CI run (C1 to C10). The crossed corners (X) are the block benches run
+two cases (S1, S2), the first whole circuit was reviewed from its netlists and from the
+waveforms of a clean-clone CI run (C1 to C10), and the signed-off design was reviewed from its
+netlists, layout, benches and model (D1 to D8 and D13 to D16 here; D9 to D12 and D17 to D25 are
+not yet taken up, except that D25's power-up state is mended in failure note 123). The crossed corners (X) are the block benches run
 at the crossings that the specification's ranges allow. Each row gives the failing case, its
 severity, the fix or the reason for none, and the run or test that covers it with its figure.
 
@@ -17,9 +19,9 @@ Where the figures come from:
   CI's runs are named by their commit. A few figures are from the sign-off run made in the work
   tree on the design of commit 69ef1d8, named "the work-tree run". kv_core is simulated extracted
   (capacitance only) in every whole-loop bench and in the noise bench.
-- Stability: in every run named below (commit 79203db and before) the stability bench opened the
-  loops of kv_core's schematic. It now breaks them at ports of the extracted core, and no figure
-  of that bench is in this table yet.
+- Stability: in the runs of commit 79203db and before, the stability bench opened the loops of
+  kv_core's schematic. From commit de33245 on it breaks them at ports of the extracted core (rows
+  D1 to D3).
 - kv_core alone, extracted: `signoff run signoff/kv_core.toml`.
 - Block benches: `tclsh scripts/simblock.tcl benches/blocks/DECK.sp CORNER`, schematic, which
   applies the corner's devices, supply, temperature and resistor and capacitor corners as signoff
@@ -306,3 +308,114 @@ Where the figures come from:
        crossing. stab.sp (global and local loops) 50.5-67.9 deg at the crossings after the OTA
        change. Open, in signoff/pending (crossings): buf_dc's -24 mV follower margin at the ff, 85
        C crossings; kv_integ's clamp passing 557 nA at the very ramp top at x_ff_hot_lv.
+   * - D1
+     - kv_sense's drain-regulation loops oscillate: after a 1 mA, 5 ns kick into VPA, DN in a limit
+       cycle of about 400 mV pp near 34 MHz, ISNS swinging 6 uA pp (6 mA referred to i_a), at every
+       corner; no bench saw it.
+     - high
+     - Both loops compensated: Miller capacitors 18 x 18 um with 2.7 kohm nulling resistors, the
+       sink and source cascodes at L = 0.3 um, I_b 30 uA (failure notes 112-116). The loops' taps
+       (SDP and SDPI, SDN and SDNI) are ports of kv_core, so stab.sp breaks them on the extracted
+       core, sourcing and sinking 30 mA at 0.3, 0.9 and 1.4 V; the kick is a deck of its own.
+     - sense_loop.sp, schematic, this landing: at least 72.4 deg and 10.85 dB at every point and
+       corner (was -46 to +75 deg). CI's clean-clone run of commit de33245 (extracted core): the sense loops' phase margin 51.9-70.9 deg (row met), gain margin 8.35-10.57 dB (row open, signoff/pending); the kick leaves ISNS within 3.6e-6 uA and SDP, SDN within 5e-5 mV 200-600 ns later at every corner (rows met); the model bench's 10 MHz sense ratio N = 921-972 (800-984 before).
+   * - D2
+     - Stability judged on the schematic while the whole loop simulates the extracted core: on
+       the extracted core the class-AB and global loops had 42-43 deg at ss_hot, 85 C, 1.4 V into
+       20 ohm.
+     - high
+     - The loop taps (OTAO and BUFI, FL and VPA, MI and MIK) are drawn as kv_core's ports and
+       joined by kv_top; stab.sp runs the extracted netlist. MI's 50 fF pad removed (3 deg of both
+       loops, failure note 121). The class-AB and global crossovers are not yet separated: the
+       gain margins stay open (D3).
+     - CI's clean-clone run of commit de33245: the stability row on the extracted core 47.5 deg worst (ss, 85 C), 50.3-58.1 deg at tt; the class-AB and global loops 42-43 deg before the pad came off (scratch runs, failure note 121).
+   * - D3
+     - The stability row passes with no loop at all (180 deg printed with LA_EN low), and no gain
+       margin is printed.
+     - high
+     - stab.sp prints each loop's gain margin and withholds pm_deg and gm_db unless the global
+       loop crossed unity at all 46 points; a row of the project's own holds the worst gain margin
+       to 10 dB.
+     - tests/stab.test: the deck with LA_EN low prints no margin and no crossover (tt, schematic).
+       Gain margin row in CI's run of commit de33245: 5.67-9.52 dB on the extracted core (open, signoff/pending).
+   * - D4
+     - kv_core's resting current set by mis-biased class-AB sensors and triode sinks: 4.76 mA at
+       tt, about 13 mW of idle in one seed.
+     - medium
+     - Not fixed. Sensors biased like the diodes they copy, lvt mirrors and new imbalances were
+       tried: each lowered the output's resting current and took the 1.4 V ripple over its row
+       (22.0 and 30.0 mV pp at ss_hot, failure notes 107-111). Rows of the project's own hold the
+       resting current to 3.5 mA at tt and to 4.69 mA over ten seeds (idle under 12 mW), both in
+       signoff/pending.
+     - core_margin.sp, schematic: MLN -123 to -217 mV at every corner; MN1A/B 29 and 19 mV, MK2
+       -112 and MQ2 -121 mV at ff, 85 C, 1.71 V. Rows rest_current and rest_current_mismatch in CI's run of commit de33245: 4.97 mA at tt and 3.88-5.86 mA over seeds 1-10, extracted core (open).
+   * - D5
+     - The rail switches cut the output's bias, not the followers: at ff, 85 C, 1.71 V the PMOS
+       followers carry 67-69 uA in triode at 0.3 V; the OTA's input pair has 23 and 45 mV.
+     - medium
+     - Not fixed. Switches in the followers' drains starved the PMOS follower or latched VPA at
+       0.94 V at ss_cold (failure note 110). In signoff/pending (d5_rail_switches, crossings).
+     - buf_dc.sp at x_ff_hot_lv: -26.8 mV, 66 uA at 0.3 V; core_margin.sp there: 23 and 45 mV
+       (schematic, this landing's block runs).
+   * - D6
+     - The sense replicas and class-AB sensors sit in diffusion islands unlike the fingers they
+       copy, and the netlists run with sa = sb = 0.
+     - high
+     - Replicas and sensors drawn as fingers of the output arrays' middle rows, in pairs sharing a
+       drain between the array's source strips; the drawn sa, sb and sd (replicas 29.3 and 30.3 um,
+       sensors 28.9 and 29.9 um, the arrays' equivalent 8.57 um, sd 0.33 um) written into the
+       schematics and added to the extraction (failure notes 117-119).
+     - tests/layout_diff.test (each replica and sensor gate in its row's diffusion polygon, at
+       least the array's sa each side; a scratch copy with one replica in an island is refused).
+       sense_dc.sp, schematic: gain error 5.31% at ss_cold (budget 5%, in signoff/pending) and
+       4.34% at ff_cold, offset 0.09 and 0.24 mA; with the islands and drawn stress it would have
+       been 241% and 213%.
+   * - D7
+     - Every rail joint one via3 cut; the NMOS array's middle met3 near its limit.
+     - high
+     - The joints' worst currents from operating points of the core (layout/currents.tcl, `make
+       currents`, at ff_cold, ss_hot and tt, sourcing 70 mA at 1.4 V, sinking 60 mA at 0.3 V and at
+       0.9 V with 45 mA from a source); via arrays and tracks at 1.5 times them; source buses beside
+       the replicas; the VPA strap 12 um (failure note 105).
+     - tests/layout_em.test counts the cuts and widths of every joint in the GDS against the table
+       (a scratch copy with one joint at one cut is refused). Worst joints: the arrays' 73.7 mA
+       (PMOS source) and 64.1 mA (NMOS source), the VDDA plate link 3.1 mA.
+   * - D8
+     - The layout script is a general router with a copy of the netlists.
+     - medium
+     - Not fixed: the matched structures, the replicas in the arrays and the current-sized joints
+       are drawn, but the rest is still routed by net name (signoff/pending, layout_router).
+     - DRC and LVS in `signoff run signoff/kv_core.toml`. In CI's run of commit de33245: DRC and LVS pass, the planted replica fault is caught.
+   * - D13
+     - Seven changes to the figure code of scripts/post.tcl passed every test.
+     - high
+     - Known-answer cases for every figure (tests/post.test on runs written by
+       tests/cases/make_post_cases.tcl), with unequal levels in both orders.
+     - Each of the seven changes, applied alone to a scratch copy, fails at least one case
+       (efficiency doubled: post-eff-1; ipd reading VDDA twice: post-pd-1; best level taken:
+       post-levels-1 to 3; power-down order reversed: post-pd-1, 2; clock-loss overshoot ignored:
+       clockloss-8, 10; wake from t = 0: post-wake-1; 200 mV level tolerance: post-ripple-3).
+   * - D14
+     - Garbled inputs yield numbers: a repeated column name, windows outside the record, a
+       settling time of 0.0 for a signal that never left the band, 0.0 dB with no tone.
+     - medium
+     - Each refused with an error, as are a wrong column count, a non-numeric cell and an empty
+       window.
+     - tests/kvmeas.test (table-5 to 8, window-1, swings-3, 4, crossings-2 to 4, settle-3, 4,
+       fourier-4 to 6) and tests/post.test (post-garble-1 to 4, post-tone-2, 3).
+   * - D15
+     - ENV's input resistance 9.07 kohm at ff_cold (the datasheet said above 10 kohm); in
+       power-down the dividers draw 128 (tt) to 153 uA (ff_cold) from a 1.4 V envelope (env_in.sp,
+       schematic block runs).
+     - medium
+     - Dividers at L = 76 um, their lead capacitors at 30 x 30 um so the zero stays near 14 MHz
+       (failure note 122); the power-down current stated in the datasheet. A row of the project's
+       own holds the resistance to 10 kohm at every corner.
+     - Row env_rin in CI's run of commit de33245: 10.42 kohm (ff_cold) to 14.71 kohm (ss_hot); env_pd_ua 94.9-133.7 uA.
+   * - D16
+     - Three review figures were from an older run than the one cited; the noise row was labelled
+       schematic.
+     - low
+     - Every figure restated from the run it names (CI's run of commit 79203db where the table
+       cites the sign-off run); the noise and stability benches named as running the extracted core.
+     - This table; the figures that no record holds are left as written, with their runs.

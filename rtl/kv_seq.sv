@@ -40,11 +40,14 @@ module kv_seq (
     assign back = lost_q & on & la_q;    // clock back after a loss: restart from the precharge
 
     // CLOCK GATE
-    // Open while waking, after a clock loss, and in power-down until every output flop is low.
-    // The gate's latch is transparent only while clk is low, so an asynchronous en or lost makes
-    // no short pulse.
+    // Open while waking, after a clock loss, and in power-down until every output flop is low and
+    // en_s1, lost_q and the counter are clear. Closing on the outputs alone left those three at
+    // their power-up values, and the first wake then stepped la_en one period early. The gate's
+    // latch is transparent only while clk is low, so an asynchronous en or lost makes no short
+    // pulse.
     logic gate_en;
-    assign gate_en = en ? (~rdy | lost_q) : (bias_q | la_q | px_q | sw_q | ls_q);
+    assign gate_en = en ? (~rdy | lost_q)
+                        : (bias_q | la_q | px_q | sw_q | ls_q | en_s1 | lost_q | (|cnt));
 `ifdef SYNTHESIS
     // drive 4: the gated clock feeds every flop with no clock tree, and a slow edge let a
     // late flop take its neighbour's new value

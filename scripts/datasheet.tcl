@@ -61,7 +61,7 @@ proc view {bench} {
         seq_tb  { return "RTL in Icarus (with the model)" }
         seq_flow { return "routed gates (OpenROAD)" }
         noise - stab { return "linear path, kv_core extracted" }
-        core_offset - env_in { return "kv_core extracted" }
+        core_offset - env_in - core_rest - sense_kick { return "kv_core extracted" }
         ramp - clkdet - integ - seq_step { return "schematic, block" }
         default { return "schematic, kv_core extracted" }
     }

@@ -30,7 +30,7 @@ raises READY. If CLK stops, a timer stops the switcher and the amplifier holds V
 |---|---|---|
 | VDDA, VSSA | supply | analog supply: core, integrator, ramp, comparator, bias, timer, sequencer |
 | VDDP, VSSP | supply | power stage: drivers and switches (same supply, own pins) |
-| ENV | in | envelope, 0.3 to 1.4 V; input resistance above 10 kohm |
+| ENV | in | envelope, 0.3 to 1.4 V; input resistance at least 10.4 kohm (ff_cold); in power-down the dividers stay on the pin and draw 95-134 uA from a 1.4 V envelope |
 | CLK | in | 10 MHz, 1.8 V CMOS; sets the switching frequency |
 | IBIAS | in | 10 uA sunk into the macro; opened inside in power-down |
 | EN | in | asynchronous enable; low for power-down |
@@ -63,7 +63,8 @@ the precharge when CLK returns. doc/sequencer.md gives the sequence period by pe
 ## Figures
 
 The table holds every row of the specification and the project's own rows, from CI's sign-off run
-of commit 79203db on a clean clone (`.ci/run`, `signoff run signoff/kabvolt.toml`, SIGNOFF PASS),
+of commit de33245 on a clean clone (`.ci/run`, `signoff run signoff/kabvolt.toml`, SIGNOFF FAIL on
+the power-down deck at one corner, see below),
 printed by `tclsh scripts/datasheet.tcl build/signoff/kabvolt/spec signoff/kabvolt.limits.toml
 signoff/kabvolt.toml`. "Worst" is the worst value over the corners (and samples) run, "Where" its corner,
 "Typical" the value at tt, and "Runs" the number of runs behind the row. The views are:
@@ -71,7 +72,8 @@ signoff/kabvolt.toml`. "Worst" is the worst value over the corners (and samples)
 - schematic, kv_core extracted: the whole macro in ngspice, with kv_core drawn and extracted
   (capacitance only) and every other block schematic with estimated wire loads;
 - linear path, kv_core extracted: kv_bias schematic and kv_core's extraction alone (noise and
-  stability; before this landing's stability bench the loops were the schematic's);
+  stability, the loops broken at kv_core's ports);
+- kv_core extracted: kv_core's extraction alone with bench sources at its pins;
 - schematic, block: one block with its bench;
 - model against transistors: the real-number model with parameters fitted from block runs at the
   same corner, against the whole macro's transistors;
@@ -80,34 +82,52 @@ signoff/kabvolt.toml`. "Worst" is the worst value over the corners (and samples)
 The noise figure is an estimate from .noise on the linear path, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
+In that run the power-down deck mis-stepped at ff_cold, 85 C (failure note 123), so the five
+power-down rows (power-down current, order, VSW lowest and highest, VPA over its level) print no
+figure in the table. At tt, ss_cold and ss_hot (85 C) that run gave 0.087-0.135 uA of power-down
+current, the order met within 726 ns, VSW from -0.042 to 0.897 V and VPA 3.3-3.5 mV over its
+level. After the sequencer was mended, pd was rerun alone at ff_cold, 85 C
+(`signoff sim signoff/kabvolt.toml pd --corner ff_cold --at temp=85`, commit after de33245):
+@PDFF@. The rows of signoff/pending are printed with their figures: the gain margins, kv_core's
+resting current, and the stretch ripple at ss_hot.
+
 | Row | Limit | Worst | Where | Typical (tt) | Unit | Runs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.24 | ss_hot | 10.21 | mV pp | 4 | schematic, kv_core extracted | ripple |
-| Ripple at VPA, stretch (stretch) | at most 10 | 10.24 | ss_hot | 10.21 | mV pp | 4 | schematic, kv_core extracted | ripple |
-| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3536 | ss_hot | -0.2425 | dB | 4 | schematic, kv_core extracted | tone |
-| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 107.67 | ss_hot | 95.3244 | uV rms | 4 | schematic, linear path | noise |
-| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 83.98 | ff_cold | 85.55 | % | 4 | schematic, kv_core extracted | eff |
-| Efficiency under mismatch | at least 65 | 83.4 | tt sample 10 |  | % | 10 | schematic, kv_core extracted | eff |
-| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6389 | ss_cold | 0.6221 | us | 4 | schematic, kv_core extracted | wake |
-| Power-down supply current at 85 C | at most 20 | 0.3789 | ff_cold temp=85 | 0.1348 | uA | 4 | schematic, kv_core extracted | pd |
-| Idle supply power, 0.9 V, no load | at most 12 | 11.77 | tt | 11.77 | mW | 1 | schematic, kv_core extracted | idle |
-| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.969 | tt | 6.969 | mV | 1 | schematic, kv_core extracted | levels |
-| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 8.117 | ff_cold | 6.969 | mV | 4 | schematic, kv_core extracted | levels |
-| Switcher share of the DC load current | at least 90 | 95.17 | ss_hot | 96.84 | % | 4 | schematic, kv_core extracted | levels |
-| Phase margin, worst loop of the linear amplifier | at least 45 | 49.113 | tt temp=85 | 49.113 to 53.3405 | deg | 8 | schematic, linear path | stab |
-| Model ripple against transistors | at most 25 | 19.965 | ff_cold | 10.292 | % | 4 | model against transistors (kv_core extracted) | model |
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.27 | ss_hot | 8.175 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Ripple at VPA, stretch (stretch) | at most 10 | 10.27 | ss_hot | 8.175 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3395 | ss_hot | -0.2321 | dB | 4 | schematic, kv_core extracted | tone |
+| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 110.36 | ss_hot | 97.7191 | uV rms | 4 | linear path, kv_core extracted | noise |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 84.16 | ff_cold | 85.82 | % | 4 | schematic, kv_core extracted | eff |
+| Efficiency under mismatch | at least 65 | 84.89 | tt sample 2 |  | % | 10 | schematic, kv_core extracted | eff |
+| Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6385 | ss_cold | 0.6221 | us | 4 | schematic, kv_core extracted | wake |
+| Power-down supply current at 85 C | at most 20 |  |  |  | uA | 0 | schematic, kv_core extracted | pd |
+| Idle supply power, 0.9 V, no load | at most 12 | 11.81 | tt | 11.81 | mW | 1 | schematic, kv_core extracted | idle |
+| Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.148 | tt | 6.148 | mV | 1 | schematic, kv_core extracted | levels |
+| Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 7.135 | ff_cold | 6.148 | mV | 4 | schematic, kv_core extracted | levels |
+| Switcher share of the DC load current | at least 90 | 90.7 | ff_cold | 94.18 | % | 4 | schematic, kv_core extracted | levels |
+| Phase margin, worst loop of the linear amplifier | at least 45 | 47.534 | ss_cold temp=85 | 50.3194 to 58.1191 | deg | 8 | linear path, kv_core extracted | stab |
+| Model ripple against transistors | at most 25 | 7.932 | ff_cold | 5.609 | % | 4 | model against transistors (kv_core extracted) | model |
 | Sequencer bench failures | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 | Sequencer unknown outputs after reset | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 | Sequencer worst slack, slow and fast corners | at least 0 | 0.1402 | tt | 0.1402 | ns | 1 | routed gates (OpenROAD) | seq_flow |
 | Sequencer routing and DRC violations | at most 0 | 0 | tt | 0.0 |  | 1 | routed gates (OpenROAD) | seq_flow |
-| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 | tt temp=85 | 1.0 |  | 4 | schematic, kv_core extracted | pd |
-| VSW through the power-down drain, lowest | at least -0.3 | -0.04229 | ss_cold temp=85 | -0.02667 | V | 4 | schematic, kv_core extracted | pd |
-| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9459 | ff_cold temp=85 | 0.8962 | V | 4 | schematic, kv_core extracted | pd |
-| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 3.495 | ss_hot | 2.032 | mV | 4 | schematic, kv_core extracted | wake |
-| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 3.411 | tt temp=85 | 3.411 | mV | 4 | schematic, kv_core extracted | pd |
-| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.468 | ss_hot | 7.038 | mV pp | 4 | schematic, kv_core extracted | levels |
-| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.13 | ss_hot | 13.82 | mV pp | 4 | schematic, kv_core extracted | levels |
-| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 6.0993 | tt sample 4 |  | mV | 10 | kv_core extracted | core_offset |
+| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 |  |  |  |  | 0 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, lowest | at least -0.3 |  |  |  | V | 0 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 |  |  |  | V | 0 | schematic, kv_core extracted | pd |
+| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 20.96 | ss_hot | 1.983 | mV | 4 | schematic, kv_core extracted | wake |
+| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 |  |  |  | mV | 0 | schematic, kv_core extracted | pd |
+| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.634 | ss_hot | 7.343 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 18.8 | ss_hot | 12.8 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Gain margin, worst loop of the linear amplifier | at least 10 | 5.6718 | tt temp=85 | 5.67176 to 7.75912 | dB | 8 | linear path, kv_core extracted | stab |
+| Phase margin, kv_sense's drain-regulation loops, sourcing and sinking | at least 45 | 51.913 | ff_cold temp=85 | 57.3819 to 63.4323 | deg | 8 | linear path, kv_core extracted | stab |
+| Gain margin, kv_sense's drain-regulation loops, sourcing and sinking | at least 10 | 8.3455 | ff_cold temp=85 | 8.97942 to 9.60766 | dB | 8 | linear path, kv_core extracted | stab |
+| ISNS off its level 200-600 ns after a 1 mA, 5 ns kick into VPA | at most 0.1 | 3.6195e-06 | ss_cold | 6.42413e-7 | uA | 4 | kv_core extracted | sense_kick |
+| SDP off its level 200-600 ns after the kick | at most 10 | 4.9857e-05 | ff_cold | 1.85764e-5 | mV | 4 | kv_core extracted | sense_kick |
+| SDN off its level 200-600 ns after the kick | at most 10 | 4.7265e-05 | tt | 4.72648e-5 | mV | 4 | kv_core extracted | sense_kick |
+| ENV input resistance, amplifier on, 0.3 to 1.4 V | at least 10 | 10.42 | ff_cold | 12.5407 | kohm | 4 | kv_core extracted | env_in |
+| kv_core resting current, 0.9 V, no load | at most 3.5 | 4.9722 | tt | 4.97215 | mA | 1 | kv_core extracted | core_rest |
+| kv_core resting current under mismatch, 0.9 V, no load (idle under 12 mW) | at most 4.69 | 5.8606 | tt sample 2 |  | mA | 10 | kv_core extracted | core_rest |
+| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 5.6526 | tt sample 9 |  | mV | 10 | kv_core extracted | core_offset |
 | Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 | tt | 1.0 |  | 4 | schematic, block | seq_step |
 | kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | ff_cold temp=85 vdd=1.71 |  | V | 1 | schematic, block | integ |
 | kv_integ clamp leak at 0.95 V inside the window, ff at 85 C and 1.71 V | at most 1000 | 143.64 | ff_cold temp=85 vdd=1.71 |  | nA | 1 | schematic, block | integ |

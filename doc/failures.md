@@ -666,3 +666,12 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     5.4 kohm of res_high_po at its low corner. Fix: both dividers at L = 76 um and their lead
     capacitors at 30 x 30 um, so the lead's zero stays near 14 MHz: 10.42 kohm and 134 uA at
     ff_cold; the power-down current is stated in the datasheet.
+123. **The power-down deck mis-stepped at ff_cold, 85 C (design-review D25).** What: in CI's
+    clean-clone run of commit de33245, pd at ff_cold, 85 C reported la_en 2.01 clock periods after
+    bias_en instead of 3, so the power-down rows had no value there. The operating point had put
+    bias_q high at power-up; the first gated edge cleared it and the clock gate then closed on the
+    output flops alone, leaving en_s1, lost_q and the counter at their power-up values, so the first
+    wake counted from a wrong state. Fix: in power-down the gate stays open until en_s1, lost_q and
+    the counter are clear as well (rtl/kv_seq.sv). The logic bench (174 checks) and the reset test
+    over every power-up state pass, seq_step at ff_cold and the flow's slack (0.141 ns) are met, and
+    pd at ff_cold, 85 C was rerun alone (signoff sim) on the mended netlist.
