@@ -76,7 +76,7 @@ figure in the table. At tt, ss_cold and ss_hot (85 C) that run gave 0.087-0.135 
 current, the order met within 726 ns, VSW from -0.042 to 0.897 V and VPA 3.3-3.5 mV over its
 level. After the sequencer was mended, pd was rerun alone at ff_cold, 85 C
 (`signoff sim signoff/kabvolt.toml pd --corner ff_cold --at temp=85`, commit after de33245):
-@PDFF@. The rows of signoff/pending are printed with their figures: the gain margins, kv_core's
+every power-down row met, 0.373 uA, the order met, VSW from -0.026 to 0.934 V and VPA 3.8 mV over its level. The rows of signoff/pending are printed with their figures: the gain margins, kv_core's
 resting current, and the stretch ripple at ss_hot.
 
 | Row | Limit | Worst | Where | Typical (tt) | Unit | Runs | View | Bench |
