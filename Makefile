@@ -6,6 +6,7 @@
 #   make blocks                       the design review's block benches (their figures are in the design review)
 #   make flow                         the sequencer through ORFS (sky130hd), then its slack and routing figures
 #   make clockloss                    design-review R8: CLK held high, then low, for 2 us while the loop runs
+#   make currents                     kv_core's rail-joint currents for the layout (layout/currents.tcl)
 SHELL := /bin/bash
 export TMPDIR := /tmp
 CELLS := kv_ota kv_buf kv_sense kv_integ kv_ramp kv_cmp kv_drv kv_bias kv_clkdet

@@ -189,7 +189,8 @@ netlists, the sequencer, kv_core's layout and its extraction) and runs `make tes
 shortest bench at the crossed corners (fast devices hot on 1.71 V, slow devices with low resistors
 and capacitors, fast devices with high ones). The long records (doc/records.md) are
 `make track` and `make effcurve` on the model, and `make clockloss` on the whole loop; `make flow`
-takes the sequencer through the stock OpenROAD flow, and `make plots` draws the datasheet's plots.
+takes the sequencer through the stock OpenROAD flow, `make plots` draws the datasheet's plots, and
+`make currents` rewrites the core's rail-joint currents (layout/currents.tcl) from block runs.
 
 ## Where things are
 
