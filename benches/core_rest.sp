@@ -3,7 +3,7 @@
 * 10 uA from a bench source behind 10 kohm. LA_EN rises through 50 ohm at 0.2 us, so the state is set
 * by the enable as in the loop, and the current is read 2.0-2.5 us into a transient, never from an
 * operating point. Prints rest_ma, kv_core's VDDA current, rest_drift_ua, its change from the 0.5 us
-* before (the settling check), and vpa_v. The margins of its devices are benches/blocks/core_margin.sp's.
+* before (the settling check), and vpa_v; the current only when VPA is within 20 mV of 0.9 V. The margins of its devices are benches/blocks/core_margin.sp's.
 .include $ROOT/spice/kv_core.spice
 VDD vdda 0 {vdd}
 VEN en_s 0 PWL(0 0 0.2u 0 0.201u {vdd})
@@ -29,7 +29,12 @@ meas tran vend avg v(vpa) from=2.0u to=2.5u
 let rest = -1000*iend
 let drift = -1e6*(iend - ipre)
 echo "vpa_v = $&vend"
-echo "rest_ma = $&rest"
-echo "rest_drift_ua = $&drift"
+* a core that does not hold VPA at its level (disabled, unbiased) prints no current
+if abs(vend - 0.9) lt 0.02
+  echo "rest_ma = $&rest"
+  echo "rest_drift_ua = $&drift"
+else
+  echo "core_rest: VPA is not within 20 mV of 0.9 V; no resting current"
+end
 .endc
 .end

@@ -3,7 +3,7 @@
 * 10 uA behind 10 kohm, VPA into 20 ohm, ISNS held at 0.6 V), then at 1.4 V in power-down (LA_EN
 * low, the IB sinks off as kv_bias turns them off). The resistance is V(ENV) over the current into
 * the pin, so the 50 ohm source does not count. Prints env_rin_MMM_kohm per level, env_rin_kohm
-* (the least), and env_pd_ua.
+* (the least, withheld if any level reads above 50 kohm, an open divider), and env_pd_ua.
 .include $ROOT/spice/kv_core.spice
 VDD vdda 0 {vdd}
 VEN en_s 0 {vdd}
@@ -22,6 +22,7 @@ XC vdda 0 env vpa isns ib_ota ib_buf ib_sns la_en otao otao vpa mi mi sdp sdp sd
 .control
 set num_threads=1
 let least = 1e12
+let most = 0
 let npts = 0
 foreach lmv 300 900 1400
   let lev = $lmv/1000
@@ -32,11 +33,17 @@ foreach lmv 300 900 1400
   if rin < least
     let least = rin
   end
+  if rin > most
+    let most = rin
+  end
   let npts = npts + 1
   destroy all
 end
+* an open divider reads as a huge resistance: above 50 kohm at any level the figure is withheld
 if npts = 3
-  echo "env_rin_kohm = $&least"
+  if most lt 50
+    echo "env_rin_kohm = $&least"
+  end
 end
 * power-down
 alter VEN dc = 0

@@ -8,7 +8,8 @@
 * kick_dn_dev_mv (the replica drains' worst deviations), kick_dp_mvpp and kick_dn_mvpp (their peak to
 * peak in the window), the same peak to peak over the 200 ns before the kick (pre_), DP's and DN's
 * largest deviations in the 200 ns after the kick (kick_dp_peak_mv, kick_dn_peak_mv), and kick_pass,
-* 1 when ISNS is within 0.1 uA and DP and DN within 10 mV.
+* 1 when ISNS is within 0.1 uA and DP and DN within 10 mV. The deviations and kick_pass are printed
+* only when both drains sat within 50 mV of VPA before the kick and one moved 1 mV or more after it.
 .include $ROOT/spice/kv_core.spice
 VDD vdda 0 {vdd}
 VEN en_s 0 {vdd}
@@ -41,6 +42,7 @@ meas tran dn0 avg dn from=0.8u to=1u
 meas tran dpq pp dp from=0.8u to=1u
 meas tran dnq pp dn from=0.8u to=1u
 meas tran isq pp isn from=0.8u to=1u
+meas tran vpa0 avg v(vpa) from=0.8u to=1u
 
 * window 200 to 600 ns after the kick
 let disn = abs(isn - isn0)
@@ -65,10 +67,18 @@ echo "kick_dp_mvpp = $&dpw"
 echo "kick_dn_mvpp = $&dnw"
 echo "kick_dp_peak_mv = $&dpk"
 echo "kick_dn_peak_mv = $&dnk"
-echo "kick_isns_dev_ua = $&isd"
-echo "kick_dp_dev_mv = $&dpd"
-echo "kick_dn_dev_mv = $&dnd"
-let ok = (isd le 0.1) and (dpd le 10) and (dnd le 10)
-echo "kick_pass = $&ok"
+* the deviations stand only for live loops that the kick reached: both replica drains held within
+* 50 mV of VPA before it, and one of them moved at least 1 mV after it
+let held = (abs(dp0 - 1000*vpa0) lt 50) * (abs(dn0 - 1000*vpa0) lt 50)
+let moved = (dpk ge 1) + (dnk ge 1)
+if held * moved > 0
+  echo "kick_isns_dev_ua = $&isd"
+  echo "kick_dp_dev_mv = $&dpd"
+  echo "kick_dn_dev_mv = $&dnd"
+  let ok = (isd le 0.1) and (dpd le 10) and (dnd le 10)
+  echo "kick_pass = $&ok"
+else
+  echo "sense_kick: the replica drains were not held at VPA or the kick did not reach them; no deviation printed"
+end
 .endc
 .end
