@@ -91,7 +91,9 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: build/layout/kv_core.gds build/layout/kv_core_ext.spice
-build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl layout/currents.tcl
+# The script reads each device's size and terminals from the core's netlists.
+build/layout/kv_core.gds: layout/kv_core.tcl layout/kv_procs.tcl layout/currents.tcl spice/kv_core.spice \
+  build/xschem/kv_ota.spice build/xschem/kv_buf.spice build/xschem/kv_sense.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kv_core.tcl > build/layout.log 2>&1 < /dev/null
 	@grep -q "^kv_core: " build/layout.log || { tail -20 build/layout.log; exit 1; }

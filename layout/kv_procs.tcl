@@ -20,9 +20,146 @@ proc g {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-# Net track index in a channel: nets in sorted order.
-proc track_index {nets net} {
-    return [lsearch -exact [lsort -unique $nets] $net]
+# ---- NETLIST READER (pure Tcl, tested in tests/layout.test) ----------------------------------
+
+# The kit's devices that the layout draws, with their terminal counts, and the parameters that
+# the netlists may carry. Any other model or parameter stops the reader.
+set ::spice_models {nfet_01v8 4 nfet_01v8_lvt 4 pfet_01v8 4 pfet_01v8_lvt 4 pfet_01v8_hvt 4
+                    res_high_po 3 cap_mim_m3_1 2}
+set ::spice_keys {W L nf m mult MF ad as pd ps nrd nrs sa sb sd}
+set ::spice_numbers {W L nf m mult MF}
+
+# Logical lines of a SPICE file, continuations joined, each with its first line's number.
+proc spice_lines {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set lines {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {error "$file:$n: a continuation with no line before it"}
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $n $line]
+        }
+    }
+    return $lines
+}
+
+# One device line: name, nets, kit model and parameters, or an instance of a subcircuit. The
+# whole line must be consumed.
+proc spice_element {where line} {
+    set rest [string trim $line]
+    set words {}
+    set params {}
+    while {$rest ne ""} {
+        if {[regexp {^(\w+)=('[^']*'|[^\s=']+)(\s+|$)(.*)$} $rest -> key value - rest]} {
+            if {$key ni $::spice_keys} {error "$where: parameter $key is not read by the layout"}
+            if {[dict exists $params $key]} {error "$where: parameter $key given twice"}
+            if {$key in $::spice_numbers && ![string is double -strict $value]} {
+                error "$where: $key=$value is not a number"
+            }
+            dict set params $key $value
+        } elseif {![dict size $params] && [regexp {^([^\s=']+)(\s+|$)(.*)$} $rest -> word - rest]} {
+            lappend words $word
+        } else {
+            error "$where: cannot parse '$rest'"
+        }
+    }
+    set name [lindex $words 0]
+    set cell [lindex $words end]
+    set nets [lrange $words 1 end-1]
+    if {![regexp {^[Xx]\w+$} $name] || [llength $words] < 3} {error "$where: not a device: $line"}
+    if {![string match sky130_fd_pr__* $cell]} {
+        if {[dict size $params]} {error "$where: parameters on a subcircuit instance"}
+        return [list instance [string range $name 1 end] $cell $nets]
+    }
+    set model [string range $cell 14 end]
+    if {![dict exists $::spice_models $model]} {error "$where: model $cell is not drawn by the layout"}
+    if {[llength $nets] != [dict get $::spice_models $model]} {
+        error "$where: $cell takes [dict get $::spice_models $model] nets, not [llength $nets]"
+    }
+    foreach key {W L} {
+        if {![dict exists $params $key]} {error "$where: no $key"}
+    }
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+    if {![string is integer -strict $nf] || $nf < 1 || ![string is integer -strict $m] || $m < 1} {
+        error "$where: nf and m must be whole numbers"
+    }
+    if {[dict exists $params MF] && [dict get $params MF] != 1} {error "$where: the layout draws one MIM plate a device, not MF=[dict get $params MF]"}
+    return [list device [string range $name 1 end] $model [dict get $params W] [dict get $params L] $nf $m $nets]
+}
+
+# Subcircuits of SPICE files: name -> ports, devices and instances. Comments, .subckt and .ends
+# lines, and device lines inside a subcircuit are read; every other line is an error.
+proc read_spice {files} {
+    set cells {}
+    foreach file $files {
+        set cell {}
+        foreach entry [spice_lines $file] {
+            lassign $entry n line
+            set where "$file:$n"
+            if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+            if {[regexp -nocase {^\.subckt\s+(\S+)((?:\s+[^\s=]+)*)\s*$} $line -> name ports]} {
+                if {$cell ne ""} {error "$where: .subckt inside $cell"}
+                if {[dict exists $cells $name]} {error "$where: subcircuit $name defined twice"}
+                set cell $name
+                dict set cells $cell [dict create ports [regexp -inline -all {\S+} $ports] devices {} instances {}]
+            } elseif {[regexp -nocase {^\.ends(\s+\S+)?\s*$} $line -> name]} {
+                if {$cell eq ""} {error "$where: .ends with no .subckt"}
+                if {[string trim $name] ni [list "" $cell]} {error "$where: .ends of $name inside $cell"}
+                set cell {}
+            } elseif {$cell ne ""} {
+                set element [spice_element $where $line]
+                set kind [lindex $element 0]
+                set name [lindex $element 1]
+                foreach key {devices instances} {
+                    if {[dict exists [dict get $cells $cell] $key $name]} {error "$where: $name twice in $cell"}
+                }
+                dict set cells $cell ${kind}s $name [lrange $element 2 end]
+            } else {
+                error "$where: cannot parse '$line'"
+            }
+        }
+        if {$cell ne ""} {error "$file: $cell has no .ends"}
+    }
+    return $cells
+}
+
+# The flat device table of a cell one level deep: block.DEVICE -> model W L nf m nets. The top
+# cell's devices form block "core" and keep its net names; an instance XOTA makes block "ota",
+# whose nets are its pins' nets above or, inside, ota_NET.
+proc flat_table {cells top} {
+    set table {}
+    dict for {name entry} [dict get $cells $top devices] {
+        lassign $entry model W L nf m nets
+        dict set table core.$name [list $model $W $L $nf $m $nets]
+    }
+    dict for {inst entry} [dict get $cells $top instances] {
+        lassign $entry cell pins
+        set block [string tolower $inst]
+        if {![dict exists $cells $cell]} {error "$top: no subcircuit $cell for X$inst"}
+        set ports [dict get $cells $cell ports]
+        if {[llength $ports] != [llength $pins]} {error "$top: X$inst has [llength $pins] pins, $cell [llength $ports]"}
+        if {[dict size [dict get $cells $cell instances]]} {error "$cell: the layout draws one level of subcircuits"}
+        set map [concat {*}[lmap port $ports pin $pins {list $port $pin}]]
+        dict for {name entry} [dict get $cells $cell devices] {
+            lassign $entry model W L nf m nets
+            set nets [lmap net $nets {expr {[dict exists $map $net] ? [dict get $map $net] : "${block}_$net"}}]
+            dict set table $block.$name [list $model $W $L $nf $m $nets]
+        }
+    }
+    return $table
+}
+
+# kv_core's netlists: the core's own SPICE level and the schematics' leaf cells.
+set ::core_netlists {spice/kv_core.spice build/xschem/kv_ota.spice build/xschem/kv_buf.spice
+                     build/xschem/kv_sense.spice}
+proc core_cells {root} {
+    read_spice [lmap file $::core_netlists {file join $root $file}]
 }
 
 # ---- CURRENTS ----------------------------------------------------------------------------------
@@ -208,20 +345,16 @@ proc tap_strip {well x1 x2 y} {
     rect metal1 [expr {$x1 + 0.06}] [expr {$y + 0.09}] [expr {$x2 - 0.06}] [expr {$y + 0.32}]
 }
 
-# The next row's name, under which the current table lists its rail joints.
-proc name_row {name} {
+# A row of devices from x0 up, named for the current table's rail joints.
+proc begin_row {name} {
     if {$name in $::row_names} {error "row $name named twice"}
     lappend ::row_names $name
     set ::row_name $name
-}
-set ::row_names {}
-
-proc begin_row {} {
-    if {![info exists ::row_name]} {error "row not named"}
     set ::x $::x0
     set ::row_top [expr {$::y + $::diff_y}]
     set ::risers {}
 }
+set ::row_names {}
 
 # A riser from a landing on metal 1 or 2 at x y up to the track of net; a rail riser names its
 # joint group, table joint and share.
@@ -428,17 +561,118 @@ proc gap {width} {
     set ::x [expr {$::x + $width}]
 }
 
+# ---- DEVICES OF THE NETLISTS --------------------------------------------------------------------
+# Each device is drawn from its line in ::table (model, W, L, nf, m, nets), once.
+
+proc placed {name} {
+    if {![dict exists $::table $name]} {error "$name is in no netlist"}
+    if {[dict exists $::placed $name]} {error "$name placed twice"}
+    dict set ::placed $name 1
+}
+set ::placed {}
+
+# The body comes from the segment's well and tap, so it must be the netlist's.
+proc body_check {name body} {
+    if {$body ne [dict get $::seg body]} {
+        error "$name has its body at $body, in a segment tied to [dict get $::seg body]"
+    }
+}
+
+# A device with fingers at most 5 um wide; LVS compares total W and L only.
+proc dev {name} {
+    placed $name
+    lassign [dict get $::table $name] model W L nfs m nets
+    set nf [expr {max($nfs, int(ceil($W / 5.0 - 1e-9)))}]
+    lassign $nets d g s b
+    body_check $name $b
+    for {set i 0} {$i < $m} {incr i} {
+        mos sky130_fd_pr__$model [g [expr {double($W) / $nf}]] $L $nf $d $g $s
+    }
+}
+
+# Two matched devices in common centroid, split into units per device, dummies at both ends.
+proc pair {a b units rail} {
+    placed $a
+    placed $b
+    lassign [dict get $::table $a] model W L nf
+    set unit [expr {$nf / $units}]
+    set w [g [expr {double($W) / $nf}]]
+    foreach x [cc_order $a $b [expr {$units / 2}]] {
+        if {$x eq "D"} {
+            mos sky130_fd_pr__$model $w $L $unit $rail $rail $rail
+        } else {
+            lassign [lindex [dict get $::table $x] 5] d g s body
+            body_check $x $body
+            mos sky130_fd_pr__$model $w $L $unit $d $g $s
+        }
+    }
+}
+
+proc resistor {name} {
+    placed $name
+    lassign [dict get $::table $name] model W L nf m nets
+    res $W $L {*}[lrange $nets 0 1]
+}
+
+# A resistor of name's size with both ends on VSSA.
+proc dummy_res {name} {
+    lassign [dict get $::table $name] model W L
+    res $W $L VSSA VSSA
+}
+
+proc capacitor {name} {
+    placed $name
+    lassign [dict get $::table $name] model W L nf m nets
+    cap $W $L {*}$nets
+}
+
+# A row of one segment, its channel's tracks in the order given.
+proc row {name well body names tracks} {
+    begin_row $name
+    begin_segment $well $body
+    foreach device $names {dev $device}
+    end_segment
+    end_row $tracks
+}
+
+# An output device in 10 rows of fingers, with the replicas named drawn at the centre of its
+# middle row: each must have the output's model, L, finger width, gate, source and body.
+proc output {row name well replicas tracks} {
+    begin_row $row
+    placed $name
+    lassign [dict get $::table $name] model W L nf m nets
+    lassign $nets d g s b
+    if {$b ne $s} {error "$name has its body at $b, its tap ring is on its source $s"}
+    set drains {}
+    foreach other $replicas {
+        placed $other
+        lassign [dict get $::table $other] model2 W2 L2 nf2 m2 nets2
+        if {$model2 ne $model || $L2 != $L || $W2 / $nf2 != $W / $nf || [lrange $nets2 1 3] ne [list $g $s $b]} {
+            error "$other does not match $name's fingers"
+        }
+        for {set i 0} {$i < $m2 * $nf2} {incr i} {lappend drains [lindex $nets2 0]}
+    }
+    if {$nf * $m % 10} {error "$name: [expr {$nf * $m}] fingers do not fill 10 rows"}
+    out_array sky130_fd_pr__$model [g [expr {double($W) / $nf}]] $L 10 \
+        [expr {$nf * $m / 10}] $well $g $d $s $drains
+    end_row $tracks
+}
+
 # ---- CHANNELS AND SPINES ------------------------------------------------------------------------
 
-# Tracks above the row, one per net of its risers; risers go up to their track on met3.
-proc end_row {} {
-    set nets {}
-    foreach r $::risers {lappend nets [lindex $r 0]}
-    set nets [lsort -unique $nets]
+# The row's channel: the tracks above it in the order given, one net each. Every riser goes up on
+# met3 to its net's track, and a riser with no track, or a track with no riser, is an error.
+proc end_row {tracks} {
+    set nets [lsort -unique [lmap r $::risers {lindex $r 0}]]
+    if {[llength [lsort -unique $tracks]] != [llength $tracks]} {error "row $::row_name: a net on two tracks"}
+    set missing [lmap net $nets {if {$net in $tracks} continue; set net}]
+    set unused [lmap net $tracks {if {$net in $nets} continue; set net}]
+    if {[llength $missing]} {error "row $::row_name: no track for [join $missing {, }]"}
+    if {[llength $unused]} {error "row $::row_name: nothing rises to [join $unused {, }]"}
     set base [expr {$::row_top + 0.8}]
     foreach r $::risers {
         lassign $r net x y layer group joint share
-        set ty [expr {$base + $::pitch * [track_index $nets $net]}]
+        set ty [expr {$base + $::pitch * [lsearch -exact $tracks $net]}]
         if {$layer < 3} {stack $x $y $layer 3}
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
         stack $x $ty 3 4
@@ -450,73 +684,91 @@ proc end_row {} {
             em_cut $group $joint $share via3 [expr {$x - 0.25}] [expr {$ty - 0.25}] [expr {$x + 0.25}] [expr {$ty + 0.25}]
         }
     }
-    foreach net $nets {
-        set ty [expr {$base + $::pitch * [track_index $nets $net]}]
-        lappend ::tracks($net) [list $ty [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)] $::row_name]
+    foreach net $tracks {
+        set ty [expr {$base + $::pitch * [lsearch -exact $tracks $net]}]
+        dict set ::tracks $net $::row_name [list $ty [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
     }
     unset ::row_name
-    set ::y [expr {$base + $::pitch * [llength $nets] + 1.0}]
+    set ::y [expr {$base + $::pitch * [llength $tracks] + 1.0}]
+}
+set ::tracks {}
+
+# A spine on met3, centred at x left of the rows, joining the tracks of net in the rows named. A
+# rail's spine is wide enough for the cuts of its rows' links and for its plate link's current.
+# Every named row must have a track of the net, and the spine must clear every spine before it.
+# A port's label goes on its spine's foot.
+proc spine {net x rows {port {}}} {
+    if {[dict exists $::spines $net]} {error "spine $net drawn twice"}
+    port_flag $port
+    set half 0.2
+    if {$net in $::rails} {
+        set half 1.0
+        foreach row $rows {
+            set n [cuts_for via3 [current $row.$net]]
+            set half [expr {max($half, [via_span via3 $n] / 2.0 + 0.04)}]
+        }
+        set half [expr {max($half, [width_for metal3 [current plate.$net]] / 2.0)}]
+        set half [expr {ceil($half * 10.0) / 10.0}]
+    }
+    dict for {other s} $::spines {
+        lassign $s ox - - ohalf
+        if {abs($x - $ox) < $half + $ohalf + 0.3 - 1e-6} {error "spine $net at $x is on spine $other at $ox"}
+    }
+    set ys {}
+    foreach row $rows {
+        if {![dict exists $::tracks $net $row]} {error "spine $net: row $row has no track of $net"}
+        lassign [dict get $::tracks $net $row] ty x1 x2
+        if {$net in $::rails} {
+            # the row's link: a line of via3 cuts across the spine
+            set joint $row.$net
+            set l [expr {[via_span via3 [cuts_for via3 [current $joint]]] / 2.0}]
+            rect metal4 [expr {$x - $l - 0.05}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
+            rect via3 [expr {$x - $l}] [expr {$ty - 0.16}] [expr {$x + $l}] [expr {$ty + 0.16}]
+            em_cut link.$joint $joint 1.0 via3 [expr {$x - $l - 0.1}] [expr {$ty - 0.25}] [expr {$x + $l + 0.1}] [expr {$ty + 0.25}]
+            em_wire track.$joint $joint 1.0 metal4 0.4
+        } else {
+            rect metal4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
+            stack $x $ty 3 4
+        }
+        lappend ys $ty
+        dict set ::joined $net $row $x
+    }
+    set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set yhi [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $ylo + 1.0)}]
+    rect metal3 [expr {$x - $half}] $ylo [expr {$x + $half}] $yhi
+    if {$net in $::rails} {em_wire spine.$net plate.$net 1.0 metal3 [expr {2 * $half}]}
+    dict set ::spines $net [list $x $ylo $yhi $half]
+    if {$port eq "port"} {set ::port_at($net) [list metal3 $x [expr {$ylo + 0.5}]]}
 }
 
-# Spines on met3 left of the rows join the tracks of nets that span rows or leave as ports. A
-# rail's spine feeds every block but the output devices, and is wide enough for the cuts of its
-# rows' links and for the current of its plate link.
-proc spines {ports} {
-    set x [expr {$::x0 - 0.6}]
-    foreach net [lsort [array names ::tracks]] {
-        if {[llength $::tracks($net)] < 2 && $net ni $ports} {
-            lassign [lindex $::tracks($net) 0] ty x1 x2
-            set x2 [expr {max($x2, $x1 + 0.6)}]
-            rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
-            continue
-        }
-        set half 0.2
-        if {$net in $::rails} {
-            set half 1.0
-            foreach t $::tracks($net) {
-                set n [cuts_for via3 [current [lindex $t 3].$net]]
-                set half [expr {max($half, [via_span via3 $n] / 2.0 + 0.04)}]
-            }
-            set half [expr {max($half, [width_for metal3 [current plate.$net]] / 2.0)}]
-            set half [expr {ceil($half * 10.0) / 10.0}]
-        }
-        set x [expr {$x - $half}]
-        set ys {}
-        foreach t $::tracks($net) {
-            lassign $t ty x1 x2 row
-            if {$net in $::rails} {
-                # the row's link: a line of via3 cuts across the spine
-                set joint $row.$net
-                set l [expr {[via_span via3 [cuts_for via3 [current $joint]]] / 2.0}]
-                rect metal4 [expr {$x - $l - 0.05}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
-                rect via3 [expr {$x - $l}] [expr {$ty - 0.16}] [expr {$x + $l}] [expr {$ty + 0.16}]
-                em_cut link.$joint $joint 1.0 via3 [expr {$x - $l - 0.1}] [expr {$ty - 0.25}] [expr {$x + $l + 0.1}] [expr {$ty + 0.25}]
-                em_wire track.$joint $joint 1.0 metal4 0.4
-            } else {
-                rect metal4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
-                stack $x $ty 3 4
-            }
-            lappend ys $ty
-        }
-        set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set yhi [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $ylo + 1.0)}]
-        rect metal3 [expr {$x - $half}] $ylo [expr {$x + $half}] $yhi
-        if {$net in $::rails} {em_wire spine.$net plate.$net 1.0 metal3 [expr {2 * $half}]}
-        set ::spine($net) [list $x $ylo $yhi $half]
-        set x [expr {$x - $half - 0.4}]
+proc port_flag {word} {
+    if {$word ni {"" port}} {error "'$word' where only 'port' may stand"}
+}
+set ::spines {}
+set ::joined {}
+
+# The tracks that no spine joins stay in their row. A net with tracks in two rows that no spine
+# joins both is an error.
+proc local_tracks {} {
+    dict for {net rows} $::tracks {
+        set loose [lmap row [dict keys $rows] {if {[dict exists $::joined $net $row]} continue; set row}]
+        if {![llength $loose]} continue
+        if {[dict size $rows] > 1} {error "net $net: the tracks in [join $loose {, }] are joined to no spine"}
+        lassign [dict get $rows [lindex $loose 0]] ty x1 x2
+        set x2 [expr {max($x2, $x1 + 0.6)}]
+        rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.2}] [expr {$x2 + 0.2}] [expr {$ty + 0.2}]
     }
 }
 
-# Port labels in the subcircuit's order: on the spines, the rails on their plates or strap.
+# Port labels in the subcircuit's order; a port with no place, or a place for no port, is an error.
 proc ports {list} {
+    foreach net [array names ::port_at] {
+        if {$net ni $list} {error "$net is labelled but is no port of kv_core"}
+    }
     set i 1
     foreach net $list {
-        if {[info exists ::port_at($net)]} {
-            label_port $net {*}$::port_at($net) $i
-        } else {
-            lassign $::spine($net) x ylo
-            label_port $net metal3 $x [expr {$ylo + 0.5}] $i
-        }
+        if {![info exists ::port_at($net)]} {error "port $net has no place"}
+        label_port $net {*}$::port_at($net) $i
         incr i
     }
 }
@@ -961,48 +1213,71 @@ proc out_array {model w l rows fingers well g d s replicas} {
 }
 set ::finger_record {}
 
-# Plates join their nets' spines on met4, through an array of via3 cuts on the spine, sized with
-# the link for every row's current. Where two plates carry one net (VPA), a met5 strap over both
-# joins them for the load current, wide enough for the larger array's drain current.
-proc plate_links {} {
+# A plate joins its net's spine on met4, through an array of via3 cuts on the spine, sized with
+# the link for every row's current; the spine is drawn down or up to the link.
+proc plate_link {array net {port {}}} {
+    port_flag $port
+    set p [lsearch -inline -exact -index 0 [lsearch -all -inline -exact -index 5 $::plates $array] $net]
+    if {$p eq ""} {error "$array has no plate of $net"}
+    if {[dict exists $::linked $array $net]} {error "the $net plate of $array linked twice"}
+    if {![dict exists $::spines $net]} {error "plate link $array $net: no spine of $net"}
+    lassign $p net y1 y2 x1 x2 array
+    lassign [dict get $::spines $net] sx ylo yhi half
+    set joint plate.$net
+    set n [cuts_for via3 [current $joint]]
+    set nx [via_fit via3 [expr {2 * $half - 0.1}]]
+    set ny [expr {int(ceil(double($n) / $nx))}]
+    set lx [expr {[via_span via3 $nx] / 2.0}]
+    set ly [expr {[via_span via3 $ny] / 2.0}]
+    set h [expr {max(0.5, $ly + 0.1, [width_for metal4 [current $joint]] / 2.0)}]
+    set yc [expr {$y1 + 0.5 + $h}]
+    rect metal4 [expr {$sx - $half}] [expr {$yc - $h}] $x1 [expr {$yc + $h}]
+    rect via3 [expr {$sx - $lx}] [expr {$yc - $ly}] [expr {$sx + $lx}] [expr {$yc + $ly}]
+    rect metal3 [expr {$sx - $half}] [expr {min($ylo, $yc - $h)}] [expr {$sx + $half}] [expr {max($yhi, $yc + $h)}]
+    em_cut link.$joint.$array $joint 1.0 via3 [expr {$sx - $lx - 0.1}] [expr {$yc - $ly - 0.1}] [expr {$sx + $lx + 0.1}] [expr {$yc + $ly + 0.1}]
+    em_wire link.$joint.$array $joint 1.0 metal4 [expr {2 * $h}]
+    dict set ::linked $array $net 1
+    if {$port eq "port"} {set ::port_at($net) [list metal4 [expr {$x1 + 2.0}] [expr {($y1 + $y2) / 2.0}]]}
+}
+set ::linked {}
+
+# A met5 strap over the plates of one net in several arrays (VPA), through via4 arrays, wide
+# enough for the larger array's drain current and the port's.
+proc strap {net arrays {port {}}} {
+    port_flag $port
+    set worst [current port.$net]
+    set ps {}
+    foreach array $arrays {
+        set p [lsearch -inline -exact -index 0 [lsearch -all -inline -exact -index 5 $::plates $array] $net]
+        if {$p eq ""} {error "strap $net: $array has no plate of $net"}
+        lappend ps $p
+        set worst [expr {max($worst, [current $array.$net])}]
+    }
+    set w5 [expr {max(10.0, ceil([width_for metal5 $worst] + 1.0))}]
+    set xc [expr {([lindex $ps 0 3] + [lindex $ps 0 4]) / 2.0}]
+    set ys {}
+    foreach p $ps {
+        lassign $p net y1 y2 x1 x2 array
+        if {$xc - $w5 / 2.0 < $x1 || $xc + $w5 / 2.0 > $x2} {error "strap $net: the plate of $array is not under the strap"}
+        set vx [expr {$w5 / 2.0 - 1.0}]
+        rect via4 [expr {$xc - $vx}] [expr {$y1 + 1.0}] [expr {$xc + $vx}] [expr {$y2 - 1.0}]
+        em_cut via4.$array $array.$net 1.0 via4 [expr {$xc - $vx - 0.1}] [expr {$y1 + 0.9}] [expr {$xc + $vx + 0.1}] [expr {$y2 - 0.9}]
+        em_wire met5.$array $array.$net 1.0 metal5 $w5
+        lappend ys $y1 $y2
+    }
+    rect metal5 [expr {$xc - $w5 / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$xc + $w5 / 2.0}] [tcl::mathfunc::max {*}$ys]
+    em_wire met5.port port.$net 1.0 metal5 $w5
+    if {$port eq "port"} {
+        set ::port_at($net) [list metal5 $xc [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+    }
+}
+
+# Every device of the netlists placed, and every plate linked to its spine.
+proc check_drawn {} {
+    set missing [lmap name [dict keys $::table] {if {[dict exists $::placed $name]} continue; set name}]
+    if {[llength $missing]} {error "not placed: [join $missing {, }]"}
     foreach p $::plates {
         lassign $p net y1 y2 x1 x2 array
-        lassign $::spine($net) sx ylo yhi half
-        set joint plate.$net
-        set n [cuts_for via3 [current $joint]]
-        set nx [via_fit via3 [expr {2 * $half - 0.1}]]
-        set ny [expr {int(ceil(double($n) / $nx))}]
-        set lx [expr {[via_span via3 $nx] / 2.0}]
-        set ly [expr {[via_span via3 $ny] / 2.0}]
-        set h [expr {max(0.5, $ly + 0.1, [width_for metal4 [current $joint]] / 2.0)}]
-        set yc [expr {$y1 + 0.5 + $h}]
-        rect metal4 [expr {$sx - $half}] [expr {$yc - $h}] $x1 [expr {$yc + $h}]
-        rect via3 [expr {$sx - $lx}] [expr {$yc - $ly}] [expr {$sx + $lx}] [expr {$yc + $ly}]
-        rect metal3 [expr {$sx - $half}] [expr {min($ylo, $yc - $h)}] [expr {$sx + $half}] [expr {max($yhi, $yc + $h)}]
-        em_cut link.$joint.$array $joint 1.0 via3 [expr {$sx - $lx - 0.1}] [expr {$yc - $ly - 0.1}] [expr {$sx + $lx + 0.1}] [expr {$yc + $ly + 0.1}]
-        em_wire link.$joint.$array $joint 1.0 metal4 [expr {2 * $h}]
-        lappend spans($net) $p
-        if {![info exists ::port_at($net)]} {
-            set ::port_at($net) [list metal4 [expr {$x1 + 2.0}] [expr {($y1 + $y2) / 2.0}]]
-        }
-    }
-    foreach net [array names spans] {
-        if {[llength $spans($net)] < 2} continue
-        set xc [expr {([lindex $spans($net) 0 3] + [lindex $spans($net) 0 4]) / 2.0}]
-        set worst [current port.$net]
-        foreach p $spans($net) {set worst [expr {max($worst, [current [lindex $p 5].$net])}]}
-        set w5 [expr {max(10.0, ceil([width_for metal5 $worst] + 1.0))}]
-        set ys {}
-        foreach p $spans($net) {
-            lassign $p net y1 y2 x1 x2 array
-            set vx [expr {$w5 / 2.0 - 1.0}]
-            rect via4 [expr {$xc - $vx}] [expr {$y1 + 1.0}] [expr {$xc + $vx}] [expr {$y2 - 1.0}]
-            em_cut via4.$array $array.$net 1.0 via4 [expr {$xc - $vx - 0.1}] [expr {$y1 + 0.9}] [expr {$xc + $vx + 0.1}] [expr {$y2 - 0.9}]
-            em_wire met5.$array $array.$net 1.0 metal5 $w5
-            lappend ys $y1 $y2
-        }
-        rect metal5 [expr {$xc - $w5 / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$xc + $w5 / 2.0}] [tcl::mathfunc::max {*}$ys]
-        em_wire met5.port port.$net 1.0 metal5 $w5
-        set ::port_at($net) [list metal5 $xc [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+        if {![dict exists $::linked $array $net]} {error "the $net plate of $array is linked to no spine"}
     }
 }

@@ -1,35 +1,28 @@
 set worst [dict create]
 set devworst [dict create]
 set root [file normalize [file dirname [info script]]/..]
-set f [open $root/layout/kv_core.tcl]; set text [read $f]; close $f
-regexp {set devices \{(.*?)\n\}} $text -> devices
-regexp {set pins \{(.*?)\n\}} $text -> pins
-foreach line [split [string trim $devices] \n] {
-    set entry [regexp -inline -all {\S+} $line]
-    lassign [split [lindex $entry 0] .] block
-    set nets {}
-    foreach net [lrange $entry 6 end] {
-        if {[dict exists [dict get $pins $block] $net]} {
-            lappend nets [dict get [dict get $pins $block] $net]
-        } else {
-            lappend nets ${block}_$net
-        }
-    }
-    dict set table [lindex $entry 0] [list [lindex $entry 1] $nets [lindex $entry 5]]
+source $root/layout/kv_procs.tcl
+dict for {name entry} [flat_table [core_cells $root] kv_core] {
+    lassign $entry model W L nf m nets
+    dict set table $name [list $model $nets $m]
 }
-regexp {# ---- FLOORPLAN -+\n(.*)# ---- TOP LEVEL} $text -> plan
+
+# rows and the devices in them, from the layout script's row statements
+set f [open $root/layout/kv_core.tcl]; set text [read $f]; close $f
+regexp {# ---- ROWS -+\n(.*)# ---- SPINES} $text -> plan
 set rows {}
 set cur {}
 set touched {}
 foreach line [split $plan \n] {
-    if {[regexp {^name_row (\S+)} $line -> cur]} {dict set rows $cur {}; continue}
+    if {[regexp {^(?:begin_row|row|output) (\S+)} $line -> cur]} {dict set rows $cur {}}
     if {$cur eq ""} continue
     # an isolated p-well's n-well ring is tied to VDDA
     if {[regexp {begin_segment iso} $line]} {lappend touched $cur.VDDA}
     # a segment's well tap joins its body rail, whatever the devices in it touch
     if {[regexp {begin_segment \S+ (VDDA|VSSA|VPA)\M} $line -> rail]} {lappend touched $cur.$rail}
     foreach tok [regexp -all -inline {\m(?:core|ota|buf|sns)\.\w+} $line] {
-        if {[dict exists $table $tok] && $tok ni [dict get $rows $cur]} {dict lappend rows $cur $tok}
+        if {![dict exists $table $tok]} {error "$tok in row $cur is in no netlist"}
+        if {$tok ni [dict get $rows $cur]} {dict lappend rows $cur $tok}
     }
 }
 dict for {row names} $rows {
@@ -37,14 +30,6 @@ dict for {row names} $rows {
         foreach net [lindex [dict get $table $name] 1] {
             if {$net in {VDDA VSSA VPA}} {lappend touched $row.$net}
         }
-    }
-}
-# output rows hold their replicas too
-foreach {r o} {out_n buf.MNCS out_p buf.MPCS} {
-    lassign [dict get $table $o] model nets
-    foreach {name e} $table {
-        lassign $e m2 n2
-        if {[string match sns.MR* $name] && $m2 eq $model} {dict lappend rows $r $name}
     }
 }
 
