@@ -676,3 +676,11 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     over every power-up state pass, seq_step at ff_cold and the flow's slack (0.141 ns) are met, and
     pd at ff_cold, 85 C, rerun alone (signoff sim) on the mended netlist, met every power-down row
     (0.373 uA, VSW -0.026 to 0.934 V, VPA 3.8 mV over its level).
+
+## kv_core's layout wired explicitly (design-review D8)
+124. **The layout script stopped at its first device.** What: after the device table was replaced
+    by the netlist reader, `make layout` ended with "can't set ::cells(kv_res_high_po_4_76_0):
+    variable isn't array". Cause: the script kept the subcircuits it had read in a global named
+    cells, the array in which kit_cell keeps the kit devices already drawn. Fix: the subcircuits
+    are held in netlists. The rebuilt GDS then equalled the one before the change on every layer
+    (KLayout XOR, labels included), and its extraction had the same elements.
