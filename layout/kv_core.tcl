@@ -49,7 +49,7 @@ set devices {
     buf.MPRA   pfet_01v8          40 0.15    8  1  YA IN SPA VDDA
     buf.MP3A   pfet_01v8_hvt      40 0.15    8  1  PG VBPC YA VDDA
     buf.MN3A   nfet_01v8          20 0.15    4  1  PG VBNC XA VSSA
-    buf.MN1A   nfet_01v8          100  0.5   20  1  XA VBN VSSA VSSA
+    buf.MN1A   nfet_01v8          105  0.5   21  1  XA VBN VSSA VSSA
     buf.MN2A   nfet_01v8         160  0.5   32  1  SNA VBN VSSA VSSA
     buf.MNRA   nfet_01v8          20 0.15    4  1  XA IN SNA VSSA
     buf.MP1B   pfet_01v8         178  0.5   40  1  YB VBP VDDA VDDA
@@ -73,14 +73,14 @@ set devices {
     buf.ME2    nfet_01v8           8  0.5    2  1  MI MM VSSA VSSA
     buf.MK     nfet_01v8           4  0.5    1  1  MI MI VSSA VSSA
     buf.MK2    nfet_01v8           3  0.5    1  1  XB MIK VSSA VSSA
-    buf.MK3    nfet_01v8           5.2  0.5    1  1  QQ MIK VSSA VSSA
+    buf.MK3    nfet_01v8           6.5  0.5    1  1  QQ MIK VSSA VSSA
     buf.MQ     pfet_01v8          12  0.5    3  1  QQ QQ VDDA VDDA
     buf.MQ2    pfet_01v8          12  0.5    3  1  YA QQ VDDA VDDA
     buf.MPCS   pfet_01v8_hvt       3 0.15    1 1000  VPA PG VDDA VDDA
     buf.MNCS   nfet_01v8         0.8 0.15    1 1000  VPA NG VSSA VSSA
-    buf.CCP    cap_mim_m3_1       38   38    -  1  PG ZP
+    buf.CCP    cap_mim_m3_1       22   22    -  1  PG ZP
     buf.RZP    res_high_po         2    1    -  1  VPA ZP VSSA
-    buf.CCN    cap_mim_m3_1       38   38    -  1  NG ZN
+    buf.CCN    cap_mim_m3_1       22   22    -  1  NG ZN
     buf.RZN    res_high_po         2    1    -  1  VPA ZN VSSA
     buf.MCPG   pfet_01v8          20 0.15    4  1  PG EN VDDA VDDA
     buf.MCNG   nfet_01v8          10 0.15    2  1  NG ENB VSSA VSSA

@@ -420,9 +420,9 @@ C {devices/lab_pin.sym} 780 1040 0 0 {name=l86 lab=VBNC}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l87 lab=XA}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l88 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=MN1A
-W=100
+W=105
 L=0.5
-nf=20
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -836,7 +836,7 @@ C {devices/lab_pin.sym} 1020 1790 0 0 {name=l177 lab=MI}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l178 lab=MI}
 C {devices/lab_pin.sym} 1020 1850 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 1020 1820 0 0 {name=l180 lab=VSSA}
-T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.3), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 50 uA (MN1A +20 um) and DB = 22.5 uA (MP1B +18 um), which sets the output's resting current (kv_core draws 5.05 mA at tt, 0.9 V, no load, extracted). The loop gain at a given resting current follows DA/kA times the sense ratio, so DA and kA fall together to slow the loop: at 62.5 uA and 1.625 it crossed at 40 MHz at 1.4 V into 20 ohm, beside the global loop, and took 3-4 dB off its gain margin; at 50 uA and 1.3 it crosses at 18-21 MHz there. A DA under about 50 uA lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA halved alone raised the resting current to 7.2 mA. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gave 0.18 and 1.625/0.75 gave 0.14 (buf_dc.sp, open-loop 10 MHz Zout). The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
+T {Class-AB injection at the cascode SOURCES. MK2 and MK3 take MI through the pin MIK, joined to MI at the core, so that the stab bench can break the class-AB loop there. MK3/MQ/MQ2 source kA*min into YA (PG up, kA = 1.625), MK2 sinks kB*min from XB (NG down, kB = 0.75). They cancel built-in imbalances DA = 62.5 uA (MN1A +25 um) and DB = 22.5 uA (MP1B +18 um), which sets the output's resting current (kv_core draws 4.56 mA at tt, 0.9 V, no load). DA is kept above about 60 uA because a smaller one lets PG fall as the buffer is enabled (VPA 85 mV over its level at ss_hot with the drawn core at DA = 37.5 uA), and kA rises with it to hold the quiescent current. The loop gain scales with k times the sense ratio: 16/200 crossed at 13-20 MHz with 12-21 deg, 1/100 was well damped but left 0.4 ohm open-loop at 10 MHz, 1/25 gave 22 deg into 20 ohm at 1.4 V. The output stage gain at 10 MHz runs through the PG side (VPA to NG through CCN, In, the injection into YA), so kA is the larger: equal k of 1.5 gave 0.21 ohm at 1.4 V, ss_cold, 1.25/0.75 gave 0.18 and 1.625/0.75 gives 0.14 (buf_dc.sp, open-loop 10 MHz Zout). The set point moves about 0.4 mA for 10 uA of DA, so MN1A and MP1B are trimmed together against the quiescent current. MQ/MQ2 are scaled to the injection} 0 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MK2
 W=3
 L=0.5
@@ -856,7 +856,7 @@ C {devices/lab_pin.sym} -20 2080 0 0 {name=l182 lab=MIK}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l183 lab=VSSA}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l184 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MK3
-W=5.2
+W=6.5
 L=0.5
 nf=1
 mult=1
@@ -947,8 +947,8 @@ C {devices/lab_pin.sym} 180 2340 0 0 {name=l202 lab=NG}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 220 2340 0 0 {name=l204 lab=VSSA}
 T {Stress parameters as drawn. Each row of an output array is one diffusion of 100 fingers (48 um), and sa = sb = 8.57 um gives one finger the mean 1/(sa + L/2) of the 1000, which is how BSIM4 averages fingers. MSP and MSN are 20 fingers at the centre of the middle row, in the same diffusion (sa 28.90, sb 29.87 um). sd is the gate spacing, unused at nf = 1. The kit symbol's sa = sb = 0 turns the stress model off} 0 2420 0 0 0.2 0.2 {}
-T {Local-loop compensation: C_C (MIM, 38 x 38 um, about 2.9 pF) with R_Z from each gate to VPA. At 1.4 V into 20 ohm the output PMOS is in triode and the local loops cross at 55-70 MHz, just above the global crossover, so the buffer's closed-loop pole set the global gain margin (5.7 dB at tt, 85 C with 22 x 22 um, extracted). 38 x 38 um slows and damps them there (36-47 MHz, 77-78 deg) and brings the global crossover down to 28-32 MHz. R_Z = W 2 um, L 1 um (half a square, about 0.16 kohm plus heads): with C_C at 22 x 22 um, the output quiescent and I_f raised, one square left 51 deg at ss, -40 C, 0.75 V open (local crossover 650 MHz), half a square 63 deg, four squares 35 deg. Drawn 2 um wide because Magic's res_high_po of L = 0.5 um breaks the xhrpoly width rule} 0 2520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {Local-loop compensation: C_C (MIM, 22 x 22 um, about 1 pF) with R_Z from each gate to VPA. R_Z = W 2 um, L 1 um (half a square, about 0.16 kohm plus heads): with the output quiescent and I_f raised, one square left 51 deg at ss, -40 C, 0.75 V open (local crossover 650 MHz), half a square 63 deg, four squares 35 deg. Drawn 2 um wide because Magic's res_high_po of L = 0.5 um breaks the xhrpoly width rule} 0 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2570 0 0 {name=l205 lab=PG}
 C {devices/lab_pin.sym} 0 2630 0 0 {name=l206 lab=ZP}
 C {sky130_fd_pr/res_high_po.sym} 200 2600 0 0 {name=RZP
@@ -960,7 +960,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 2570 0 0 {name=l207 lab=ZP}
 C {devices/lab_pin.sym} 200 2630 0 0 {name=l208 lab=VPA}
 C {devices/lab_pin.sym} 180 2600 0 0 {name=l209 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2600 0 0 {name=CCN model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2600 0 0 {name=CCN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2570 0 0 {name=l210 lab=NG}
 C {devices/lab_pin.sym} 400 2630 0 0 {name=l211 lab=ZN}
 C {sky130_fd_pr/res_high_po.sym} 600 2600 0 0 {name=RZN

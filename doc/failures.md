@@ -676,3 +676,53 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     over every power-up state pass, seq_step at ff_cold and the flow's slack (0.141 ns) are met, and
     pd at ff_cold, 85 C, rerun alone (signoff sim) on the mended netlist, met every power-down row
     (0.373 uA, VSW -0.026 to 0.934 V, VPA 3.8 mV over its level).
+## Gain margin of the linear amplifier on the extracted core (design-review D2)
+124. **The NMOS side's injection halved did not move the class-AB loop.** What: with MK2 at 1.5 um
+    (kB 0.375) the class-AB loop still crossed at 40 MHz at 1.4 V into 20 ohm and the worst gain
+    margin stayed at 5.7 dB at ss_hot, 85 C (scratch runs of stab.sp cut to 0.75, 1.2 and 1.4 V,
+    extracted core). Cause: into a sourcing load the NMOS output carries the minimum, but the loop
+    closes through the PG side (MK3, MQ and MQ2 into YA), where the large PMOS current moves VPA.
+    Fix: none on this side, MK2 stays at 3 um.
+125. **kA halved alone raised the resting current.** What: MK3 at 3.25 um (kA 0.81) took the
+    class-AB loop to 28-32 MHz with 73 deg and the gain margin from 6.3 to 8.4 dB (ss_hot, 85 C)
+    and from 5.3 to 7.5 dB (tt, 85 C), but with C_C at 30 x 30 um kv_core drew 7.21 mA at tt
+    (core_rest.sp through a scratch configuration, extracted). At 1.6 um the class-AB loop no longer
+    crossed unity at 1.4 V, so it no longer held the bias. Cause: the set point follows DA/kA, and
+    the loop gain at a given resting current follows DA as well. Fix: DA and kA lowered together
+    (126).
+126. **The global loop's own gain margin at 1.4 V into 20 ohm.** What: with the class-AB loop
+    opened for ac only (MK3 at 1.6 um), the global loop still had only 9.6 dB at tt and 10.2 dB at
+    ss_hot, 85 C (a one-point deck at 1.4 V into 20 ohm, extracted core). Its phase fell from -111 deg at its 32 MHz crossover to -180 deg near 90 MHz.
+    Cause: at 1.4 V into 20 ohm the output PMOS is in triode, the local loops cross at 55-70 MHz,
+    and the buffer's closed-loop pole sits just above the global crossover, so separating the
+    class-AB loop alone could not reach 10 dB. C_C at 18 x 18 um made the local loops faster but
+    less damped and cost 0.7 dB. Larger C_C helped. With kA unchanged, 30 x 30 um gave 9.0 and 7.7
+    dB and 34 x 34 um gave 10.6 and 9.0 dB (ss_hot and tt, 85 C, the cut-down deck). With DA 50 uA
+    and kA 1.3, 34 x 34 um gave 11.4 and 9.6 dB. The candidate was C_C (CCP, CCN) 38 x 38 um, DA 50 uA
+    (MN1A 100 um) with kA 1.3 (MK3 5.2 um), committed and then reverted (127). The whole sweep of
+    stab.sp (extracted core, signoff sim) gave the figures below.
+
+    | corner, temperature | pm_deg | gm_db | global fc (MHz) | class-AB fc (MHz) | sense_gm_db |
+    |---|---|---|---|---|---|
+    | ss, 85 C | 52.2 | 12.78 | 28.5-48.6 | 8.8-20.5 | 9.85 |
+    | tt, 85 C | 53.9 | 10.79 | 29.8-48.5 | 9.6-23.6 | 9.06 |
+    | ff_cold, 85 C | 61.9 | 10.83 | 28.5-47.8 | 7.2-25.1 | 8.46 |
+    | tt, -40 C | 61.7 | 12.57 | 38.5-69.5 | 12.7-26.9 | 9.65 |
+    | ss, -40 C | 63.4 | 13.49 | 36.7-55.1 | 11.0-23.4 | 10.60 |
+
+    ss_cold and ss_hot are the same corner at a given temperature, so ss, 85 C covers both. ff_cold,
+    -40 C was not run. MN1A was drawn as 21 fingers of 4.76 um in the 85 C runs and as 20 of 5 um
+    in the -40 C runs. CI's run of commit de33245 gave 47.5 deg and 5.67-9.52 dB over the eight
+    points. The class-AB loop crosses at least 1.31 times below the global loop at each level, not
+    the clear factor planned, with 81 deg or more. The levels deck at ss_hot (signoff sim) read
+    ripple_mvpp_3 19.25 mV pp (18.8 in CI's run), ripple_mvpp_1 8.46, ripple_mvpp_2 10.01, err_mv
+    5.39 mV and sw_share_pct 94.55%. The idle deck read 11.92 mW at tt (11.81 in CI's run), and
+    core_rest.sp 5.05 mA at tt (scratch run). The core grew to about 287 x 547 um.
+127. **The larger C_C kicks VPA as the buffer wakes (candidate of 126 not kept).** What: with the
+    candidate the wake deck at ss_hot read vpa_over_mv 182.2 mV (row glitch_wake, at most 50 mV;
+    3.8 mV in CI's run of commit de33245). core_en.sp on the extracted core at ss_hot (a scratch
+    configuration) read 184.4 mV with the candidate, 176.8 mV with C_C 38 x 38 um and DA, kA as
+    before, 158.0 mV with C_C 30 x 30 um, DA 50 uA and kA 1.3, and 32.7 mV with the sizes before.
+    Cause: the kick follows C_C, not DA. How the larger Miller capacitors let PG fall at enable was
+    not found. Fix: not found, so kv_buf and its layout rows are back at their sizes before 126. The
+    gain-margin row stays open until the larger C_C can be woken without the kick.
