@@ -690,17 +690,18 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     crossed unity at 1.4 V, so it no longer held the bias. Cause: the set point follows DA/kA, and
     the loop gain at a given resting current follows DA as well. Fix: DA and kA lowered together
     (126).
-126. **The global loop's own gain margin at 1.4 V into 20 ohm.** What: with the class-AB loop
-    opened for ac only (MK3 at 1.6 um), the global loop still had only 9.6 dB at tt and 10.2 dB at
-    ss_hot, 85 C (a one-point deck at 1.4 V into 20 ohm, extracted core). Its phase fell from -111 deg at its 32 MHz crossover to -180 deg near 90 MHz.
-    Cause: at 1.4 V into 20 ohm the output PMOS is in triode, the local loops cross at 55-70 MHz,
-    and the buffer's closed-loop pole sits just above the global crossover, so separating the
-    class-AB loop alone could not reach 10 dB. C_C at 18 x 18 um made the local loops faster but
-    less damped and cost 0.7 dB. Larger C_C helped. With kA unchanged, 30 x 30 um gave 9.0 and 7.7
-    dB and 34 x 34 um gave 10.6 and 9.0 dB (ss_hot and tt, 85 C, the cut-down deck). With DA 50 uA
-    and kA 1.3, 34 x 34 um gave 11.4 and 9.6 dB. The candidate was C_C (CCP, CCN) 38 x 38 um, DA 50 uA
-    (MN1A 100 um) with kA 1.3 (MK3 5.2 um), committed and then reverted (127). The whole sweep of
-    stab.sp (extracted core, signoff sim) gave the figures below.
+126. **The global loop's own gain margin at 1.4 V into 20 ohm.** What: with the class-AB loop opened
+    for ac only (MK3 at 1.6 um), the global loop still had only 9.6 dB at tt and 10.2 dB at ss_hot,
+    85 C (a one-point deck at 1.4 V into 20 ohm, extracted core). Its phase fell from -111 deg at
+    its 32 MHz crossover to -180 deg near 90 MHz. Cause: at 1.4 V into 20 ohm the output PMOS is in
+    triode, the local loops cross at 55-70 MHz, and the buffer's closed-loop pole sits just above
+    the global crossover, so separating the class-AB loop alone could not reach 10 dB. C_C at 18 x
+    18 um made the local loops faster but less damped and cost 0.7 dB. Larger C_C helped. With kA
+    unchanged, 30 x 30 um gave 9.0 and 7.7 dB and 34 x 34 um gave 10.6 and 9.0 dB (ss_hot and tt, 85
+    C, the cut-down deck). With DA 50 uA and kA 1.3, 34 x 34 um gave 11.4 and 9.6 dB. The candidate
+    was C_C (CCP, CCN) 38 x 38 um, DA 50 uA (MN1A 100 um) with kA 1.3 (MK3 5.2 um), committed and
+    then reverted (127). The whole sweep of stab.sp (extracted core, signoff sim) gave the figures
+    below.
 
     | corner, temperature | pm_deg | gm_db | global fc (MHz) | class-AB fc (MHz) | sense_gm_db |
     |---|---|---|---|---|---|
