@@ -126,12 +126,12 @@ set devices {
     sns.MVCD   nfet_01v8         0.5 0.15    1  1  VCS ENB VSSA VSSA
     sns.MVPU   pfet_01v8         0.5 0.15    1  1  VCSP EN VDDA VDDA
     sns.MRP1   pfet_01v8_hvt       3 0.15    1  1  DP PG VDDA VDDA
-    sns.MIBP   pfet_01v8_lvt    31.6    2    6  1  IBP PB VDDA VDDA
+    sns.MIBP   pfet_01v8_lvt    30.4    2    6  1  IBP PB VDDA VDDA
     sns.MIBPC  pfet_01v8          20  0.5    1  1  DP VCSP IBP VDDA
     sns.MSP    nfet_01v8         160  0.5   16  1  SP GP VSSA VSSA
     sns.MSPC   nfet_01v8          96  0.3   20  1  DP VCS SP VSSA
-    sns.MTP    nfet_01v8          40  0.5    4  1  TPS GP VSSA VSSA
-    sns.MTPC   nfet_01v8          24  0.3    5  1  XP VCS TPS VSSA
+    sns.MTP    nfet_01v8        41.6  0.5    4  1  TPS GP VSSA VSSA
+    sns.MTPC   nfet_01v8          25  0.3    5  1  XP VCS TPS VSSA
     sns.CCP    cap_mim_m3_1       18   18    -  1  GP ZP
     sns.RZP    res_high_po         1    8    -  1  ZP DP VSSA
     sns.MGPD   nfet_01v8         0.5 0.15    1  1  GP ENB VSSA VSSA
@@ -141,7 +141,7 @@ set devices {
     sns.MXPU   pfet_01v8         0.5 0.15    1  1  XP EN VDDA VDDA
     sns.MN1P   nfet_01v8_lvt       4  0.5    1  1  F1P DPI TNP VSSA
     sns.MN2P   nfet_01v8_lvt       4  0.5    1  1  F2P VPA TNP VSSA
-    sns.MNTP   nfet_01v8         2.0    2    1  1  TNP NB VSSA VSSA
+    sns.MNTP   nfet_01v8         1.0    2    1  1  TNP NB VSSA VSSA
     sns.MP1P   pfet_01v8_lvt       8  0.5    1  1  B1P DPI TPP TPP
     sns.MP2P   pfet_01v8_lvt       8  0.5    1  1  B2P VPA TPP TPP
     sns.MPTP   pfet_01v8_lvt     4.0    2    1  1  TPP PB VDDA VDDA
@@ -170,7 +170,7 @@ set devices {
     sns.MXND   nfet_01v8         0.5 0.15    1  1  XN ENB VSSA VSSA
     sns.MN1N   nfet_01v8_lvt       4  0.5    1  1  F1N DNI TNN VSSA
     sns.MN2N   nfet_01v8_lvt       4  0.5    1  1  F2N VPA TNN VSSA
-    sns.MNTN   nfet_01v8         2.0    2    1  1  TNN NB VSSA VSSA
+    sns.MNTN   nfet_01v8         1.0    2    1  1  TNN NB VSSA VSSA
     sns.MP1N   pfet_01v8_lvt       8  0.5    1  1  B1N DNI TPN TPN
     sns.MP2N   pfet_01v8_lvt       8  0.5    1  1  B2N VPA TPN TPN
     sns.MPTN   pfet_01v8_lvt     4.0    2    1  1  TPN PB VDDA VDDA
