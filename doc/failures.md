@@ -676,3 +676,33 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     over every power-up state pass, seq_step at ff_cold and the flow's slack (0.141 ns) are met, and
     pd at ff_cold, 85 C, rerun alone (signoff sim) on the mended netlist, met every power-down row
     (0.373 uA, VSW -0.026 to 0.934 V, VPA 3.8 mV over its level).
+124. **kv_sense's gain margin on the extracted core.** What: in CI's clean-clone run of commit
+    de33245 the drain-regulation loops kept 51.9-70.9 deg but only 8.35 (ff_cold, 85 C) to 10.57 dB
+    of gain margin, 6 of 8 points under 10 dB, against 10.9-11.4 dB on the schematic. The worst
+    points are the NMOS side's loop while the amplifier sources (its replicas idle) at 0.9 and
+    1.4 V. Cause: no single pole. In a sense-only copy of the stability deck at ff_cold, 85 C, 0.9 V
+    sourcing (8.99 dB extracted, 11.63 dB schematic), the extracted T lags the schematic's by about
+    20 deg at 20 MHz and 60 deg at 60 MHz. With every extracted capacitor deleted from a scratch
+    copy of the extracted netlist the point gave 11.9 dB, and deleting one net's capacitors at a
+    time gained 0.3-0.9 dB each. The largest were the source's cascode node (123 fF), the replica
+    drain SDN (187 fF), the fold nodes F1N, F2N, B1N and B2N, the mirror gate M1N (50-80 fF each)
+    and the PMOS pair's well (92 fF). Tried in the same scratch copy and not kept: RZN at 10 and 13
+    squares (9.1 and 9.0 dB), the fold sources at twice their current (11.1 dB at a 15.3 MHz
+    crossover) and CCN at 21 x 21 um (11.2 dB at 13.6 MHz, which needs a larger MIM). The last two
+    did no better than a lower crossover alone. Fix: the NMOS pairs' tails MNTP and MNTN at 1.0/2 um
+    (2.5 uA), so the crossover falls from 17.7 to 12.8 MHz at that point. On the extracted core the
+    sense-only deck then gave 11.36 dB and 63.2 deg worst over the eight points (ff_cold, 85 C,
+    1.4 V sourcing), with crossovers of 4.4-16.2 MHz. sense_kick met its rows at the four corners,
+    and levels at ss_hot (signoff sim) read 18.81 mV pp of ripple at 1.4 V, as before.
+125. **kv_sense's DC gain error over 5%.** What: sense_dc.sp (schematic block runs) read a gain
+    error of 5.53% at ss_cold and 5.47% at ff_cold, with offsets of 0.56 and 0.68 mA. A scratch copy
+    that prints each side at +-8, +-20 and +-60 mA showed the P side reading 3.4-5.4% low at ss_cold
+    and 1.8-4.5% low at ff_cold. The N side read 1.8% high at most. Cause: the PMOS replicas' drawn
+    stress (failure note 118). Fix: the P side's twin MTP and its cascode MTPC 4% wider (41.6 and
+    25 um), and MIBP at 30.4 um to keep the twin's share of I_b. The P side then read -1.8 to +0.4%
+    at ss_cold and -0.9 to +2.0% at ff_cold in the scratch copy, and sense_dc.sp (schematic block
+    runs) gave a gain error of 2.79% at ss_cold and 4.28% at ff_cold, both worst with ISNS at
+    0.25 V. The offset moved by +0.15 mA at ss_cold and +0.10 mA at ff_cold (0.70 and 0.58 mA
+    worst), and the 10 MHz error rose from 3.41 to 4.37% at ss_cold and from 2.30 to 3.46% at
+    ff_cold with the lower crossover of note 124. The trim follows the arrays' stress and must be
+    redone if the output arrays get dummy fingers.
