@@ -705,4 +705,6 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     0.25 V. The offset moved by +0.15 mA at ss_cold and +0.10 mA at ff_cold (0.70 and 0.58 mA
     worst), and the 10 MHz error rose from 3.41 to 4.37% at ss_cold and from 2.30 to 3.46% at
     ff_cold with the lower crossover of note 124. The trim follows the arrays' stress and must be
-    redone if the output arrays get dummy fingers.
+    redone if the output arrays get dummy fingers. It also raises ISNS at 10 MHz: the model bench's
+    fit at tt (signoff sim, kv_core extracted) gave N = 930, against 941 in CI's run of de33245, so
+    the sense ratio at 10 MHz is further from 1000.
