@@ -31,7 +31,7 @@ set currents {
     buf_p2.riser            0.318  {ff_cold snk03}
     caps.VPA                0.000  {every run}
     caps.VSSA               0.000  {every run}
-    dividers.VDDA           0.010  {ff_cold sw09}
+    dividers.VDDA           0.010  {ff_cold src14}
     dividers.VPA            0.134  {ff_cold src14}
     dividers.VSSA           0.277  {ff_cold src14}
     dividers.riser          0.134  {ff_cold src14}
@@ -46,16 +46,16 @@ set currents {
     out_p.VPA              73.185  {ff_cold src14}
     plate.VDDA              3.137  {ff_cold snk03}
     plate.VPA               0.134  {ff_cold src14}
-    plate.VSSA              2.669  {ff_cold src14}
+    plate.VSSA              2.671  {ff_cold src14}
     port.VPA               70.505  {ss_hot src14}
     sns_n1.VPA              0.000  {every run}
-    sns_n1.VSSA             0.426  {ff_cold src14}
-    sns_n1.riser            0.311  {ss_hot src14}
+    sns_n1.VSSA             0.428  {ff_cold src14}
+    sns_n1.riser            0.310  {ss_hot src14}
     sns_n2.VPA              0.000  {every run}
     sns_n2.VSSA             0.210  {ff_cold snk03}
     sns_n2.riser            0.070  {ff_cold snk03}
-    sns_p1.VDDA             0.225  {ff_cold src14}
-    sns_p1.riser            0.076  {ss_hot src14}
+    sns_p1.VDDA             0.230  {ff_cold src14}
+    sns_p1.riser            0.078  {ss_hot src14}
     sns_p2.VDDA             0.392  {ff_cold snk03}
     sns_p2.riser            0.279  {ff_cold snk03}
 }
