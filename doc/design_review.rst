@@ -316,9 +316,18 @@ Where the figures come from:
      - Both loops compensated: Miller capacitors 18 x 18 um with 2.7 kohm nulling resistors, the
        sink and source cascodes at L = 0.3 um, I_b 30 uA (failure notes 112-116). The loops' taps
        (SDP and SDPI, SDN and SDNI) are ports of kv_core, so stab.sp breaks them on the extracted
-       core, sourcing and sinking 30 mA at 0.3, 0.9 and 1.4 V; the kick is a deck of its own.
-     - sense_loop.sp, schematic, this landing: at least 72.4 deg and 10.85 dB at every point and
-       corner (was -46 to +75 deg). CI's clean-clone run of commit de33245 (extracted core): the sense loops' phase margin 51.9-70.9 deg (row met), gain margin 8.35-10.57 dB (row open, signoff/pending); the kick leaves ISNS within 3.6e-6 uA and SDP, SDN within 5e-5 mV 200-600 ns later at every corner (rows met); the model bench's 10 MHz sense ratio N = 921-972 (800-984 before).
+       core, sourcing and sinking 30 mA at 0.3, 0.9 and 1.4 V; the kick is a deck of its own. The
+       drawn wiring cost 1-3 dB of gain margin, so the NMOS pairs' tails are at 2.5 uA, which puts
+       the crossover below the poles the wiring adds (failure note 129); the P side's twin is 4%
+       wide for the replicas' drawn stress (note 130).
+     - sense_loop.sp, schematic: at least 72.4 deg and 10.85 dB at every point and corner before
+       the tails were lowered (was -46 to +75 deg). On the extracted core, a sense-only copy of
+       stab.sp through signoff sim: 11.36 dB and 63.2 deg worst over the eight points (8.35 dB and
+       51.9 deg before). sense_dc.sp, schematic: gain error 2.79% at ss_cold, 4.28% at ff_cold.
+       CI's clean-clone run of commit 66172f6 (extracted core): the sense loops 63.2-77.7 deg and
+       11.37-13.72 dB (both rows met); the kick leaves ISNS within 3.9e-6 uA and SDP, SDN within
+       4e-5 mV 200-600 ns later at every corner (rows met); the model bench's 10 MHz sense ratio
+       N = 918-962 (open, signoff/pending, sense_hf).
    * - D2
      - Stability judged on the schematic while the whole loop simulates the extracted core: on
        the extracted core the class-AB and global loops had 42-43 deg at ss_hot, 85 C, 1.4 V into
@@ -326,9 +335,13 @@ Where the figures come from:
      - high
      - The loop taps (OTAO and BUFI, FL and VPA, MI and MIK) are drawn as kv_core's ports and
        joined by kv_top; stab.sp runs the extracted netlist. MI's 50 fF pad removed (3 deg of both
-       loops, failure note 121). The class-AB and global crossovers are not yet separated: the
-       gain margins stay open (D3).
-     - CI's clean-clone run of commit de33245: the stability row on the extracted core 47.5 deg worst (ss, 85 C), 50.3-58.1 deg at tt; the class-AB and global loops 42-43 deg before the pad came off (scratch runs, failure note 121).
+       loops, failure note 121). The crossovers are not separated: kv_buf's Miller capacitors at
+       38 x 38 um with a slower class-AB loop met the gain margin but kicked VPA by 182 mV at
+       wake-up, so they were not kept (failure notes 125-128); the gain-margin row stays open.
+     - CI's clean-clone run of commit 66172f6: the stability row on the extracted core 47.6 deg
+       worst (ss, 85 C); the gain margin 5.67-9.52 dB (open, signoff/pending). The candidate of
+       failure note 127 gave 52.2-63.4 deg and 10.79-13.49 dB at seven of the eight points and
+       182 mV of overshoot at wake-up at ss_hot (signoff sim, extracted core).
    * - D3
      - The stability row passes with no loop at all (180 deg printed with LA_EN low), and no gain
        margin is printed.
@@ -337,7 +350,7 @@ Where the figures come from:
        loop crossed unity at all 46 points; a row of the project's own holds the worst gain margin
        to 10 dB.
      - tests/stab.test: the deck with LA_EN low prints no margin and no crossover (tt, schematic).
-       Gain margin row in CI's run of commit de33245: 5.67-9.52 dB on the extracted core (open, signoff/pending).
+       Gain margin row in CI's run of commit 66172f6: 5.67-9.52 dB on the extracted core (open, signoff/pending).
    * - D4
      - kv_core's resting current set by mis-biased class-AB sensors and triode sinks: 4.76 mA at
        tt, about 13 mW of idle in one seed.
@@ -348,7 +361,7 @@ Where the figures come from:
        resting current to 3.5 mA at tt and to 4.69 mA over ten seeds (idle under 12 mW), both in
        signoff/pending.
      - core_margin.sp, schematic: MLN -123 to -217 mV at every corner; MN1A/B 29 and 19 mV, MK2
-       -112 and MQ2 -121 mV at ff, 85 C, 1.71 V. Rows rest_current and rest_current_mismatch in CI's run of commit de33245: 4.97 mA at tt and 3.88-5.86 mA over seeds 1-10, extracted core (open).
+       -112 and MQ2 -121 mV at ff, 85 C, 1.71 V. Rows rest_current and rest_current_mismatch in CI's run of commit 66172f6: 4.97 mA at tt and 3.77-6.15 mA over seeds 1-10, extracted core (open).
    * - D5
      - The rail switches cut the output's bias, not the followers: at ff, 85 C, 1.71 V the PMOS
        followers carry 67-69 uA in triode at 0.3 V; the OTA's input pair has 23 and 45 mV.
@@ -383,9 +396,17 @@ Where the figures come from:
    * - D8
      - The layout script is a general router with a copy of the netlists.
      - medium
-     - Not fixed: the matched structures, the replicas in the arrays and the current-sized joints
-       are drawn, but the rest is still routed by net name (signoff/pending, layout_router).
-     - DRC and LVS in `signoff run signoff/kv_core.toml`. In CI's run of commit de33245: DRC and LVS pass, the planted replica fault is caught.
+     - The device table is gone: the script reads each device's model, sizes and terminals from
+       spice/kv_core.spice and the schematics' netlists, and refuses a line it does not parse
+       whole. The wiring is written out net by net: each row ends with its tracks in order, each
+       net that leaves its row has a spine line naming its x and the rows it joins, and the output
+       arrays name their replicas. A terminal drops onto its net's track in its own row; a net with
+       no track there, a track nothing uses, a spine on a row without its net, or two rows of one
+       net with no spine stop the script. The matched structures and current-sized joints are as
+       before, and the GDS came out equal to the previous one on every layer (failure note 124).
+     - tests/layout.test (the reader's refusals, the wiring errors, no device size in the script).
+       DRC and LVS in `signoff run signoff/kv_core.toml` in CI's clean-clone run of commit 66172f6:
+       SIGNOFF PASS, the planted replica fault caught.
    * - D13
      - Seven changes to the figure code of scripts/post.tcl passed every test.
      - high
@@ -411,7 +432,7 @@ Where the figures come from:
      - Dividers at L = 76 um, their lead capacitors at 30 x 30 um so the zero stays near 14 MHz
        (failure note 122); the power-down current stated in the datasheet. A row of the project's
        own holds the resistance to 10 kohm at every corner.
-     - Row env_rin in CI's run of commit de33245: 10.42 kohm (ff_cold) to 14.71 kohm (ss_hot); env_pd_ua 94.9-133.7 uA.
+     - Row env_rin in CI's run of commit 66172f6: 10.42 kohm (ff_cold) to 14.71 kohm (ss_hot); env_pd_ua 94.9-133.7 uA.
    * - D16
      - Three review figures were from an older run than the one cited; the noise row was labelled
        schematic.

@@ -45,8 +45,9 @@ free of body effect so that both conduct across the middle of the range at 1.71 
 | kv_seq | rtl/kv_seq.sv | wake-up, power-down and clock-loss sequencer, synthesized to sky130_fd_sc_hd |
 | kv_top | spice/kv_top.spice | the macro: the blocks, decoupling (1.3 nF on VDDP), estimated wire loads |
 
-The core's layout (about 255 x 539 um) is drawn by one Magic Tcl script; the rest of the macro is
-schematic with estimated wire loads. Its loop taps (kv_ota's output and kv_buf's input, the
+The core's layout (about 255 x 539 um) is drawn by one Magic Tcl script, which takes the devices
+and their sizes from the netlists and is wired net by net (each row's tracks and each net's spine
+are written out); the rest of the macro is schematic with estimated wire loads. Its loop taps (kv_ota's output and kv_buf's input, the
 followers' sources, the class-AB minimum node and its injection gates, kv_sense's replica drains
 and error-amplifier inputs) are ports of the drawn cell, joined by kv_top, so the stability bench
 breaks every loop on the extracted netlist. The via arrays and rail tracks are sized at 1.5 times
@@ -56,66 +57,57 @@ their worst current (layout/currents.tcl, `make currents`).
 
 ## Results
 
-CI's run of commit de33245 on a clean clone (`.ci/run`) took about 75 minutes on 8 cores (over CI's
-budget of 45 minutes and its aim of 30; signoff/pending, ci_time) and ended SIGNOFF PASS for
-kv_core alone and SIGNOFF FAIL for the macro: the power-down deck mis-stepped at ff_cold, 85 C.
-The cause was the sequencer's clock gate, which closed in power-down with three flops still at
-their power-up values; the gate now stays open until they are clear (failure note 123), and that
-corner was rerun alone. Every other row not met is in signoff/pending. The table is the
-datasheet's (doc/datasheet.md, printed by scripts/datasheet.tcl from that run's spec/table.md and
-spec/values.csv). In the whole-loop rows kv_core is its drawn layout, extracted with capacitance
-only, and every other block is schematic with estimated wire loads; the noise figure is an
-estimate from .noise. A whole-loop figure is refused unless READY and sw_en were high and VSW
-switched over its window, the inductor carried at least 90% of a 20 ohm load, and the sequencer
-stepped as its RTL does. The corners are tt (27 C), ss_cold (-40 C), ss_hot (85 C) and ff_cold
-(-40 C); the power-down rows run at 85 C and the stability rows at -40 and 85 C at each.
-
-In that run the power-down deck mis-stepped at ff_cold, 85 C (failure note 123), so the five
-power-down rows (power-down current, order, VSW lowest and highest, VPA over its level) print no
-figure in the table. At tt, ss_cold and ss_hot (85 C) that run gave 0.087-0.135 uA of power-down
-current, the order met within 726 ns, VSW from -0.042 to 0.897 V and VPA 3.3-3.5 mV over its
-level. After the sequencer was mended, pd was rerun alone at ff_cold, 85 C
-(`signoff sim signoff/kabvolt.toml pd --corner ff_cold --at temp=85`, commit after de33245):
-every power-down row met, 0.373 uA, the order met, VSW from -0.026 to 0.934 V and VPA 3.8 mV over its level. The rows of signoff/pending are printed with their figures: the gain margins, kv_core's
-resting current, and the stretch ripple at ss_hot.
+CI's run of commit 66172f6 on a clean clone (`.ci/run`) took 4770 s (about 80 minutes) on 8 cores,
+over CI's budget of 45 minutes and its aim of 30 (signoff/pending, ci_time). tcltest passed 186 of
+186, `signoff run signoff/kv_core.toml` ended SIGNOFF PASS and `signoff run signoff/kabvolt.toml`
+ended SIGNOFF OPEN: 51 of 54 rows met and 3 of 3 planted faults caught, and the three rows missed
+(the amplifier's gain margin and kv_core's resting current at tt and over ten seeds) are in
+signoff/pending. The table is the datasheet's (doc/datasheet.md, printed by scripts/datasheet.tcl
+from that run's spec/table.md and spec/values.csv). In the whole-loop rows kv_core is its drawn
+layout, extracted with capacitance only, and every other block is schematic with estimated wire
+loads; the noise figure is an estimate from .noise. A whole-loop figure is refused unless READY and
+sw_en were high and VSW switched over its window, the inductor carried at least 90% of a 20 ohm
+load, and the sequencer stepped as its RTL does. The corners are tt (27 C), ss_cold (-40 C), ss_hot
+(85 C) and ff_cold (-40 C); the power-down rows run at 85 C and the stability rows at -40 and 85 C
+at each.
 
 | Row | Limit | Worst | Where | Typical (tt) | Unit | Runs | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.27 | ss_hot | 8.175 | mV pp | 4 | schematic, kv_core extracted | ripple |
-| Ripple at VPA, stretch (stretch) | at most 10 | 10.27 | ss_hot | 8.175 | mV pp | 4 | schematic, kv_core extracted | ripple |
-| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3395 | ss_hot | -0.2321 | dB | 4 | schematic, kv_core extracted | tone |
-| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 110.36 | ss_hot | 97.7191 | uV rms | 4 | linear path, kv_core extracted | noise |
-| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 84.16 | ff_cold | 85.82 | % | 4 | schematic, kv_core extracted | eff |
-| Efficiency under mismatch | at least 65 | 84.89 | tt sample 2 |  | % | 10 | schematic, kv_core extracted | eff |
+| Ripple at VPA, 0.9 V into 20 ohm | at most 20 | 10.13 | ss_hot | 8.197 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Ripple at VPA, stretch (stretch) | at most 10 | 10.13 | ss_hot | 8.197 | mV pp | 4 | schematic, kv_core extracted | ripple |
+| Gain at 5 MHz, 100 mV pp around 0.9 V | at least -1, at most 1 | -0.3389 | ss_hot | -0.2319 | dB | 4 | schematic, kv_core extracted | tone |
+| Output noise 10 kHz to 10 MHz (.noise estimate) | at most 200 | 110.36 | ss_hot | 97.7202 | uV rms | 4 | linear path, kv_core extracted | noise |
+| Efficiency, 1.4 V DC into 20 ohm | at least 65 | 84.18 | ff_cold | 85.89 | % | 4 | schematic, kv_core extracted | eff |
+| Efficiency under mismatch | at least 65 | 84.94 | tt sample 1 |  | % | 10 | schematic, kv_core extracted | eff |
 | Wake-up, EN to VPA within 20 mV of 0.9 V | at most 3 | 0.6385 | ss_cold | 0.6221 | us | 4 | schematic, kv_core extracted | wake |
-| Power-down supply current at 85 C | at most 20 |  |  |  | uA | 0 | schematic, kv_core extracted | pd |
-| Idle supply power, 0.9 V, no load | at most 12 | 11.81 | tt | 11.81 | mW | 1 | schematic, kv_core extracted | idle |
+| Power-down supply current at 85 C | at most 20 | 0.3727 | ff_cold temp=85 | 0.1348 | uA | 4 | schematic, kv_core extracted | pd |
+| Idle supply power, 0.9 V, no load | at most 12 | 11.8 | tt | 11.8 | mW | 1 | schematic, kv_core extracted | idle |
 | Tracking error at 0.3, 0.9 and 1.4 V, typical | at most 20 | 6.148 | tt | 6.148 | mV | 1 | schematic, kv_core extracted | levels |
 | Tracking error at 0.3, 0.9 and 1.4 V | at most 20 | 7.135 | ff_cold | 6.148 | mV | 4 | schematic, kv_core extracted | levels |
-| Switcher share of the DC load current | at least 90 | 90.7 | ff_cold | 94.18 | % | 4 | schematic, kv_core extracted | levels |
-| Phase margin, worst loop of the linear amplifier | at least 45 | 47.534 | ss_cold temp=85 | 50.3194 to 58.1191 | deg | 8 | linear path, kv_core extracted | stab |
-| Model ripple against transistors | at most 25 | 7.932 | ff_cold | 5.609 | % | 4 | model against transistors (kv_core extracted) | model |
+| Switcher share of the DC load current | at least 90 | 91.09 | ff_cold | 94.33 | % | 4 | schematic, kv_core extracted | levels |
+| Phase margin, worst loop of the linear amplifier | at least 45 | 47.559 | ss_cold temp=85 | 50.3822 to 58.1193 | deg | 8 | linear path, kv_core extracted | stab |
+| Model ripple against transistors | at most 25 | 8.28 | ff_cold | 5.348 | % | 4 | model against transistors (kv_core extracted) | model |
 | Sequencer bench failures | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 | Sequencer unknown outputs after reset | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
-| Sequencer worst slack, slow and fast corners | at least 0 | 0.1402 | tt | 0.1402 | ns | 1 | routed gates (OpenROAD) | seq_flow |
+| Sequencer worst slack, slow and fast corners | at least 0 | 0.1409 | tt | 0.1409 | ns | 1 | routed gates (OpenROAD) | seq_flow |
 | Sequencer routing and DRC violations | at most 0 | 0 | tt | 0.0 |  | 1 | routed gates (OpenROAD) | seq_flow |
-| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 |  |  |  |  | 0 | schematic, kv_core extracted | pd |
-| VSW through the power-down drain, lowest | at least -0.3 |  |  |  | V | 0 | schematic, kv_core extracted | pd |
-| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 |  |  |  | V | 0 | schematic, kv_core extracted | pd |
-| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 20.96 | ss_hot | 1.983 | mV | 4 | schematic, kv_core extracted | wake |
-| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 |  |  |  | mV | 0 | schematic, kv_core extracted | pd |
-| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.634 | ss_hot | 7.343 | mV pp | 4 | schematic, kv_core extracted | levels |
-| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 18.8 | ss_hot | 12.8 | mV pp | 4 | schematic, kv_core extracted | levels |
-| Gain margin, worst loop of the linear amplifier | at least 10 | 5.6718 | tt temp=85 | 5.67176 to 7.75912 | dB | 8 | linear path, kv_core extracted | stab |
-| Phase margin, kv_sense's drain-regulation loops, sourcing and sinking | at least 45 | 51.913 | ff_cold temp=85 | 57.3819 to 63.4323 | deg | 8 | linear path, kv_core extracted | stab |
-| Gain margin, kv_sense's drain-regulation loops, sourcing and sinking | at least 10 | 8.3455 | ff_cold temp=85 | 8.97942 to 9.60766 | dB | 8 | linear path, kv_core extracted | stab |
-| ISNS off its level 200-600 ns after a 1 mA, 5 ns kick into VPA | at most 0.1 | 3.6195e-06 | ss_cold | 6.42413e-7 | uA | 4 | kv_core extracted | sense_kick |
-| SDP off its level 200-600 ns after the kick | at most 10 | 4.9857e-05 | ff_cold | 1.85764e-5 | mV | 4 | kv_core extracted | sense_kick |
-| SDN off its level 200-600 ns after the kick | at most 10 | 4.7265e-05 | tt | 4.72648e-5 | mV | 4 | kv_core extracted | sense_kick |
+| Power-down from a running loop: switcher, amplifier, bias off in order within 2 us | at least 1 | 1 | tt temp=85 | 1.0 |  | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, lowest | at least -0.3 | -0.04241 | ss_cold temp=85 | -0.04187 | V | 4 | schematic, kv_core extracted | pd |
+| VSW through the power-down drain, highest (VDDP + 0.3 V at 1.71 V) | at most 2.01 | 0.9351 | ff_cold temp=85 | 0.8965 | V | 4 | schematic, kv_core extracted | pd |
+| VPA above its level while the loop wakes, 0.9 V into 20 ohm | at most 50 | 20.29 | ss_hot | 2.038 | mV | 4 | schematic, kv_core extracted | wake |
+| VPA above its level while the loop powers down, 0.9 V into 20 ohm | at most 50 | 3.459 | ff_cold temp=85 | 3.457 | mV | 4 | schematic, kv_core extracted | pd |
+| Ripple at VPA, 0.3 V into 20 ohm | at most 20 | 8.647 | ss_hot | 7.331 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Ripple at VPA, 1.4 V into 20 ohm | at most 20 | 19.12 | ss_hot | 13.02 | mV pp | 4 | schematic, kv_core extracted | levels |
+| Gain margin, worst loop of the linear amplifier | at least 10 | 5.6691 | tt temp=85 | 5.66905 to 7.75709 | dB | 8 | linear path, kv_core extracted | stab |
+| Phase margin, kv_sense's drain-regulation loops, sourcing and sinking | at least 45 | 63.179 | ff_cold temp=85 | 67.1818 to 72.1141 | deg | 8 | linear path, kv_core extracted | stab |
+| Gain margin, kv_sense's drain-regulation loops, sourcing and sinking | at least 10 | 11.365 | ff_cold temp=85 | 11.9297 to 12.6315 | dB | 8 | linear path, kv_core extracted | stab |
+| ISNS off its level 200-600 ns after a 1 mA, 5 ns kick into VPA | at most 0.1 | 3.8651e-06 | ss_cold | 4.59755e-7 | uA | 4 | kv_core extracted | sense_kick |
+| SDP off its level 200-600 ns after the kick | at most 10 | 3.4017e-05 | ff_cold | 1.37398e-5 | mV | 4 | kv_core extracted | sense_kick |
+| SDN off its level 200-600 ns after the kick | at most 10 | 3.9683e-05 | ss_cold | 2.62705e-5 | mV | 4 | kv_core extracted | sense_kick |
 | ENV input resistance, amplifier on, 0.3 to 1.4 V | at least 10 | 10.42 | ff_cold | 12.5407 | kohm | 4 | kv_core extracted | env_in |
-| kv_core resting current, 0.9 V, no load | at most 3.5 | 4.9722 | tt | 4.97215 | mA | 1 | kv_core extracted | core_rest |
-| kv_core resting current under mismatch, 0.9 V, no load (idle under 12 mW) | at most 4.69 | 5.8606 | tt sample 2 |  | mA | 10 | kv_core extracted | core_rest |
-| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 5.6526 | tt sample 9 |  | mV | 10 | kv_core extracted | core_offset |
+| kv_core resting current, 0.9 V, no load | at most 3.5 | 4.9713 | tt | 4.97134 | mA | 1 | kv_core extracted | core_rest |
+| kv_core resting current under mismatch, 0.9 V, no load (idle under 12 mW) | at most 4.69 | 6.1516 | tt sample 10 |  | mA | 10 | kv_core extracted | core_rest |
+| Untrimmed DC tracking error of kv_core under mismatch at 0.3, 0.9 and 1.4 V into 20 ohm | at most 20 | 10.351 | tt sample 5 |  | mV | 10 | kv_core extracted | core_offset |
 | Sequencer steps in transistors, wake-up and power-down, at the benches' step control | at least 1 | 1 | tt | 1.0 |  | 4 | schematic, block | seq_step |
 | kv_integ precharge error, ff at 85 C and 1.71 V | at most 0.06 | 0.042685 | ff_cold temp=85 vdd=1.71 |  | V | 1 | schematic, block | integ |
 | kv_integ clamp leak at 0.95 V inside the window, ff at 85 C and 1.71 V | at most 1000 | 143.64 | ff_cold temp=85 vdd=1.71 |  | nA | 1 | schematic, block | integ |
@@ -138,14 +130,15 @@ resting current, and the stretch ripple at ss_hot.
 | Sequencer power-up states whose outputs are not all low after 24 periods with EN low | at most 0 | 0 | tt | 0.0 |  | 1 | RTL in Icarus (with the model) | seq_tb |
 
 The stretch ripple (10 mV pp) is missed at ss_hot. The rows of the project's own that are missed
-(gain margins, kv_core's resting current) and the parts not built yet are in signoff/pending.
+(the amplifier's gain margin, kv_core's resting current) and the parts not built yet are in
+signoff/pending.
 
 kv_core alone (`signoff run signoff/kv_core.toml` in the same CI run, SIGNOFF PASS: DRC, LVS,
 extraction, and a planted layout fault caught by LVS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| kv_core closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, the load current from the switcher | at most 1.2 | 0.19414 | ohm | ss_hot | 0.060172 | 0.19414 | met |
+| kv_core closed-loop Zout at 10 MHz, 0.9 V into 20 ohm, the load current from the switcher | at most 1.2 | 0.19425 | ohm | ss_hot | 0.059096 | 0.19425 | met |
 
 ## Planted faults
 
@@ -190,7 +183,8 @@ shortest bench at the crossed corners (fast devices hot on 1.71 V, slow devices 
 and capacitors, fast devices with high ones). The long records (doc/records.md) are
 `make track` and `make effcurve` on the model, and `make clockloss` on the whole loop; `make flow`
 takes the sequencer through the stock OpenROAD flow, `make plots` draws the datasheet's plots, and
-`make currents` rewrites the core's rail-joint currents (layout/currents.tcl) from block runs.
+`make currents` rewrites the core's rail-joint currents (layout/currents.tcl) from block runs;
+tests/em_table.test runs the same block runs and fails while the committed table differs.
 
 ## Where things are
 

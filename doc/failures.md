@@ -767,3 +767,9 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     redone if the output arrays get dummy fingers. It also raises ISNS at 10 MHz: the model bench's
     fit at tt (signoff sim, kv_core extracted) gave N = 930, against 941 in CI's run of de33245, so
     the sense ratio at 10 MHz is further from 1000.
+131. **The rail-joint currents went stale with kv_sense's new tails.** What: after kv_sense's change of
+    notes 129 and 130 was merged, tests/em_table.test failed: six joints of layout/currents.tcl
+    differed from a fresh run of core_em.sp (sns_p1.VDDA 0.230 against 0.225 mA, the largest).
+    Cause: the table is written by hand with `make currents`, and no step ran it after the change.
+    Fix: `make currents` and the layout rebuilt; tests/layout_em.test passes on the new table, and
+    the test now guards the table in CI.
