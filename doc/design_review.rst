@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit (findings R1 to R12), a second reading of the plan added
 two cases (S1, S2), the first whole circuit was reviewed from its netlists and from the
 waveforms of a clean-clone CI run (C1 to C10), and the signed-off design was reviewed from its
-netlists, layout, benches and model (D1 to D8 and D13 to D16 here; D9 to D12 and D17 to D25 are
+netlists, layout, benches and model (D1 to D8, D13 to D16 and D26 here; D9 to D12 and D17 to D25 are
 not yet taken up, except that D25's power-up state is mended in failure note 123). The crossed corners (X) are the block benches run
 at the crossings that the specification's ranges allow. Each row gives the failing case, its
 severity, the fix or the reason for none, and the run or test that covers it with its figure.
@@ -440,3 +440,9 @@ Where the figures come from:
      - Every figure restated from the run it names (CI's run of commit 79203db where the table
        cites the sign-off run); the noise and stability benches named as running the extracted core.
      - This table; the figures that no record holds are left as written, with their runs.
+   * - D26
+     - EN high while the supplies rise lets the switcher run before the amplifier. Capacitance
+       on VPA can leave the amplifier without phase margin.
+     - medium
+     - Conditions of use in the datasheet and sequencer note.
+     - None, no bench drives either.

@@ -33,7 +33,7 @@ raises READY. If CLK stops, a timer stops the switcher and the amplifier holds V
 | ENV | in | envelope, 0.3 to 1.4 V; input resistance at least 10.4 kohm (ff_cold); in power-down the dividers stay on the pin and draw 95-134 uA from a 1.4 V envelope |
 | CLK | in | 10 MHz, 1.8 V CMOS; sets the switching frequency |
 | IBIAS | in | 10 uA sunk into the macro; opened inside in power-down |
-| EN | in | asynchronous enable; low for power-down |
+| EN | in | asynchronous enable; low for power-down. Hold low, with CLK running, for at least 24 CLK periods after VDDA and VDDP are within 1.71-1.89 V, because the sequencer has no power-on reset (Operation) |
 | VPA | out | PA supply: the amplifier's output, the inductor's far end and the feedback tap |
 | VSW | out | switching node, to the inductor |
 | READY | out | high once the wake-up sequence has finished; low during a clock loss |
@@ -45,12 +45,17 @@ raises READY. If CLK stops, a timer stops the switcher and the amplifier holds V
 | supply VDDA = VDDP | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
 | envelope source | 50 ohm |
-| load | 20 ohm equivalent (no load for the idle figure) |
+| load | 20 ohm, resistive (no load for the idle figure). The figures hold with no capacitance on VPA beyond the macro's own wiring. A capacitance there, such as a PA's decoupling, can leave the linear amplifier without phase margin. |
 | inductor (off-core) | 4.7 uH, 0.2 ohm series, 11.8 kohm parallel (Q of 40 at 10 MHz) |
 | clock | 10 MHz, 1 ns edges |
 | bias | 10 uA |
 
 ## Operation
+
+The sequencer has no power-on reset. Hold EN low, with CLK running, for at least 24 CLK periods
+after VDDA and VDDP are within 1.71-1.89 V. Until its flops are cleared, the linear amplifier can be
+on and drive VPA for a few periods. With EN high while the supplies rise, the wake-up order is not
+defined: the switcher can run before the amplifier, and READY can rise before VPA has settled.
 
 EN rising starts the wake-up: bias, then the linear amplifier, the precharge of the PWM control
 voltage, the switcher, and READY 21 clock periods after the sequencer has seen EN. VPA is at its

@@ -71,8 +71,16 @@ timer's bias with it) falls at the end of the drain.
 
 ## Reset
 
-There is no reset pin. With EN low, CLK running and zc high, every flop is known within a few
-periods from any power-up state, and no output is ever unknown after that. The reset test in
-Icarus (benches/logic/tb_reset.sv) starts every flop at X and fails on any X at an output, then
-sets the 13 flops and the clock gate's latch to each of their 16384 states in turn and requires
-every output low 24 periods later.
+There is no reset pin and no power-on reset. EN low clears en_s2 at once and the other flops only at
+gated clock edges. With EN low, CLK running and zc high, every flop is known within a few periods
+from any power-up state, and no output is ever unknown after that. The reset test in Icarus
+(benches/logic/tb_reset.sv) starts every flop at X and fails on any X at an output, then sets the 13
+flops and the clock gate's latch to each of their 16384 states in turn and requires every output low
+24 periods later. It starts every case with EN low, so it does not cover EN high at power-up.
+
+EN must therefore be held low, with CLK running, for at least 24 CLK periods after VDDA and VDDP
+are within 1.71-1.89 V. With EN low, sw_en, int_pre and READY are held low by EN itself, but
+bias_en and la_en come straight from their flops. Until the flops are cleared, the linear amplifier
+can be on and drive VPA for a few periods. With EN high while the supplies rise, the wake-up order
+is not defined: the switcher can run before the amplifier, and READY can rise before VPA has
+settled.
