@@ -10,9 +10,10 @@
 * charge than the default chgtol, and a step longer than the flop's own delays across an edge of
 * the sequencer's clock can leave the flop in its other state with no error reported (at ff_cold
 * with 0.5-1 ns steps, 8 of 16 runs of benches/blocks/seq_step.sp mis-stepped). The sequencer's nets
-* carry estimated wire loads of at least 2.25 fF (3.8 fC at 1.71 V) and chgtol is set just below that
-* charge; VSTEP then holds the step short through every clock edge (see below).
-.options chgtol=3e-15
+* carry estimated wire loads of at least 2.25 fF, and VSTEP holds the step short through every
+* clock edge (see below). At 3e-15 a flop's slave latch still flipped with its clock low inside
+* one 0.23 ns step (eff at tt), so chgtol sits well under that wire load's 3.8 fC.
+.options chgtol=1e-15
 
 * Supplies, each through 1 nH and 0.1 ohm, ground returns too.
 VSA vdda_s 0 {vdd}

@@ -26,7 +26,7 @@ VSTEP stp 0 PWL(0 0 {tstp} 0 {tstp+0.25n} 0 {tstp+0.5n} 0 {tstp+0.75n} 0 {tstp+1
 + {tstp+1.5n} 0 {tstp+50n} 0 {tstp+50.25n} 0 {tstp+50.5n} 0 {tstp+50.75n} 0 {tstp+51n} 0
 + {tstp+51.25n} 0 {tstp+51.5n} 0 {tstp+100n} 0) r={tstp}
 RSTEP stp 0 1meg
-.options chgtol=3e-15 klu
+.options chgtol=1e-15 klu
 .csparam tmx=tmx
 .control
 set num_threads=1

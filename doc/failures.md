@@ -773,3 +773,19 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
     Cause: the table is written by hand with `make currents`, and no step ran it after the change.
     Fix: `make currents` and the layout rebuilt; tests/layout_em.test passes on the new table, and
     the test now guards the table in CI.
+
+## Sequencer step control in the whole loop (design-review C2)
+132. **A flop of the sequencer flipped with its clock low.** What: in a clean-clone CI run of commit
+    23b4e96, eff at tt gave no value because int_pre rose three times after EN. The sign-off run's
+    own deck, rerun outside signoff with the sequencer's nodes saved, showed sw_q's flop
+    (sky130_fd_sc_hd__dfxtp_1) flip its slave latch 1.28 us after READY, inside one 0.23 ns step
+    (3.50933 to 3.50956 us): the latch's inner nodes went from 1.80 to 0.30 V and from 0 to 1.36 V
+    while the gated clock stayed at 0 V, D stayed at 1.80 V and VDDA moved by under 1 mV. READY and
+    sw_en fell, and the sequence went back to the precharge. The same deck and netlists with only
+    chgtol at 1e-15 (18,874 time points against 13,485), or only the largest step at 0.5 ns (19,660),
+    stepped right and gave 85.89% at tt, as CI's run of 66172f6 did (scratch runs). An earlier
+    clean clone of the same design stepped right at 3e-15, because Magic lists the extracted
+    capacitors in another order on each run (note 33). Cause: the latch's inner nodes carry a few
+    fF with no wire load, so a jump of the Newton solution to the latch's other state moves less
+    charge than the step's error check allows at 3e-15. Fix: chgtol 1e-15 in the bench environment
+    and in seq_step.sp.
