@@ -186,9 +186,9 @@ Where the figures come from:
      - The sequencer's flops mis-step: ngspice does not control the step on the kit's cells.
      - high
      - Estimated wire loads on every net of the sequencer (2.25-11.25 fF), chgtol 1e-15 (under the
-       smallest wire load's charge; failure note 132), and VSTEP in the bench environment: a source that drives
-       nothing, with breakpoints every 0.25 ns over the first 1.5 ns of each clock edge, so the
-       step stays short wherever the gated clock moves; elsewhere the step may grow to 1 ns. Every
+       smallest wire load's charge; failure note 132), and VSTEP in the bench environment: a
+       source that drives nothing, with breakpoints every 0.25 ns over the first 1.5 ns of each
+       clock edge, so the step stays short wherever the gated clock moves; elsewhere the step may grow to 1 ns. Every
        whole-loop figure is refused unless the sequence stepped as the RTL does, and the row
        seq_stepping runs benches/blocks/seq_step.sp at every corner.
      - seq_step.sp with the clock moved against the step grid (four delays, 0.5 and 1 ns largest

@@ -776,16 +776,20 @@ Block decks through scripts/simblock.tcl at the locked corners unless named.
 
 ## Sequencer step control in the whole loop (design-review C2)
 132. **A flop of the sequencer flipped with its clock low.** What: in a clean-clone CI run of commit
-    23b4e96, eff at tt gave no value because int_pre rose three times after EN. The sign-off run's
-    own deck, rerun outside signoff with the sequencer's nodes saved, showed sw_q's flop
-    (sky130_fd_sc_hd__dfxtp_1) flip its slave latch 1.28 us after READY, inside one 0.23 ns step
-    (3.50933 to 3.50956 us): the latch's inner nodes went from 1.80 to 0.30 V and from 0 to 1.36 V
-    while the gated clock stayed at 0 V, D stayed at 1.80 V and VDDA moved by under 1 mV. READY and
-    sw_en fell, and the sequence went back to the precharge. The same deck and netlists with only
-    chgtol at 1e-15 (18,874 time points against 13,485), or only the largest step at 0.5 ns (19,660),
-    stepped right and gave 85.89% at tt, as CI's run of 66172f6 did (scratch runs). An earlier
-    clean clone of the same design stepped right at 3e-15, because Magic lists the extracted
-    capacitors in another order on each run (note 33). Cause: the latch's inner nodes carry a few
-    fF with no wire load, so a jump of the Newton solution to the latch's other state moves less
+    23b4e96, eff at tt (the whole macro, kv_core extracted, the other blocks schematic) gave no
+    value because int_pre rose three times after EN. The sign-off run's own deck and netlists, rerun
+    outside signoff with the sequencer's nodes saved, showed sw_q's flop (sky130_fd_sc_hd__dfxtp_1)
+    flip its slave latch 1.28 us after READY, inside one 0.23 ns step (3.50933 to 3.50956 us). The
+    latch's inner nodes went from 1.80 to 0.30 V and from 0 to 1.36 V while the gated clock stayed
+    at 0 V and D at 1.80 V, and VDDA's decoupled node vdda_d moved by under 2 mV (VDDA and VSSA
+    themselves were not saved). READY and sw_en fell, and the sequence went back to the precharge.
+    The same deck with only chgtol at 1e-15 (18,874 time points against 13,485), or only the largest
+    step at 0.5 ns (19,660), stepped right and gave 85.89% at tt, as CI's run of 66172f6 did
+    (scratch runs, same view). CI's clean-clone runs of 66172f6 and 282c037, the same circuits,
+    stepped right at 3e-15. Magic's extraction lists the capacitors in another order on each build
+    (two builds of 23b4e96 here differed), which is taken to be what changed the steps (note 33); it
+    was not isolated. Cause, inferred and not traced inside ngspice: the latch's inner nodes carry a
+    few fF with no wire load, so a jump of the Newton solution to the latch's other state moves less
     charge than the step's error check allows at 3e-15. Fix: chgtol 1e-15 in the bench environment
-    and in seq_step.sp.
+    and in seq_step.sp. CI's clean-clone run of 2f291a4 then stepped right in every whole-loop run
+    (eff at tt 85.88%).
